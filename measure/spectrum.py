@@ -1,0 +1,134 @@
+"""Complex output spectrum of the modulator: SNDR, tone side, offset and the shaped-noise estimate.
+
+The record is the complex bit stream d = d_i + j d_q (each +-1). Full scale is a complex tone of
+amplitude 1 (0 dBFS), so a -6 dBFS tone has amplitude 0.5 on each path.
+"""
+
+import dataclasses
+
+import numpy as np
+
+FS = 13e6
+BAND = (0.0, 200e3)
+TONE_GUARD_BINS = 2
+
+
+class MeasurementError(ValueError):
+    """The record can't give a figure: too short, not finite, or the tone is not where it was asked."""
+
+
+@dataclasses.dataclass
+class Spectrum:
+    freqs: np.ndarray
+    power: np.ndarray
+    fs: float
+    n: int
+    offset: complex
+
+    @property
+    def bin_hz(self):
+        return self.fs / self.n
+
+    def index(self, frequency):
+        return int(round(frequency / self.bin_hz)) % self.n
+
+
+def complex_record(bits_i, bits_q):
+    """Combine two +-1 (or 0/1) streams into one complex record."""
+    bits_i, bits_q = np.asarray(bits_i, float), np.asarray(bits_q, float)
+    if bits_i.shape != bits_q.shape or bits_i.ndim != 1:
+        raise MeasurementError("the I and Q records differ in length")
+    if bits_i.size == 0:
+        raise MeasurementError("the record is empty")
+    for bits in (bits_i, bits_q):
+        if not np.all(np.isfinite(bits)):
+            raise MeasurementError("the record holds a value that is not a number")
+    if set(np.unique(np.concatenate([bits_i, bits_q]))) <= {0.0, 1.0}:
+        bits_i, bits_q = 2 * bits_i - 1, 2 * bits_q - 1
+    return bits_i + 1j * bits_q
+
+
+def spectrum(record, fs=FS):
+    """Hann-windowed power spectrum, scaled so that a tone of amplitude A sums to A**2 over its bins.
+
+    The window-weighted mean is taken out first and returned as the offset, so that the bins
+    near DC keep their noise and the offset is reported on its own.
+    """
+    record = np.asarray(record, complex)
+    n = record.size
+    if n < 64:
+        raise MeasurementError(f"a record of {n} samples is too short for a spectrum")
+    if not np.all(np.isfinite(record)):
+        raise MeasurementError("the record holds a value that is not a number")
+    window = np.hanning(n + 1)[:n]
+    offset = np.sum(window * record) / np.sum(window)
+    values = np.fft.fft(window * (record - offset))
+    power = np.abs(values) ** 2 / (n * np.sum(window ** 2))
+    freqs = np.fft.fftfreq(n, 1 / fs)
+    return Spectrum(freqs, power, fs, n, complex(offset))
+
+
+def _band_bins(spec, band=BAND):
+    low, high = band
+    return np.flatnonzero((spec.freqs >= low - 1e-9) & (spec.freqs <= high + 1e-9))
+
+
+def _tone_bins(spec, tone_hz):
+    centre = spec.index(tone_hz)
+    return {(centre + step) % spec.n for step in range(-TONE_GUARD_BINS, TONE_GUARD_BINS + 1)}
+
+
+@dataclasses.dataclass
+class ToneFigures:
+    sndr_db: float
+    signal_dbfs: float
+    noise_dbfs: float
+    tone_side_db: float
+    offset: complex
+
+
+def tone_figures(record, tone_hz, fs=FS, band=BAND):
+    """SNDR over the complex band, the tone's margin over its mirror, and the offset."""
+    spec = spectrum(record, fs)
+    if not band[0] <= tone_hz <= band[1]:
+        raise MeasurementError(f"the tone at {tone_hz:g} Hz is outside the band")
+    tone = _tone_bins(spec, tone_hz)
+    mirror = _tone_bins(spec, -tone_hz)
+    in_band = set(_band_bins(spec, band).tolist())
+    signal = sum(spec.power[k] for k in tone)
+    noise = sum(spec.power[k] for k in in_band - tone)
+    image = sum(spec.power[k] for k in mirror)
+    if signal <= 0 or noise <= 0:
+        raise MeasurementError("no signal or no noise in the band")
+    return ToneFigures(
+        sndr_db=10 * np.log10(signal / noise),
+        signal_dbfs=10 * np.log10(signal),
+        noise_dbfs=10 * np.log10(noise),
+        tone_side_db=10 * np.log10(signal / max(image, 1e-30)),
+        offset=spec.offset,
+    )
+
+
+def shaped_noise_estimate(record, tone_hz, zero_hz, fs=FS, band=BAND, span_hz=1e6):
+    """In-band noise from a fit of the second-order shaped-noise law plus a flat floor.
+
+    Within span_hz of the noise zeros (tone bins and their mirror left out) the bins are fitted
+    by P(f) = A |2 sin(pi (f - f_z) / fs)|**4 + F by least squares, and the fitted law is summed
+    over the band. The floor F keeps excess in-band noise (folded or thermal) in the figure,
+    which the shaped law alone would miss. Returns (signal over fitted noise in dB, A, F).
+    """
+    spec = spectrum(record, fs)
+    tone = _tone_bins(spec, tone_hz) | _tone_bins(spec, -tone_hz)
+    near = [k for k in np.flatnonzero(np.abs(spec.freqs - zero_hz) <= span_hz) if k not in tone]
+    if len(near) < 16:
+        raise MeasurementError("too few bins near the noise zeros for the fit")
+    shape = np.abs(2 * np.sin(np.pi * (spec.freqs - zero_hz) / fs)) ** 4
+    basis = np.column_stack([shape[near], np.ones(len(near))])
+    (slope, floor), *_ = np.linalg.lstsq(basis, spec.power[near], rcond=None)
+    slope, floor = max(slope, 0.0), max(floor, 0.0)
+    band_bins = _band_bins(spec, band)
+    noise = float(np.sum(slope * shape[band_bins] + floor))
+    signal = sum(spec.power[k] for k in _tone_bins(spec, tone_hz))
+    if noise <= 0 or signal <= 0:
+        raise MeasurementError("the fit gives no noise or the record no signal")
+    return 10 * np.log10(signal / noise), slope, floor

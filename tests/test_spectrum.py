@@ -1,0 +1,107 @@
+import numpy as np
+import pytest
+
+from measure.spectrum import FS, MeasurementError, complex_record, shaped_noise_estimate, spectrum, tone_figures
+
+N = 2080
+TONE = 150e3
+
+
+def tone(amplitude, frequency, n=N):
+    t = np.arange(n) / FS
+    return amplitude * np.exp(2j * np.pi * frequency * t)
+
+
+def white(sigma, n=N, seed=7):
+    rng = np.random.default_rng(seed)
+    return sigma / np.sqrt(2) * (rng.normal(size=n) + 1j * rng.normal(size=n))
+
+
+def in_band_fraction():
+    bins = int(200e3 / (FS / N)) + 1
+    return (bins - 5) / N
+
+
+def test_coherent_tone_power_and_sndr():
+    noise_sigma = 1e-3
+    figures = tone_figures(tone(0.5, TONE) + white(noise_sigma), TONE)
+    assert figures.signal_dbfs == pytest.approx(-6.02, abs=0.05)
+    expected = 10 * np.log10(0.25 / (noise_sigma**2 * in_band_fraction()))
+    assert figures.sndr_db == pytest.approx(expected, abs=1.0)
+
+
+def test_factor_of_two_in_amplitude_is_seen():
+    one = tone_figures(tone(0.5, TONE) + white(1e-3), TONE)
+    two = tone_figures(tone(0.25, TONE) + white(1e-3), TONE)
+    assert one.sndr_db - two.sndr_db == pytest.approx(6.02, abs=0.6)
+
+
+def test_noncoherent_tone_leaks_and_lowers_sndr():
+    # 2048 samples put 150 kHz on bin 23.63: Hann leakage outside +-2 bins caps the figure
+    leaky = tone_figures(tone(0.5, TONE, 2048) + white(1e-4, 2048), TONE)
+    clean = tone_figures(tone(0.5, TONE) + white(1e-4), TONE)
+    assert clean.sndr_db > 75
+    assert leaky.sndr_db < clean.sndr_db - 10
+
+
+def test_tone_side_sign():
+    right = tone_figures(tone(0.5, TONE) + tone(0.005, -TONE) + white(1e-4), TONE)
+    assert right.tone_side_db == pytest.approx(40.0, abs=0.5)
+    mirrored = tone_figures(tone(0.5, -TONE) + tone(0.005, TONE) + white(1e-4), TONE)
+    assert mirrored.tone_side_db == pytest.approx(-40.0, abs=0.5)
+
+
+def test_mirror_tone_reads_as_wrong_side():
+    wrong = tone(0.5, -TONE) + tone(0.02, TONE) + white(1e-4)
+    figures = tone_figures(wrong, TONE)
+    assert figures.tone_side_db < 0
+    assert figures.sndr_db < 0
+
+
+def test_offset_is_reported_and_removed():
+    figures = tone_figures(tone(0.5, TONE) + white(1e-3) + (0.05 - 0.02j), TONE)
+    assert figures.offset.real == pytest.approx(0.05, abs=2e-3)
+    assert figures.offset.imag == pytest.approx(-0.02, abs=2e-3)
+    without = tone_figures(tone(0.5, TONE) + white(1e-3), TONE)
+    assert figures.sndr_db == pytest.approx(without.sndr_db, abs=0.3)
+
+
+def test_noise_next_to_dc_counts():
+    # noise placed only in bins 1 and 2 must lower the figure
+    base = tone(0.5, TONE) + white(1e-4)
+    low = 1e-2 * np.exp(2j * np.pi * (FS / N) * 1.0 * np.arange(N) / FS)
+    assert tone_figures(base + low, TONE).sndr_db < tone_figures(base, TONE).sndr_db - 20
+
+
+def test_bits_to_complex_record():
+    record = complex_record([1, 0, 1], [0, 0, 1])
+    assert list(record) == [1 - 1j, -1 - 1j, 1 + 1j]
+    with pytest.raises(MeasurementError):
+        complex_record([1, 0], [1])
+    with pytest.raises(MeasurementError):
+        complex_record([1, np.nan], [1, 0])
+    with pytest.raises(MeasurementError):
+        complex_record([], [])
+
+
+def test_garbled_record_fails():
+    with pytest.raises(MeasurementError):
+        spectrum(np.array([1.0, np.inf] * 100))
+    with pytest.raises(MeasurementError):
+        spectrum(np.ones(10))
+
+
+def test_shaped_noise_fit_keeps_a_flat_floor():
+    n = 2080
+    freqs = np.fft.fftfreq(n, 1 / FS)
+    rng = np.random.default_rng(3)
+    shape = np.abs(2 * np.sin(np.pi * (freqs - 100e3) / FS)) ** 4
+    shaped = np.fft.ifft(np.sqrt(shape * 1e3) * (rng.normal(size=n) + 1j * rng.normal(size=n))) * np.sqrt(n)
+    record = tone(0.5, TONE, n) + shaped * 1e-3
+    snr_shaped, _, floor_small = shaped_noise_estimate(record, TONE, 100e3)
+    floored = record + white(10 ** (-62 / 20) / np.sqrt(in_band_fraction()), n, seed=11)
+    snr_floor, _, floor = shaped_noise_estimate(floored, TONE, 100e3)
+    true_floor = tone_figures(floored, TONE).sndr_db
+    assert floor > 10 * max(floor_small, 1e-30)
+    assert snr_floor < snr_shaped - 5
+    assert snr_floor == pytest.approx(true_floor, abs=3.0)
