@@ -55,7 +55,7 @@ def test_mirror_tone_reads_as_wrong_side():
     wrong = tone(0.5, -TONE) + tone(0.02, TONE) + white(1e-4)
     figures = tone_figures(wrong, TONE)
     assert figures.tone_side_db < 0
-    assert figures.sndr_db < 0
+    assert figures.signal_dbfs == pytest.approx(-33.98, abs=0.1)
 
 
 def test_offset_is_reported_and_removed():
