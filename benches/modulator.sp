@@ -1,0 +1,67 @@
+modulator transient, -6 dBFS complex tone at 150 kHz
+.include ../cells/modulator.spice
+.include test_mode_logic.spice
+
+.param fclk=13e6 ts={1/fclk} ftone=150e3 amplitude=0.25 cycles=2600
+.param rsource=1k
+
+* supply and references through the receiver's source impedances
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.2
+vrefp_source refp 0 {vdd/2+0.5}
+rrefp refp vrefp 20
+vrefn_source refn 0 {vdd/2-0.5}
+rrefn refn vrefn 20
+
+* complex tone: I = 0.5 cos, Q = 0.5 sin (V differential peak)
+vinip sip 0 sin({vdd/2} {amplitude} {ftone} 0 0 90)
+vinin sin 0 sin({vdd/2} {-amplitude} {ftone} 0 0 90)
+vinqp sqp 0 sin({vdd/2} {amplitude} {ftone} 0 0 0)
+vinqn sqn 0 sin({vdd/2} {-amplitude} {ftone} 0 0 0)
+rinip sip vin_i_p {rsource}
+rinin sin vin_i_n {rsource}
+rinqp sqp vin_q_p {rsource}
+rinqn sqn vin_q_n {rsource}
+
+* 13 MHz clock, rising at mid-cycle so that dout is settled on the sample grid
+vclock clock_source 0 pulse(0 {vdd} {ts/2} 1n 1n {ts/2-1n} {ts})
+rclock clock_source clk_in 50
+
+* control inputs of the test logic
+vrst rst_source 0 pwl(0 0 1u 0 1.001u {vdd})
+rrst rst_source rst_n 1k
+vtest test_source 0 0
+rtest test_source test_en 1k
+
+xdut vin_i_p vin_i_n vin_q_p vin_q_n vrefp vrefn clk_in dout_i dout_q clk
++ int1_reset int2_reset test_sel test_bit_i test_bit_q vcm vdd 0 modulator
+xlogic clk rst_n test_en dout_i dout_q int1_reset int2_reset test_sel test_bit_i test_bit_q
++ count0 count1 count2 count3 count4 count5 count6 count7 count8 if_negative done timeout vdd 0 test_mode_logic
+
+.save v(dout_i) v(dout_q) i(vsupply) i(vrefp_source) i(vrefn_source)
+.save v(xdut.y1_i_p) v(xdut.y1_i_n) v(xdut.y1_q_p) v(xdut.y1_q_n)
+.save v(xdut.y2_i_p) v(xdut.y2_i_n) v(xdut.y2_q_p) v(xdut.y2_q_n)
+
+.tran {ts} {cycles*ts+ts/4}
+
+.meas tran supply_avg avg i(vsupply) from={520*ts} to={cycles*ts}
+.meas tran refp_avg avg i(vrefp_source) from={520*ts} to={cycles*ts}
+.meas tran refn_avg avg i(vrefn_source) from={520*ts} to={cycles*ts}
+.meas tran y1i_max max v(xdut.y1_i_p,xdut.y1_i_n) from={520*ts} to={cycles*ts}
+.meas tran y1i_min min v(xdut.y1_i_p,xdut.y1_i_n) from={520*ts} to={cycles*ts}
+.meas tran y1q_max max v(xdut.y1_q_p,xdut.y1_q_n) from={520*ts} to={cycles*ts}
+.meas tran y1q_min min v(xdut.y1_q_p,xdut.y1_q_n) from={520*ts} to={cycles*ts}
+.meas tran y2i_max max v(xdut.y2_i_p,xdut.y2_i_n) from={520*ts} to={cycles*ts}
+.meas tran y2i_min min v(xdut.y2_i_p,xdut.y2_i_n) from={520*ts} to={cycles*ts}
+.meas tran y2q_max max v(xdut.y2_q_p,xdut.y2_q_n) from={520*ts} to={cycles*ts}
+.meas tran y2q_min min v(xdut.y2_q_p,xdut.y2_q_n) from={520*ts} to={cycles*ts}
+.meas tran power_mw param='-1000*(supply_avg*vdd+refp_avg*(vdd/2+0.5)+refn_avg*(vdd/2-0.5))'
+.meas tran swing_y1_v param='max(max(y1i_max,-y1i_min),max(y1q_max,-y1q_min))'
+.meas tran swing_y2_v param='max(max(y2i_max,-y2i_min),max(y2q_max,-y2q_min))'
+
+.control
+run
+linearize v(dout_i) v(dout_q)
+wrdata bits.txt v(dout_i) v(dout_q)
+.endc
+.end

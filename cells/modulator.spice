@@ -1,0 +1,25 @@
+* quadrature bandpass modulator, analog top level
+
+.subckt modulator vin_i_p vin_i_n vin_q_p vin_q_n vrefp vrefn clk_in dout_i dout_q clk
++ int1_reset int2_reset test_sel test_bit_i test_bit_q vcm vdd vss
+
+* references and clocks
+xbias ibias1 ibias2 ibias3 ibias4 vcm vdd vss bias
+xclock clk_in clk clk_late vdd vss clock
+
+* loop filter
+xint1 vin_i_p vin_i_n vin_q_p vin_q_n dac_i_p dac_i_n dac_q_p dac_q_n vg_i_p vg_i_n vg_q_p vg_q_n
++ y1_i_p y1_i_n y1_q_p y1_q_n reset1 reset1_b vcm ibias1 ibias2 vdd vss integrator1
+xint2 y1_i_p y1_i_n y1_q_p y1_q_n dac_i_p dac_i_n dac_q_p dac_q_n y2_i_p y2_i_n y2_q_p y2_q_n
++ reset2 reset2_b vcm ibias3 ibias4 vdd vss integrator2
+
+* quantizers and feedback
+xquant_i y2_i_p y2_i_n clk clk_late test_bit_i test_sel dout_i d_i d_i_b vdd vss quantizer
+xquant_q y2_q_p y2_q_n clk clk_late test_bit_q test_sel dout_q d_q d_q_b vdd vss quantizer
+xdac_i d_i d_i_b vrefp vrefn dac_i_p dac_i_n vdd vss feedback_dac
+xdac_q d_q d_q_b vrefp vrefn dac_q_p dac_q_n vdd vss feedback_dac
+
+* reset drivers from the test logic
+xreset1 int1_reset reset1 reset1_b vdd vss logic_buffer
+xreset2 int2_reset reset2 reset2_b vdd vss logic_buffer
+.ends modulator
