@@ -1,0 +1,187 @@
+"""Test-mode IF estimate of the transistor modulator against integrator1's resonance.
+
+The resonance comes from an AC analysis of integrator1 driven by a complex (I, Q in quadrature)
+source and loaded by integrator2 in its resistive reset. The estimate comes from transients of the
+whole modulator with the test logic in d_cosim, with no offset and with an input offset of either
+sign, which moves the centre of the ringing as an OTA offset would. Run by signoff as a command
+bench: it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in $SIGNOFF_DIR.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+FS = 13e6
+OFFSETS_V = (0.0, 0.015, -0.015)
+STOP_US = 48.0
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def ngspice(folder, name, body):
+    deck = folder / f"{name}.sp"
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    deck.write_text(f"* {name}\n{header}\n{netlist}\n{body}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=3600)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines() if re.search(r"^\s*(Error|ERROR)\b|Timestep too small|aborted", line)]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed in {name}: {bad[:2] or done.returncode}")
+    return log
+
+
+def value(log, name):
+    match = re.search(rf"(?m)^{name}\s*=\s*([-+0-9.eE]+)", log)
+    if not match:
+        raise BenchError(f"no value of {name} in the log")
+    return float(match[1])
+
+
+AC_BODY = """
+.param vdd={vdd}
+vsupply vdd 0 {{vdd}}
+vcm_source cm 0 {{vdd/2}}
+xbias ibias1 ibias2 ibias3 ibias4 vocm vdd 0 bias
+* complex drive: Q lags I by 90 degrees, a positive frequency
+vip sip cm dc 0 ac 0.5 0
+vin sin cm dc 0 ac 0.5 180
+vqp sqp cm dc 0 ac 0.5 -90
+vqn sqn cm dc 0 ac 0.5 90
+rip sip vin_i_p 1k
+rin sin vin_i_n 1k
+rqp sqp vin_q_p 1k
+rqn sqn vin_q_n 1k
+* dac ends held at the common mode through the switch resistance: the alternating dac of the test has zero mean
+rdip cm dac_i_p 300
+rdin cm dac_i_n 300
+rdqp cm dac_q_p 300
+rdqn cm dac_q_n 300
+vreset1 reset1 0 0
+vreset1b reset1_b 0 {{vdd}}
+vreset2 reset2 0 {{vdd}}
+vreset2b reset2_b 0 0
+xint1 vin_i_p vin_i_n vin_q_p vin_q_n dac_i_p dac_i_n dac_q_p dac_q_n vg_i_p vg_i_n vg_q_p vg_q_n
++ y1_i_p y1_i_n y1_q_p y1_q_n reset1 reset1_b vocm ibias1 ibias2 vdd 0 integrator1
+xint2 y1_i_p y1_i_n y1_q_p y1_q_n dac_i_p dac_i_n dac_q_p dac_q_n y2_i_p y2_i_n y2_q_p y2_q_n
++ reset2 reset2_b vocm ibias3 ibias4 vdd 0 integrator2
+.control
+ac lin 2001 50k 200k
+let magnitude = mag(v(y1_i_p) - v(y1_i_n))
+wrdata resonance.txt magnitude
+.endc
+"""
+
+
+TRAN_BODY = """
+.include "{root}/cells/modulator.spice"
+{logic}
+.param ts={{1/13e6}}
+vsupply supply 0 {{vdd}}
+rsupply supply vdd 0.2
+vrefp_source refp 0 {{vdd/2+0.5}}
+rrefp refp vrefp 20
+vrefn_source refn 0 {{vdd/2-0.5}}
+rrefn refn vrefn 20
+* quiet inputs at the common mode, with a differential offset on I and the opposite on Q
+vcm_source cm 0 {{vdd/2}}
+vip cm_ip cm {half}
+vin cm_in cm {minus_half}
+vqp cm_qp cm {minus_half}
+vqn cm_qn cm {half}
+rip cm_ip vin_i_p 1k
+rin cm_in vin_i_n 1k
+rqp cm_qp vin_q_p 1k
+rqn cm_qn vin_q_n 1k
+vclock clock_source 0 pulse(0 {{vdd}} {{ts/2}} 1n 1n {{ts/2-1n}} {{ts}})
+rclock clock_source clk_in 50
+vrst rst_source 0 pwl(0 0 1u 0 1.001u {{vdd}})
+rrst rst_source rst_n 1k
+vtest test_source 0 pwl(0 0 3u 0 3.001u {{vdd}})
+rtest test_source test_en 1k
+xdut vin_i_p vin_i_n vin_q_p vin_q_n vrefp vrefn clk_in dout_i dout_q clk
++ int1_reset int2_reset test_sel test_bit_i test_bit_q vcm vdd 0 modulator
+xlogic clk rst_n test_en dout_i dout_q int1_reset int2_reset test_sel test_bit_i test_bit_q
++ count0 count1 count2 count3 count4 count5 count6 count7 count8 if_negative done timeout vdd 0 test_mode_logic
+.save v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8)
+.save v(if_negative) v(done) v(timeout) v(dout_i) v(dout_q)
+.tran 10n {stop}u
+{measures}
+"""
+
+
+def resonance(folder):
+    ngspice(folder, "resonance", AC_BODY.format(vdd=os.environ["SIGNOFF_VDD"]))
+    data = np.loadtxt(folder / "resonance.txt", ndmin=2)
+    freqs, magnitude = data[:, 0], data[:, 1]
+    peak = int(np.argmax(magnitude))
+    if peak in (0, len(freqs) - 1):
+        raise BenchError(f"integrator1's response peaks at the edge of the sweep ({freqs[peak]:.0f} Hz)")
+    left, middle, right = np.log(magnitude[peak - 1:peak + 2])
+    shift = 0.5 * (left - right) / (left - 2 * middle + right)
+    return freqs[peak] + shift * (freqs[1] - freqs[0])
+
+
+def logic_include(folder):
+    """The logic's d_cosim deck with its compiled model linked here: ngspice lowers the case of sim_args."""
+    vvp = ROOT / "build" / "logic" / "test_mode.vvp"
+    if not vvp.exists():
+        raise BenchError(f"{vvp} is missing: build the logic first (make logic)")
+    link = folder / "test_mode.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(vvp)
+    text = (ROOT / "benches" / "test_mode_logic.spice").read_text()
+    return re.sub(r'sim_args\s*=\s*\[\s*"[^"]*"', 'sim_args=["./test_mode.vvp"', text)
+
+
+def estimate(folder, offset):
+    bits = [f"count{k}" for k in range(9)] + ["if_negative", "done", "timeout"]
+    measures = "\n".join(f".meas tran {name}_level find v({name}) at={STOP_US - 0.05}u" for name in bits)
+    body = TRAN_BODY.format(root=ROOT, logic=logic_include(folder), half=offset / 2, minus_half=-offset / 2,
+                            stop=STOP_US, measures=measures)
+    name = f"test_mode_{'zero' if offset == 0 else ('plus' if offset > 0 else 'minus')}"
+    log = ngspice(folder, name, body)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    level = {bit: value(log, f"{bit}_level") > vdd / 2 for bit in bits}
+    count = sum(1 << k for k in range(9) if level[f"count{k}"])
+    return count, level["if_negative"], level["done"], level["timeout"]
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        f_res = resonance(folder)
+        print(f"resonance_khz = {f_res / 1e3:.3f}")
+        errors, wrong_sign, unfinished = [], 0, 0
+        for offset in OFFSETS_V:
+            count, negative, done, timeout = estimate(folder, offset)
+            tag = f"{offset * 1e3:+.0f}mv".replace("+", "p").replace("-", "m")
+            print(f"count_{tag} = {count}")
+            print(f"if_negative_{tag} = {int(negative)}")
+            print(f"timeout_{tag} = {int(timeout)}")
+            if not done or timeout or count == 0:
+                unfinished += 1
+                errors.append(100.0)
+                continue
+            f_est = 2 * FS / count
+            print(f"if_estimate_khz_{tag} = {f_est / 1e3:.3f}")
+            errors.append(abs(f_est - f_res) / f_res * 100)
+            wrong_sign += int(negative)
+    except BenchError as error:
+        print(f"error: {error}")
+        return 1
+    print(f"if_error_pct = {max(errors):.3f}")
+    print(f"if_sign_errors = {wrong_sign + unfinished}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
