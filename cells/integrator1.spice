@@ -1,0 +1,57 @@
+.subckt integrator1 vin_i_p vin_i_n vin_q_p vin_q_n dac_i_p dac_i_n dac_q_p dac_q_n vg_i_p vg_i_n vg_q_p vg_q_n y1_i_p y1_i_n y1_q_p y1_q_n reset reset_b vocm ibias_i ibias_q vdd vss
+
+* amplifiers
+xota_i vg_i_p vg_i_n y1_i_p y1_i_n vocm ibias_i vdd vss ota
+xota_q vg_q_p vg_q_n y1_q_p y1_q_n vocm ibias_q vdd vss ota
+
+* input resistors
+* 308 kohm at w 0.35: 995 ohm per um of length plus 964 ohm of heads, 108 um2 each for matching
+xrin_ip vin_i_p vg_i_p vss sky130_fd_pr__res_high_po w=0.35 l=308.6
+xrin_in vin_i_n vg_i_n vss sky130_fd_pr__res_high_po w=0.35 l=308.6
+xrin_qp vin_q_p vg_q_p vss sky130_fd_pr__res_high_po w=0.35 l=308.6
+xrin_qn vin_q_n vg_q_n vss sky130_fd_pr__res_high_po w=0.35 l=308.6
+
+* dac resistors, crossed for subtraction
+xrdac_ip dac_i_p vg_i_n vss sky130_fd_pr__res_high_po w=0.35 l=308.6
+xrdac_in dac_i_n vg_i_p vss sky130_fd_pr__res_high_po w=0.35 l=308.6
+xrdac_qp dac_q_p vg_q_n vss sky130_fd_pr__res_high_po w=0.35 l=308.6
+xrdac_qn dac_q_n vg_q_p vss sky130_fd_pr__res_high_po w=0.35 l=308.6
+
+* cross-coupling, minus q into i and plus i into q
+* 2.24 mohm sets 1/(r c1) to 2 pi 100 khz
+xrc_ip y1_q_p vg_i_n vss sky130_fd_pr__res_high_po w=0.35 l=2250.4
+xrc_in y1_q_n vg_i_p vss sky130_fd_pr__res_high_po w=0.35 l=2250.4
+xrc_qp y1_i_p vg_q_p vss sky130_fd_pr__res_high_po w=0.35 l=2250.4
+xrc_qn y1_i_n vg_q_n vss sky130_fd_pr__res_high_po w=0.35 l=2250.4
+
+* integrating capacitors
+* 0.71 pf at 2.06 ff/um2
+xc1_ip y1_i_n vg_i_p sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56
+xc1_in y1_i_p vg_i_n sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56
+xc1_qp y1_q_n vg_q_p sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56
+xc1_qn y1_q_p vg_q_n sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56
+
+* output compensation
+* sets the loop crossover near 50 mhz, below the folding pole
+xcc_ip y1_i_p vss sky130_fd_pr__cap_mim_m3_1 w=31.15 l=31.15
+xcc_in y1_i_n vss sky130_fd_pr__cap_mim_m3_1 w=31.15 l=31.15
+xcc_qp y1_q_p vss sky130_fd_pr__cap_mim_m3_1 w=31.15 l=31.15
+xcc_qn y1_q_n vss sky130_fd_pr__cap_mim_m3_1 w=31.15 l=31.15
+
+* reset switches across c1
+* lvt devices, because both ends sit at vdd/2 and must still conduct at 1.62 v, -40 c
+xsn_ip y1_i_n reset vg_i_p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp_ip y1_i_n reset_b vg_i_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsn_in y1_i_p reset vg_i_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp_in y1_i_p reset_b vg_i_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsn_qp y1_q_n reset vg_q_p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp_qp y1_q_n reset_b vg_q_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsn_qn y1_q_p reset vg_q_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp_qn y1_q_p reset_b vg_q_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* wire estimates
+cw_y1_i_p y1_i_p vss 5f
+cw_y1_i_n y1_i_n vss 5f
+cw_y1_q_p y1_q_p vss 5f
+cw_y1_q_n y1_q_n vss 5f
+.ends integrator1
