@@ -46,8 +46,6 @@ iprobe_c 0 ctrl_core dc 0 ac {cm_current}
 xota_q vg_q_p vg_q_n y1_q_p y1_q_n vocm ibias2 vdd vss ota
 
 * first integrator network, as in its cell
-* amplifiers
-
 * input resistors
 * 308 kohm at w 0.35: 995 ohm per um of length plus 964 ohm of heads, 108 um2 each for matching
 xrin_ip vin_i_p vg_i_p vss sky130_fd_pr__res_high_po w=0.35 l=308.6
