@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before design work started, by working concrete cases through it and
+recomputing its budgets. A second reading of the plan against the specification added four more
+cases (R1 to R4). Each row gives the failing case, its severity, the fix taken, and the test or run
+of this project that covers it. A row whose covering part is not built yet says so, and the part
+is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With a1·Ts = 0.5, a2·Ts = 0.333 and k1 = 0.5 the ideal peak SQNR fell to 60 to 62 dB at
+       ff_cold (RC 0.73, delay 0.08 Ts), because the loop loses damping as k1·a1/(a1·a2) falls
+       with the RC product. A 0.12 Ts delay alone cost 4 to 5 dB at tt.
+     - high
+     - Coefficients remapped over RC 0.73 to 1.33 and delay 0.08 to 0.17 Ts (a1·Ts near 0.35,
+       k1/(a2·Ts) near 3), with a direct DAC capacitor Cd into the second virtual ground for the
+       delay. ff_cold is the design corner for SQNR and swing.
+     - ``make loop`` (worst ideal peak SQNR and swing over the grid); row sndr_peak on the model
+       (not built yet)
+   * - 2
+     - The first integrator swung 1.1 to 2.6 V differential and the second up to 6 V, against
+       ±0.6 V planned. Clipped at the OTA's range the -6 dBFS SQNR at tt fell from 67 to 50 dB.
+     - high
+     - Swing budgets of ±0.7 V (first) and ±0.8 V (second) over the whole grid. The loop script
+       rescales the integrators to meet them, which a 1-bit quantizer does not notice.
+     - ``make loop``; rows swing_first_integrator and swing_second_integrator of the modulator
+       bench at every corner
+   * - 3
+     - The test mux sat ahead of the retiming flip-flop, so in test mode the logic read back its
+       own alternating DAC bit, never saw a fifth flip and timed out.
+     - high
+     - The retiming flip-flop takes the SR latch alone and gives dout in every mode. The mux
+       follows it and drives only the DAC switches.
+     - test_mode bench at every corner (the logic counts from dout)
+   * - 4
+     - Releasing the first integrator into alternating DACs and then slipping one bit flips the I
+       comparator at once, so the count spanned 1.6 to 1.9 periods and the sign followed the Q
+       DAC's phase. A stuck comparator left both done and timeout low.
+     - high
+     - Flips are ignored for 10 cycles after the slip, the count runs from the next I flip to the
+       fourth after it, and a timeout counter runs from the slip.
+     - test_mode bench at every corner; the logic's own Icarus bench (not built yet)
+   * - 5
+     - A 150 kHz tone in 2048 samples falls on bin 23.63, and Hann leakage capped the measured
+       SNDR at 35 to 43 dB whatever the circuit did.
+     - high
+     - A record of 2080 samples (24 tone cycles) after 520 settling cycles, Hann window, ±2 bins
+       around the tone.
+     - ``tests/test_spectrum.py`` (coherent and non-coherent tones of known SNR); modulator bench
+   * - 6
+     - Two runs of a 1-bit loop diverge within a few cycles, so the in-band SNR of one record
+       scatters by 1 to 3 dB and a 3 dB agreement row would fail often with a perfect model.
+     - high
+     - Both sides use a fit of the shaped-noise law within ±1 MHz of the IF, integrated over the
+       band, and the model's figure is the mean of 16 runs.
+     - estimator in ``measure/spectrum.py`` with its test; row model_agreement (not built yet)
+   * - 7
+     - The 2.5 mS OTA put its unity-gain frequency near 265 MHz, the in-place loop crossed at 140
+       to 160 MHz, and a folding pole at 90 MHz left 18 to 33° of phase margin.
+     - high
+     - A compensation MIM at each OTA output brings the loop crossover to 40 to 60 MHz, and the
+       folding pole is budgeted at three times that crossover.
+     - ota_loops and ota_gain benches at every corner
+   * - 8
+     - The 2600-cycle transient costs about 25 minutes a corner, so a planted fault that reruns it
+       at five corners would break the CI time limit.
+     - medium
+     - The record stays at 2600 cycles, its CPU time is recorded, and faults aim at block benches
+       and the model.
+     - the bias fault aims at bias_startup; CI wall time and transient CPU time in the README
+   * - 9
+     - The power line added up to 4.3 mW, not the 4.9 mW written.
+     - low
+     - Corrected to 4.3 mW.
+     - row power at tt
+   * - R1
+     - The model agreement row cannot see excess in-band noise. At ff_cold a flat floor of
+       -62 dBFS from folded OTA distortion lifts only about 40 of the 320 fitted bins, so a fit of
+       the shaped law alone moves by about 1 dB while the true disagreement is 11 dB.
+     - high
+     - The estimator fits the shaped law plus a flat floor, so an in-band floor is kept in the
+       figure.
+     - ``tests/test_spectrum.py`` (a record with a known in-band floor); row model_agreement
+       (not built yet)
+   * - R2
+     - Splitting the NTF zeros to IF ± 58 kHz needs R·C1 = 23.5 µs, so about 33 MΩ of
+       res_high_po per path. Its distributed capacitance passes almost no current at 100 kHz, so
+       the zeros would stay together.
+     - medium
+     - Zero splitting, if it is needed, uses a T network per path (for example 1 MΩ, 1 MΩ and
+       about 64 kΩ between the differential midpoints), with its noise, loading and area in the
+       budgets and in the first integrator's layout.
+     - not built: the loop has no split zeros yet (listed in ``signoff/pending``)
+   * - R3
+     - With quiet inputs and a few millivolts of OTA offset (multiplied by about 15 at the first
+       integrator's output) the ringing no longer encloses zero. The next Q flip then goes the
+       wrong way and if_negative is set for a positive IF, while the count stays right.
+     - high
+     - The sign is taken from the order of the midpoints of the I and Q low intervals, which an
+       offset does not move.
+     - row test_mode_sign of the test_mode bench, with an input offset of either sign
+   * - R4
+     - Integrating from the fourth bin hides the noise beside DC. With both zeros at 100 kHz
+       bins 0 to 2 hold 32 % of the in-band noise (1.7 dB), and about half at ff_cold.
+     - medium
+     - The window-weighted mean is subtracted before the transform, the band is integrated from
+       0 to +200 kHz, and the offset is reported on its own.
+     - ``tests/test_spectrum.py`` (noise beside DC counts; offset removed and reported)
