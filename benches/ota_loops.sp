@@ -4,12 +4,7 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 vdd_ota vdd_ota 0 {vdd}
-vcm cm_source 0 {vdd/2}
-rcm cm_source vocm 10k
-ibias1 vdd ibias1 20u
-ibias2 vdd ibias2 20u
-ibias3 vdd ibias3 20u
-ibias4 vdd ibias4 20u
+xbias ibias1 ibias2 ibias3 ibias4 vocm vdd vss bias
 vreset reset_source 0 0
 rreset reset_source reset 1k
 vreset_b reset_b_source 0 {vdd}
