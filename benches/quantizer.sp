@@ -58,6 +58,8 @@ tran 20p 900n
 let half = mean(v(vdd_quant))/2
 let period = 76.92e-9
 
+* the larger of a and b is taken as (a + b + abs(a - b))/2, because let has no max
+
 * clock edges
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12
   let found = -1

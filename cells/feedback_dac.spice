@@ -1,14 +1,14 @@
 .subckt feedback_dac d d_b vrefp vrefn outp outn vdd vss
 
-* vrefp passes through the pfet and vrefn through the nfet, since the other half of each gate
-* has under 0.4 v of gate drive at 1.62 v. the pfet is sized so both sides give about 500 ohm.
+* vrefp passes through the pfet and vrefn through the nfet, because the other half of each gate
+* has under 0.4 v of gate drive. the two are sized to match within about 120 ohm at every corner.
 
 * outp to vrefp when d is high
-xpos_hn vrefp d outp vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 500 ohm at vgs 1.3 v (tt and ss_cold), 830 ohm at ss_hot
-xpos_hp vrefp d_b outp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 475 ohm at vsg 1.4 v (tt), 670 ohm at ss_hot; lvt because pfet_01v8 has vth 0.96 v at ss_cold
+xpos_hn vrefp d outp vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ nearly off at vrefp, kept equal to the vrefn switch
+xpos_hp vrefp d_b outp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ on vrefp, about 450 ohm at tt and 640 ohm at ss_hot, lvt because pfet_01v8 has vth 0.96 v at ss_cold (gm/id tables)
 
 * outp to vrefn when d is low
-xpos_ln vrefn d_b outp vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ same gate as xpos_hn
+xpos_ln vrefn d_b outp vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ on vrefn in triode, about 400 ohm at tt and 650 ohm at ss_hot (vth 0.67 v at ss_cold, gm/id tables)
 xpos_lp vrefn d outp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * outn to vrefn when d is high

@@ -1,8 +1,8 @@
 .subckt quantizer inp inn clk clk_late test_bit test_sel dout d d_b vdd vss
 
 * strongarm comparator
-xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2x the pair current at vgs 0.45 v, so the pair sets the gain
-xinp drain_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/id 12 at l 0.15 (tt): 47 ua, 0.56 ms, cgs about 3 ff
+xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ triode at vgs = vdd, about 250 ohm, so the common source sits near 50 mv while integrating
+xinp drain_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/id 8 at l 0.15 (tt) with vgs near 0.8 v while integrating: 94 ua, 0.75 ms, cgs about 3 ff
 xinn drain_n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xinp
 xlatn_n cmp_n cmp_p drain_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration, ft above 40 ghz at gm/id 10
 xlatn_p cmp_p cmp_n drain_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xlatn_n
@@ -14,8 +14,8 @@ xrst_dp drain_p clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15
 xrst_dn drain_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * output buffers
-* the comparator sees only these inverters, whose states match during reset, because the
-* latch's gate loads change with its state and gave a few mv of hysteresis
+* the comparator drives only these inverters, whose states match during reset. the latch's
+* gate loads change with its state, and on the outputs directly they tipped a 1 mv decision.
 xbnp1 set cmp_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit inverter, equal loads on both outputs
 xbnn1 set cmp_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbnp2 set_b set vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
