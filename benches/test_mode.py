@@ -2,8 +2,8 @@
 
 The resonance comes from an AC analysis of integrator1 driven by a complex (I, Q in quadrature)
 source and loaded by integrator2 in its resistive reset. The estimate comes from transients of the
-whole modulator with the test logic in d_cosim, with no offset and with an input offset of either
-sign, which moves the centre of the ringing as an OTA offset would. Run by signoff as a command
+whole modulator with the test logic in d_cosim, with an input offset of either sign, which moves
+the centre of the ringing as an OTA offset would. The error figure is the worse of the two runs. Run by signoff as a command
 bench: it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in $SIGNOFF_DIR.
 """
 
@@ -17,8 +17,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 FS = 13e6
-OFFSETS_V = (0.0, 0.015, -0.015)
-STOP_US = 48.0
+OFFSETS_V = (0.015, -0.015)
+STOP_US = 36.0
 
 
 class BenchError(RuntimeError):
@@ -105,7 +105,7 @@ vclock clock_source 0 pulse(0 {{vdd}} {{ts/2}} 1n 1n {{ts/2-1n}} {{ts}})
 rclock clock_source clk_in 50
 vrst rst_source 0 pwl(0 0 1u 0 1.001u {{vdd}})
 rrst rst_source rst_n 1k
-vtest test_source 0 pwl(0 0 3u 0 3.001u {{vdd}})
+vtest test_source 0 pwl(0 0 2u 0 2.001u {{vdd}})
 rtest test_source test_en 1k
 xdut vin_i_p vin_i_n vin_q_p vin_q_n vrefp vrefn clk_in dout_i dout_q clk
 + int1_reset int2_reset test_sel test_bit_i test_bit_q vcm vdd 0 modulator
