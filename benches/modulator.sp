@@ -14,14 +14,14 @@ vrefn_source refn 0 {vdd/2-0.5}
 rrefn refn vrefn 20
 
 * complex tone: I = 0.5 cos, Q = 0.5 sin (V differential peak)
-vinip sip 0 sin({vdd/2} {amplitude} {ftone} 0 0 90)
-vinin sin 0 sin({vdd/2} {-amplitude} {ftone} 0 0 90)
-vinqp sqp 0 sin({vdd/2} {amplitude} {ftone} 0 0 0)
-vinqn sqn 0 sin({vdd/2} {-amplitude} {ftone} 0 0 0)
-rinip sip vin_i_p {rsource}
-rinin sin vin_i_n {rsource}
-rinqp sqp vin_q_p {rsource}
-rinqn sqn vin_q_n {rsource}
+vinip source_ip 0 sin({vdd/2} {amplitude} {ftone} 0 0 90)
+vinin source_in 0 sin({vdd/2} {-amplitude} {ftone} 0 0 90)
+vinqp source_qp 0 sin({vdd/2} {amplitude} {ftone} 0 0 0)
+vinqn source_qn 0 sin({vdd/2} {-amplitude} {ftone} 0 0 0)
+rinip source_ip vin_i_p {rsource}
+rinin source_in vin_i_n {rsource}
+rinqp source_qp vin_q_p {rsource}
+rinqn source_qn vin_q_n {rsource}
 
 * 13 MHz clock, rising at mid-cycle so that dout is settled on the sample grid
 vclock clock_source 0 pulse(0 {vdd} {ts/2} 1n 1n {ts/2-1n} {ts})

@@ -52,14 +52,14 @@ vsupply vdd 0 {{vdd}}
 vcm_source cm 0 {{vdd/2}}
 xbias ibias1 ibias2 ibias3 ibias4 vocm vdd 0 bias
 * complex drive: Q lags I by 90 degrees, a positive frequency
-vip sip cm dc 0 ac 0.5 0
-vin sin cm dc 0 ac 0.5 180
-vqp sqp cm dc 0 ac 0.5 -90
-vqn sqn cm dc 0 ac 0.5 90
-rip sip vin_i_p 1k
-rin sin vin_i_n 1k
-rqp sqp vin_q_p 1k
-rqn sqn vin_q_n 1k
+vip source_ip cm dc 0 ac 0.5 0
+vin source_in cm dc 0 ac 0.5 180
+vqp source_qp cm dc 0 ac 0.5 -90
+vqn source_qn cm dc 0 ac 0.5 90
+rip source_ip vin_i_p 1k
+rin source_in vin_i_n 1k
+rqp source_qp vin_q_p 1k
+rqn source_qn vin_q_n 1k
 * dac ends held at the common mode through the switch resistance: the alternating dac of the test has zero mean
 rdip cm dac_i_p 300
 rdin cm dac_i_n 300
