@@ -35,3 +35,60 @@ rotation as the cross-coupling resistor R_C2. The compensation must turn the oth
 (-j·k1·ωc·Y1), so that the zero that Ck1 adds moves from DC to the IF. It was found by deriving
 the I and Q equations again before the first transient. R_S1 now feeds y1_q into the I path with the sign of R2, and
 y1_i into the Q path with the opposite sign.
+
+Late clock delay over corners
+-----------------------------
+
+An inverter chain into a MIM load was tried first for clk_late. Inverter delay into a fixed load
+moves by more than 2:1 between ss_cold and ff_hot, wider than the 6 to 12 ns window of the loop
+delay. The delay now comes from two res_high_po and MIM stages (about 47 kΩ and 98 fF each), one
+rising and one falling at the next inverter, so the switching threshold cancels to first order and
+what is left is the RC corner spread of about 1.83:1.
+
+Threshold inverters at ss_cold
+------------------------------
+
+With standard-Vt devices the inverters that square the RC ramps were very slow at ss_cold, because
+the sum of the nfet and pfet thresholds is about 1.75 V there, above the 1.62 V supply. These
+inverters use lvt devices.
+
+Comparator kick-back through the latch
+--------------------------------------
+
+With the NAND latch straight on the comparator outputs, a 1 mV decision came out wrong at tt. The
+latch's gate load depends on its state, and the imbalance kicked about 3 mV back onto the inputs in
+the wrong direction. Matched inverters now isolate the comparator outputs from the latch.
+
+Feedback DAC switch balance
+---------------------------
+
+Each reference passes mostly through one device of its transmission gate (the pfet for vrefp, the
+nfet for vrefn). The pfet_01v8's 0.96 V threshold at ss_cold left too little drive, so the pfet is
+lvt at L 0.35 µm and the nfet width was set to match it. The worst switch went from 826 to 652 Ω at
+ss_hot.
+
+Bias start-up when hot
+----------------------
+
+Below threshold the beta multiplier's loop gain is its mirror ratio (4), so its zero-current state
+is unstable when leakage is high. With the start-up circuit disconnected it still starts at ss_hot
+(3.4 µs) and ff_hot, so the start-up circuit matters at tt and at cold, and the planted start-up
+fault is caught at those corners. An early check of the zero-current state was run at t = 0 of the
+supply ramp, where VDD is 0 V, and proved nothing. It was repeated with a DC supply.
+
+Logic bench on Icarus 13
+------------------------
+
+``$isunknown`` on a concatenation always returns 1 in Icarus 13, so the reset check failed on
+known outputs. The bench reduces the outputs with XOR and tests the result for X instead.
+
+Event-driven logic in the transient
+-----------------------------------
+
+With the test logic in d_cosim the modulator transient took about three times the CPU time of the
+analog circuit alone. Runs with a single idle event-driven instance (a digital source into a
+buffer, no bridge events) showed the same slowdown, so it comes from ngspice's handling of any
+event-driven instance and not from the logic or its events. A tolerance of reltol = 1e-4 had been
+set for every run, and made the transient a further three times slower. The benches use ngspice's
+default tolerances, and the test-mode bench runs two transients (one with each offset sign) in
+place of three.
