@@ -40,10 +40,11 @@ def ngspice(folder, name, body):
 
 
 def value(log, name):
-    match = re.search(rf"(?m)^{name}\s*=\s*([-+0-9.eE]+)", log)
-    if not match:
-        raise BenchError(f"no value of {name} in the log")
-    return float(match[1])
+    match = re.search(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log)
+    try:
+        return float(match[1])
+    except (TypeError, ValueError):
+        raise BenchError(f"no value of {name} in the log") from None
 
 
 AC_BODY = """
@@ -118,16 +119,26 @@ xlogic clk rst_n test_en dout_i dout_q int1_reset int2_reset test_sel test_bit_i
 """
 
 
-def resonance(folder):
-    ngspice(folder, "resonance", AC_BODY.format(vdd=os.environ["SIGNOFF_VDD"]))
-    data = np.loadtxt(folder / "resonance.txt", ndmin=2)
-    freqs, magnitude = data[:, 0], data[:, 1]
+def peak_frequency(freqs, magnitude):
+    """Frequency of the largest value, refined by a parabola through the log of its neighbours."""
+    freqs, magnitude = np.asarray(freqs, float), np.asarray(magnitude, float)
+    if freqs.size < 3 or freqs.shape != magnitude.shape or not np.all(np.isfinite(magnitude)) or np.any(magnitude <= 0):
+        raise BenchError("the resonance sweep is empty, garbled or not positive")
     peak = int(np.argmax(magnitude))
     if peak in (0, len(freqs) - 1):
         raise BenchError(f"integrator1's response peaks at the edge of the sweep ({freqs[peak]:.0f} Hz)")
     left, middle, right = np.log(magnitude[peak - 1:peak + 2])
     shift = 0.5 * (left - right) / (left - 2 * middle + right)
-    return freqs[peak] + shift * (freqs[1] - freqs[0])
+    return freqs[peak] + shift * (freqs[peak + 1] - freqs[peak])
+
+
+def resonance(folder):
+    ngspice(folder, "resonance", AC_BODY.format(vdd=os.environ["SIGNOFF_VDD"]))
+    try:
+        data = np.loadtxt(folder / "resonance.txt", ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"can't read the resonance sweep: {error}") from None
+    return peak_frequency(data[:, 0], data[:, 1])
 
 
 def logic_include(folder):
@@ -142,17 +153,46 @@ def logic_include(folder):
     return re.sub(r'sim_args\s*=\s*\[\s*"[^"]*"', 'sim_args=["./test_mode.vvp"', text)
 
 
-def estimate(folder, offset):
-    bits = [f"count{k}" for k in range(9)] + ["if_negative", "done", "timeout"]
-    measures = "\n".join(f".meas tran {name}_level find v({name}) at={STOP_US - 0.05}u" for name in bits)
-    body = TRAN_BODY.format(root=ROOT, logic=logic_include(folder), half=offset / 2, minus_half=-offset / 2,
-                            stop=STOP_US, measures=measures)
-    name = f"test_mode_{'zero' if offset == 0 else ('plus' if offset > 0 else 'minus')}"
-    log = ngspice(folder, name, body)
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    level = {bit: value(log, f"{bit}_level") > vdd / 2 for bit in bits}
+BITS = [f"count{k}" for k in range(9)] + ["if_negative", "done", "timeout"]
+
+
+def decode(log, vdd):
+    """count (count0 is the least significant bit), if_negative, done and timeout from the levels at the end."""
+    level = {bit: value(log, f"{bit}_level") > vdd / 2 for bit in BITS}
     count = sum(1 << k for k in range(9) if level[f"count{k}"])
     return count, level["if_negative"], level["done"], level["timeout"]
+
+
+def estimate(folder, offset):
+    measures = "\n".join(f".meas tran {name}_level find v({name}) at={STOP_US - 0.05}u" for name in BITS)
+    body = TRAN_BODY.format(root=ROOT, logic=logic_include(folder), half=offset / 2, minus_half=-offset / 2,
+                            stop=STOP_US, measures=measures)
+    name = f"test_mode_{'plus' if offset > 0 else 'minus'}"
+    return decode(ngspice(folder, name, body), float(os.environ["SIGNOFF_VDD"]))
+
+
+def if_error_pct(count, f_res, fs=FS):
+    """Error of the estimate f = 2 fs / count (two periods counted) against the resonance, in percent."""
+    if count <= 0 or f_res <= 0:
+        raise BenchError("no count or no resonance")
+    return abs(2 * fs / count - f_res) / f_res * 100
+
+
+def summarise(runs, f_res):
+    """The worst error over the runs, and the runs with a wrong sign or no result.
+
+    runs holds (count, if_negative, done, timeout) of each transient; a run with no result counts
+    as a 100 % error and a sign error.
+    """
+    errors, wrong = [], 0
+    for count, negative, done, timeout in runs:
+        if not done or timeout or count == 0:
+            errors.append(100.0)
+            wrong += 1
+        else:
+            errors.append(if_error_pct(count, f_res))
+            wrong += int(negative)
+    return max(errors), wrong
 
 
 def main():
@@ -160,26 +200,22 @@ def main():
     try:
         f_res = resonance(folder)
         print(f"resonance_khz = {f_res / 1e3:.3f}")
-        errors, wrong_sign, unfinished = [], 0, 0
+        runs = []
         for offset in OFFSETS_V:
             count, negative, done, timeout = estimate(folder, offset)
+            runs.append((count, negative, done, timeout))
             tag = f"{offset * 1e3:+.0f}mv".replace("+", "p").replace("-", "m")
             print(f"count_{tag} = {count}")
             print(f"if_negative_{tag} = {int(negative)}")
             print(f"timeout_{tag} = {int(timeout)}")
-            if not done or timeout or count == 0:
-                unfinished += 1
-                errors.append(100.0)
-                continue
-            f_est = 2 * FS / count
-            print(f"if_estimate_khz_{tag} = {f_est / 1e3:.3f}")
-            errors.append(abs(f_est - f_res) / f_res * 100)
-            wrong_sign += int(negative)
+            if done and count:
+                print(f"if_estimate_khz_{tag} = {2 * FS / count / 1e3:.3f}")
+        error, wrong = summarise(runs, f_res)
     except BenchError as error:
         print(f"error: {error}")
         return 1
-    print(f"if_error_pct = {max(errors):.3f}")
-    print(f"if_sign_errors = {wrong_sign + unfinished}")
+    print(f"if_error_pct = {error:.3f}")
+    print(f"if_sign_errors = {wrong}")
     return 0
 
 
