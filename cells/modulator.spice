@@ -22,4 +22,23 @@ xdac_q d_q d_q_b vrefp vrefn dac_q_p dac_q_n vdd vss feedback_dac
 * reset drivers from the test logic
 xreset1 int1_reset reset1 reset1_b vdd vss logic_buffer
 xreset2 int2_reset reset2 reset2_b vdd vss logic_buffer
+* wire estimates between the blocks
+cw_dac_i_p dac_i_p vss 10f
+cw_dac_i_n dac_i_n vss 10f
+cw_dac_q_p dac_q_p vss 10f
+cw_dac_q_n dac_q_n vss 10f
+cw_y1_i_p y1_i_p vss 10f
+cw_y1_i_n y1_i_n vss 10f
+cw_y1_q_p y1_q_p vss 10f
+cw_y1_q_n y1_q_n vss 10f
+cw_d_i d_i vss 5f
+cw_d_i_b d_i_b vss 5f
+cw_d_q d_q vss 5f
+cw_d_q_b d_q_b vss 5f
+cw_clk clk vss 20f
+cw_clk_late clk_late vss 15f
+cw_reset1 reset1 vss 10f
+cw_reset1_b reset1_b vss 10f
+cw_reset2 reset2 vss 10f
+cw_reset2_b reset2_b vss 10f
 .ends modulator
