@@ -29,14 +29,15 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 check: logic
-	@set -e; for config in signoff/*.toml; do \
+	@status=0; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
-		echo "signoff run $$config"; signoff run $$config; done
+		echo "signoff run $$config"; signoff run $$config || status=1; done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 pending:
 	@echo "open items (signoff/pending):"; cat signoff/pending
 
-test: pytest check pending
+test: pytest check
 
 clean:
 	rm -rf build spec
