@@ -17,8 +17,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 FS = 13e6
-OFFSETS_V = (0.015, -0.015)
-STOP_US = 36.0
+# 6 mV at the input moves the ringing's centre by R_C1/R_in times that, about 38 mV, as 2.6 mV of
+# OTA offset does through 1 + 2 R_C1/R_in; the stop time covers the timeout 511 cycles after the slip
+OFFSETS_V = (0.006, -0.006)
+STOP_US = 43.0
 
 
 class BenchError(RuntimeError):
