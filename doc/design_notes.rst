@@ -85,10 +85,10 @@ known outputs. The bench reduces the outputs with XOR and tests the result for X
 Event-driven logic in the transient
 -----------------------------------
 
-With the test logic in d_cosim the modulator transient took about three times the CPU time of the
-analog circuit alone. Runs with a single idle event-driven instance (a digital source into a
-buffer, no bridge events) showed the same slowdown, so it comes from ngspice's handling of any
-event-driven instance and not from the logic or its events. A tolerance of reltol = 1e-4 had been
+With the test logic in d_cosim the modulator transient took about three times the timepoints of the
+analog circuit alone, and a run with a single idle event-driven instance (a digital source into a
+buffer) was just as slow. The log shows the cause: ngspice reduces trtol from 7 to 1 wherever an
+XSPICE 'A' device is present. The option xtrtol = 7 keeps the usual truncation tolerance, and the
+timepoints fell to those of the analog circuit alone. A tolerance of reltol = 1e-4 had also been
 set for every run, and made the transient a further three times slower. The benches use ngspice's
-default tolerances, and the test-mode bench runs two transients (one with each offset sign) in
-place of three.
+default tolerances.
