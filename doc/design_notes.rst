@@ -92,3 +92,13 @@ XSPICE 'A' device is present. The option xtrtol = 7 keeps the usual truncation t
 timepoints fell to those of the analog circuit alone. A tolerance of reltol = 1e-4 had also been
 set for every run, and made the transient a further three times slower. The benches use ngspice's
 default tolerances.
+
+Retiming flip-flop overwritten by its slave
+-------------------------------------------
+
+In the test-mode transient at tt about one decision in ten reached dout with the wrong sign, while
+the SR latch held the right one. The master's keeper was fed from master_b, which also drove the
+slave's transmission gate. When the gate opened on a slave that held the other value, charge
+sharing pulled master_b towards mid-rail, the keeper inverter followed, and the keeper, already on,
+overwrote the master. The slave now has its own driver from the master node, so the master's
+keeper loop sees only gate loads.
