@@ -93,6 +93,14 @@ timepoints fell to those of the analog circuit alone. A tolerance of reltol = 1e
 set for every run, and made the transient a further three times slower. The benches use ngspice's
 default tolerances.
 
+With xtrtol = 7 alone the test-mode transient at tt counted 132 and 78 cycles in place of about
+260. The saved waveforms showed the retiming flip-flop's master and the comparator's decision
+flipping at clock edges where the inputs gave no reason. The nodes of those latches hold only a few
+femtocoulombs, below the truncation check's default charge floor (chgtol = 10 fC) times trtol, so a
+step that jumped to the other state of a latch was accepted. With chgtol = 1 fC no flip-flop error
+and one comparator decision within 8 mV of zero were left in the same run, for 1.5 times the
+timepoints. The benches run with xtrtol = 7 and chgtol = 1 fC.
+
 Retiming flip-flop overwritten by its slave
 -------------------------------------------
 

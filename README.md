@@ -45,6 +45,32 @@ Solid-State Circuits, 2009, Section II.
 
 RESULTS_TABLE
 
+## Verification
+
+Every block has its own testbench, and the whole modulator runs as transistors with the test logic
+co-simulated in Icarus through ngspice's d_cosim. `signoff run` runs each bench at the five locked
+corners (tt; ss at 1.62 V, -40 °C and 125 °C with resistors and capacitors high; ff at 1.98 V,
+-40 °C and 125 °C with them low).
+
+| bench | what it measures |
+|---|---|
+| `ota_gain` | AC of integrator1 loaded by integrator2: the OTA's gain as output over virtual-ground voltage, DC gain and unity-gain frequency |
+| `ota_loops` | differential and common-mode loop gain of the I-path OTA in its integrator, each loop opened by a Middlebrook probe between the subcircuits |
+| `bias_startup` | supply ramp from 0 V: time from 90 % of VDD to the reference current within 2 % of its final value |
+| `quantizer` | clk_late delay, excess loop delay at both edges, comparator resolution, DAC switch resistance, decisions and the test mux |
+| `test_mode` | AC resonance of integrator1 (complex drive), then two transients of the whole modulator with the test logic, with an input offset of either sign (6 mV, which moves the ringing's centre as 2.6 mV of OTA offset does); prints the worse IF error and the runs with a wrong sign |
+| `modulator` | 2600-cycle transient with a -6 dBFS complex tone at 150 kHz through 1 kΩ sources, 13 MHz clock with 1 ns edges through 50 Ω, references through 20 Ω; SNDR and tone side over 2080 samples, power, peak swing of each integrator |
+| `logic_bench` | the test logic's self-checking bench in Icarus: ±75, ±100 and ±137 kHz, both slip polarities, comparator offsets, DAC ripple, a stuck comparator, reset from unknown |
+
+The spectrum code subtracts the window-weighted mean before a Hann-windowed FFT, integrates the
+complex band from 0 to +200 kHz with ±2 bins left out around the tone, and reports the offset on
+its own. Noise of the clocked circuit is not simulated in the transient (ngspice's devices are silent
+there), and no noise figure is claimed yet.
+
+Two planted faults are run by `signoff run`: a start-up device whose gate is on the node it drives
+(caught by `bias_startup` at the corners where the reference does not start by leakage), and a
+swapped comparison in the test logic's sign rule (caught by `logic_bench`).
+
 ## Set-up
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, the sky130A PDK under
