@@ -43,13 +43,17 @@ module test_mode (
   logic [8:0] elapsed;
 
   // comparator samples and flips
+  // a flip counts only once two samples in a row disagree with the held level, so that a
+  // comparator that dithers near a slow zero crossing adds no flip; every flip then lags by
+  // one sample, which the count and the midpoints cancel
   logic i_last, q_last;
+  logic i_prev, q_prev;
   logic sample_edge, armed;
   logic i_flip, q_flip;
   assign sample_edge = ~elapsed[0];
   assign armed = elapsed > GUARD_CYCLES;
-  assign i_flip = sample_edge && armed && (cmp_i != i_last);
-  assign q_flip = sample_edge && armed && (cmp_q != q_last);
+  assign i_flip = sample_edge && armed && (cmp_i != i_last) && (i_prev != i_last);
+  assign q_flip = sample_edge && armed && (cmp_q != q_last) && (q_prev != q_last);
 
   // period count
   logic [2:0] i_flips;
@@ -88,6 +92,8 @@ module test_mode (
       timeout <= 1'b0;
       i_last <= 1'b0;
       q_last <= 1'b0;
+      i_prev <= 1'b0;
+      q_prev <= 1'b0;
       i_flips <= '0;
       start_time <= '0;
       period_count <= '0;
@@ -165,8 +171,14 @@ module test_mode (
           dac_i <= ~dac_i;
           elapsed <= elapsed + 9'd1;
           if (sample_edge) begin
-            i_last <= cmp_i;
-            q_last <= cmp_q;
+            i_prev <= cmp_i;
+            q_prev <= cmp_q;
+            if (!armed || i_flip) begin
+              i_last <= cmp_i;
+            end
+            if (!armed || q_flip) begin
+              q_last <= cmp_q;
+            end
           end
 
           if (i_flip) begin
