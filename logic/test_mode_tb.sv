@@ -32,6 +32,7 @@ module test_mode_tb;
   real offset_q = 0.0;
   real decay_cycles = 1.0e9;
   real ripple = 0.0;
+  real dither = 0.0;
   bit stuck = 1'b0;
   bit disturb = 1'b1;
 
@@ -43,6 +44,10 @@ module test_mode_tb;
     real level;
     level = $exp(-cycle / decay_cycles) * $cos(angle) - offset;
     level = level + ((cycle % 2 == 0) ? ripple : -ripple);
+    // a comparator that is unsure within +-dither of its threshold answers at random
+    if (level < dither && level > -dither) begin
+      level = (((longint'(cycle) * 64'd2654435761) >> 17) & 1) ? dither : -dither;
+    end
     return level > 0.0;
   endfunction
 
@@ -117,6 +122,7 @@ module test_mode_tb;
                          input real dac_ripple, input bit comparator_stuck, input string label);
     int waited;
     int expected;
+    int slack;
     int entry_resets;
     ring_hz = frequency;
     ring_sign = sign;
@@ -151,13 +157,17 @@ module test_mode_tb;
     end
 
     expected = $rtoi(2.0 * CLOCK_HZ / frequency + 0.5);
+    slack = 2;
     if (comparator_stuck) begin
       check(timeout && !done, {label, ": timeout"});
       check(waited <= 520, {label, ": timeout within 511 cycles of the slip"});
     end else begin
       check(done && !timeout, {label, ": done"});
-      check(count >= expected - 2 && count <= expected + 2, $sformatf(
-            "%s: count within 2 cycles of %0d", label, expected));
+      // a comparator that dithers over about two samples at each crossing can move the
+      // confirmed flips at the two ends of the count by up to two samples against each other
+      slack = (dither > 0.0) ? 6 : 2;
+      check(count >= expected - slack && count <= expected + slack, $sformatf(
+            "%s: count within %0d cycles of %0d", label, slack, expected));
       check(if_negative == (sign < 0.0), {label, ": sign of the if"});
     end
     $display("%s: count %0d (ideal %0d), if_negative %0b, done %0b, timeout %0b", label, count,
@@ -202,6 +212,12 @@ module test_mode_tb;
     measure(100.0e3, -1.0, 1.0, 0.5, -0.5, 1.0e9, 0.0, 1'b0, "offset negative");
     measure(75.0e3, -1.0, 2.0, -0.6, 0.6, 1.0e9, 0.0, 1'b0, "offset 75 kHz negative");
     measure(137.0e3, 1.0, 4.0, 0.6, 0.6, 1.0e9, 0.0, 1'b0, "offset 137 kHz positive");
+
+    // a comparator that dithers near each zero crossing
+    dither = 0.1;
+    measure(100.0e3, 1.0, 0.7, 0.0, 0.0, 1.0e9, 0.0, 1'b0, "dither positive");
+    measure(82.0e3, -1.0, 1.3, 0.1, -0.1, 1.0e9, 0.0, 1'b0, "dither negative");
+    dither = 0.0;
 
     // alternating dac ripple with a decaying ring
     measure(100.0e3, 1.0, 0.7, 0.05, 0.0, 2000.0, 0.1, 1'b0, "ripple positive");
