@@ -110,3 +110,13 @@ slave's transmission gate. When the gate opened on a slave that held the other v
 sharing pulled master_b towards mid-rail, the keeper inverter followed, and the keeper, already on,
 overwrote the master. The slave now has its own driver from the master node, so the master's
 keeper loop sees only gate loads.
+
+Comparator dither in the test count
+-----------------------------------
+
+With the first test logic the transistor test mode counted 154 cycles at ss_cold and 70 at ff_hot
+in place of about 314 and 214, and read the wrong IF sign at ss_cold and ss_hot. The sampled
+comparators dithered for a sample or two near the slow zero crossings of the ringing, and every
+isolated wrong sample added two flips, so four flips spanned one period or less. A flip now counts
+only when two samples in a row disagree with the held level. The logic's own bench has comparators
+that dither near each crossing, which the first logic fails (158 cycles in place of 317).
