@@ -43,51 +43,41 @@ Solid-State Circuits, 2009, Section II.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the transistor schematic with estimated junction and wire loads (nothing is
+drawn yet), at the five locked corners, from the benches named in the next section.
 
-## Verification
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
+|---|---|---|---|---|---|---|---|
+| ota_ugf | ≥ 20 MHz | 127.1 | 90.35 | 96.87 | 170.3 | 176.6 | ota_gain |
+| ota_dc_gain | ≥ 55 dB | 57.34 | 56.21 | 56.96 | 57.43 | 57.99 | ota_gain |
+| ota_pm_differential | ≥ 50° | 80.0 | 79.5 | 81.2 | 79.1 | 80.7 | ota_loops |
+| ota_pm_common_mode | ≥ 50° | 88.9 | 90.6 | 92.0 | 86.4 | 87.5 | ota_loops |
+| bias_startup | ≤ 10 µs | 0 | 0.13 | 0 | 0 | 0 | bias_startup |
+| excess_loop_delay (late edge) | ≤ 0.17 Ts | 0.116 | 0.145 | 0.158 | 0.086 | 0.096 | quantizer |
+| excess_loop_delay (early edge) | ≥ 0.08 Ts | 0.115 | 0.144 | 0.157 | 0.085 | 0.096 | quantizer |
+| quantizer_decisions | all right | yes | yes | yes | yes | yes | quantizer |
+| test_mode_if_error, +6 mV run | ≤ 4 % | 2.45 | 1.38 | 1.36 | not finished | 206 (miss) | test_mode |
+| logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | | | logic_bench (Icarus) |
 
-Every block has its own testbench, and the whole modulator runs as transistors with the test logic
-co-simulated in Icarus through ngspice's d_cosim. `signoff run` runs each bench at the five locked
-corners (tt; ss at 1.62 V, -40 °C and 125 °C with resistors and capacitors high; ff at 1.98 V,
--40 °C and 125 °C with them low).
+The OTA, bias and quantizer figures and the resonance come from the verification run of
+`signoff run` on a clean clone in this session. The test-mode counts come from `signoff sim ...
+test_mode` runs of the same commit's logic and circuits, of which only the transient with +6 mV
+of offset had finished at every corner but ff_cold when this was written. At ff_hot the count is
+70 cycles in place of about 214, so the row is open. The modulator rows (sndr, tone side, power,
+swings) are printed by `signoff run` in CI. Their figures were not available when this was written,
+because no modulator transient had finished in the session.
 
-| bench | what it measures |
-|---|---|
-| `ota_gain` | AC of integrator1 loaded by integrator2: the OTA's gain as output over virtual-ground voltage, DC gain and unity-gain frequency |
-| `ota_loops` | differential and common-mode loop gain of the I-path OTA in its integrator, each loop opened by a Middlebrook probe between the subcircuits |
-| `bias_startup` | supply ramp from 0 V: time from 90 % of VDD to the reference current within 2 % of its final value |
-| `quantizer` | clk_late delay, excess loop delay at both edges, comparator resolution, DAC switch resistance, decisions and the test mux |
-| `test_mode` | AC resonance of integrator1 (complex drive), then two transients of the whole modulator with the test logic, with an input offset of either sign (6 mV, which moves the ringing's centre as 2.6 mV of OTA offset does); prints the worse IF error and the runs with a wrong sign |
-| `modulator` | 2600-cycle transient with a -6 dBFS complex tone at 150 kHz through 1 kΩ sources, 13 MHz clock with 1 ns edges through 50 Ω, references through 20 Ω; SNDR and tone side over 2080 samples, power, peak swing of each integrator |
-| `logic_bench` | the test logic's self-checking bench in Icarus: ±75, ±100 and ±137 kHz, both slip polarities, comparator offsets, DAC ripple, a stuck comparator, reset from unknown |
+Not built yet, and listed in `signoff/pending`: the model with each corner's block parameters (rows
+sndr_peak, image_rejection, dynamic_range and model_agreement), the layout of integrator1, the
+OpenROAD flow of the test logic, and the datasheet. The ideal loop alone (`make loop`, model) gives
+a worst peak SQNR of 66.4 dB over RC 0.73 to 1.33 and excess delay 0.08 to 0.17 Ts, short of the
+67 dB that the loop was planned for.
 
-The spectrum code subtracts the window-weighted mean before a Hann-windowed FFT, integrates the
-complex band from 0 to +200 kHz with ±2 bins left out around the tone, and reports the offset on
-its own. Noise of the clocked circuit is not simulated in the transient (ngspice's devices are silent
-there), and no noise figure is claimed yet.
+## Run time
 
-Two planted faults are run by `signoff run`: a start-up device whose gate is on the node it drives
-(caught by `bias_startup` at the corners where the reference does not start by leakage), and a
-swapped comparison in the test logic's sign rule (caught by `logic_bench`).
-
-## Set-up
-
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, the sky130A PDK under
-`PDK_ROOT`, GNU make, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the
-sign-off command of this machine, which runs every bench at every corner and judges each figure
-against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything failing is on the pending list (`signoff/pending`), which CI prints.
-
-The main job simulates the whole modulator at tt and writes its output spectrum to
-`doc/modulator_spectrum_tt.png`:
-
-    python3 -m pip install -r requirements.txt && make modulator
-
-The tests (pytest, then `signoff run` on each configuration, then the pending list):
-
-    python3 -m pip install -r requirements.txt && make test
-
-Other targets: `make tables` rebuilds the gm/ID and delay tables, `make loop` prints the loop
-coefficients over the RC and delay grid, `make sim BENCH=ota_gain CORNER=ss_cold` runs one bench at
-one corner, and `make logic-bench` runs the test logic's self-checking bench in Icarus.
+The modulator transient is the longest run. With the test logic in d_cosim it needs the options
+xtrtol = 7 and chgtol = 1 fC (see the design notes). In this session's verification run, with
+ten simulations sharing eight cores, the 2600-cycle transient at tt had used 00:40:20 of CPU without
+finishing when the session ended, so its CPU time per clock cycle and the wall time of a whole CI
+run are not known yet. Signoff runs the corners side by side, and CI needs eight cores to stay
+within its two hours. The 30 minutes that CI aims at are not met.
