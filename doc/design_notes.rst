@@ -120,3 +120,11 @@ comparators dithered for a sample or two near the slow zero crossings of the rin
 isolated wrong sample added two flips, so four flips spanned one period or less. A flip now counts
 only when two samples in a row disagree with the held level. The logic's own bench has comparators
 that dither near each crossing, which the first logic fails (158 cycles in place of 317).
+
+First whole-modulator transients
+--------------------------------
+
+The first 2600-cycle transients read an in-band SNDR of 51.9 dB at tt and 38.5 dB at ss_hot, against
+about 68 dB for the ideal loop at -6 dBFS, with the tone on the right side (53.3 and 43.0 dB over its
+mirror). The cause is not analysed yet. The deck's swing measure (a .meas param of nested max)
+evaluated to failed, so the integrator swings of these runs are not known.

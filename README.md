@@ -58,14 +58,20 @@ drawn yet), at the five locked corners, from the benches named in the next secti
 | quantizer_decisions | all right | yes | yes | yes | yes | yes | quantizer |
 | test_mode_if_error, +6 mV run | ≤ 4 % | 2.45 | 1.38 | 1.36 | not finished | 206 (miss) | test_mode |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | | | logic_bench (Icarus) |
+| modulator_sndr_typical | ≥ 60 dB | 51.9 (miss) | | | | | modulator |
+| modulator_stable | ≥ 50 dB | 51.9 | not finished | 38.5 (miss) | not finished | not finished | modulator |
+| modulator_tone_side | ≥ 40 dB | 53.3 | not finished | 43.0 | not finished | not finished | modulator |
+| power | ≤ 6.5 mW | 3.62 | | | | | modulator |
 
 The OTA, bias and quantizer figures and the resonance come from the verification run of
 `signoff run` on a clean clone in this session. The test-mode counts come from `signoff sim ...
 test_mode` runs of the same commit's logic and circuits, of which only the transient with +6 mV
 of offset had finished at every corner but ff_cold when this was written. At ff_hot the count is
-70 cycles in place of about 214, so the row is open. The modulator rows (sndr, tone side, power,
-swings) are printed by `signoff run` in CI. Their figures were not available when this was written,
-because no modulator transient had finished in the session.
+70 cycles in place of about 214, so the row is open. The modulator figures at tt and ss_hot come from the
+same verification run (the output spectrum at tt is `doc/modulator_spectrum_tt.png`). The first
+whole transistor modulator converts the tone on the right side, but its in-band SNDR is 8 dB short
+at tt and 11.5 dB short of the stability row at ss_hot, and the deck's swing measure failed to
+evaluate, so those rows are open.
 
 Not built yet, and listed in `signoff/pending`: the model with each corner's block parameters (rows
 sndr_peak, image_rejection, dynamic_range and model_agreement), the layout of integrator1, the
