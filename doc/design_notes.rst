@@ -126,5 +126,6 @@ First whole-modulator transients
 
 The first 2600-cycle transients read an in-band SNDR of 51.9 dB at tt and 38.5 dB at ss_hot, against
 about 68 dB for the ideal loop at -6 dBFS, with the tone on the right side (53.3 and 43.0 dB over its
-mirror). The cause is not analysed yet. The deck's swing measure (a .meas param of nested max)
-evaluated to failed, so the integrator swings of these runs are not known.
+mirror). The cause is not analysed yet. The deck's swing measures name differential vectors
+(v(xdut.y1_i_p,xdut.y1_i_n)) that the deck does not save, so ngspice reported 'no such vector' and
+the swings of these runs are not known. That error also voids the bench's runs in signoff.

@@ -70,8 +70,10 @@ of offset had finished at every corner but ff_cold when this was written. At ff_
 70 cycles in place of about 214, so the row is open. The modulator figures at tt and ss_hot come from the
 same verification run (the output spectrum at tt is `doc/modulator_spectrum_tt.png`). The first
 whole transistor modulator converts the tone on the right side, but its in-band SNDR is 8 dB short
-at tt and 11.5 dB short of the stability row at ss_hot, and the deck's swing measure failed to
-evaluate, so those rows are open.
+at tt and 11.5 dB short of the stability row at ss_hot. The deck's swing measures name differential
+vectors that it does not save, and ngspice's 'no such vector' error voids the bench's runs in
+signoff, so every modulator row (power included, 3.62 mW in the log) is open until the deck is
+mended.
 
 Not built yet, and listed in `signoff/pending`: the model with each corner's block parameters (rows
 sndr_peak, image_rejection, dynamic_range and model_agreement), the layout of integrator1, the
