@@ -39,22 +39,27 @@ xlogic clk rst_n test_en dout_i dout_q int1_reset int2_reset test_sel test_bit_i
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 if_negative done timeout vdd 0 test_mode_logic
 
 .save v(dout_i) v(dout_q) i(vsupply) i(vrefp_source) i(vrefn_source)
-.save v(xdut.y1_i_p) v(xdut.y1_i_n) v(xdut.y1_q_p) v(xdut.y1_q_n)
-.save v(xdut.y2_i_p) v(xdut.y2_i_n) v(xdut.y2_q_p) v(xdut.y2_q_n)
+
+* differential integrator outputs, probes for the swing measures only
+by1i y1i 0 v=v(xdut.y1_i_p)-v(xdut.y1_i_n)
+by1q y1q 0 v=v(xdut.y1_q_p)-v(xdut.y1_q_n)
+by2i y2i 0 v=v(xdut.y2_i_p)-v(xdut.y2_i_n)
+by2q y2q 0 v=v(xdut.y2_q_p)-v(xdut.y2_q_n)
+.save v(y1i) v(y1q) v(y2i) v(y2q)
 
 .tran {ts} {cycles*ts+ts/4}
 
 .meas tran supply_avg avg i(vsupply) from={520*ts} to={cycles*ts}
 .meas tran refp_avg avg i(vrefp_source) from={520*ts} to={cycles*ts}
 .meas tran refn_avg avg i(vrefn_source) from={520*ts} to={cycles*ts}
-.meas tran y1i_max max v(xdut.y1_i_p,xdut.y1_i_n) from={520*ts} to={cycles*ts}
-.meas tran y1i_min min v(xdut.y1_i_p,xdut.y1_i_n) from={520*ts} to={cycles*ts}
-.meas tran y1q_max max v(xdut.y1_q_p,xdut.y1_q_n) from={520*ts} to={cycles*ts}
-.meas tran y1q_min min v(xdut.y1_q_p,xdut.y1_q_n) from={520*ts} to={cycles*ts}
-.meas tran y2i_max max v(xdut.y2_i_p,xdut.y2_i_n) from={520*ts} to={cycles*ts}
-.meas tran y2i_min min v(xdut.y2_i_p,xdut.y2_i_n) from={520*ts} to={cycles*ts}
-.meas tran y2q_max max v(xdut.y2_q_p,xdut.y2_q_n) from={520*ts} to={cycles*ts}
-.meas tran y2q_min min v(xdut.y2_q_p,xdut.y2_q_n) from={520*ts} to={cycles*ts}
+.meas tran y1i_max max v(y1i) from={520*ts} to={cycles*ts}
+.meas tran y1i_min min v(y1i) from={520*ts} to={cycles*ts}
+.meas tran y1q_max max v(y1q) from={520*ts} to={cycles*ts}
+.meas tran y1q_min min v(y1q) from={520*ts} to={cycles*ts}
+.meas tran y2i_max max v(y2i) from={520*ts} to={cycles*ts}
+.meas tran y2i_min min v(y2i) from={520*ts} to={cycles*ts}
+.meas tran y2q_max max v(y2q) from={520*ts} to={cycles*ts}
+.meas tran y2q_min min v(y2q) from={520*ts} to={cycles*ts}
 .meas tran power_mw param='-1000*(supply_avg*vdd+refp_avg*(vdd/2+0.5)+refn_avg*(vdd/2-0.5))'
 .meas tran swing_y1_v param='max(max(y1i_max,-y1i_min),max(y1q_max,-y1q_min))'
 .meas tran swing_y2_v param='max(max(y2i_max,-y2i_min),max(y2q_max,-y2q_min))'
@@ -63,5 +68,8 @@ xlogic clk rst_n test_en dout_i dout_q int1_reset int2_reset test_sel test_bit_i
 run
 linearize v(dout_i) v(dout_q)
 wrdata bits.txt v(dout_i) v(dout_q)
+* batch mode runs the .tran line again after this block, and d_cosim's Icarus simulation can't
+* be restarted, so leave here
+quit
 .endc
 .end

@@ -126,6 +126,20 @@ First whole-modulator transients
 
 The first 2600-cycle transients read an in-band SNDR of 51.9 dB at tt and 38.5 dB at ss_hot, against
 about 68 dB for the ideal loop at -6 dBFS, with the tone on the right side (53.3 and 43.0 dB over its
-mirror). The cause is not analysed yet. The deck's swing measures name differential vectors
+mirror). The cause is not analysed yet. The deck's swing measures named differential vectors
 (v(xdut.y1_i_p,xdut.y1_i_n)) that the deck does not save, so ngspice reported 'no such vector' and
-the swings of these runs are not known. That error also voids the bench's runs in signoff.
+the swings of these runs are not known. That error also voided the bench's runs in signoff. The
+differential outputs are now formed by behavioural probes in the testbench, which only sense the
+integrator outputs, and the probes' outputs are saved and measured.
+
+Modulator transient run twice
+-----------------------------
+
+In batch mode ngspice runs the deck's .tran line once more after the .control block, whose own
+run command had already done the transient. Every modulator run therefore simulated 2600 cycles
+twice, and the second pass started a d_cosim instance whose Icarus simulation could not be
+restarted ('This VVP simulation has already run and can not be reused'). In one 40-cycle run at tt
+the second pass then hung in the co-simulator's thread handshake with no CPU time, and a run that
+hangs is held until the bench's time limit. This is the likely cause of the CI run that did not
+finish within its two hours. The .control block now ends with quit, and each run does the
+transient once.
