@@ -27,6 +27,15 @@ rinqn source_qn vin_q_n {rsource}
 vclock clock_source 0 pulse(0 {vdd} {ts/2} 1n 1n {ts/2-1n} {ts})
 rclock clock_source clk_in 50
 
+* timestep hints
+* breakpoints every 0.02 Ts from 0.575 to 0.715 Ts, across the window where the retimed decisions
+* switch the DACs at every corner. Without them ngspice placed those edges about 0.45 ns (rms) off
+* their true time, which the loop takes as DAC jitter, a white error at its input.
+vhint_early hint_early 0 pulse(0 1 {0.575*ts} {0.02*ts} {0.02*ts} {0.02*ts} {ts})
+rhint_early hint_early 0 1meg
+vhint_late hint_late 0 pulse(0 1 {0.655*ts} {0.02*ts} {0.02*ts} {0.02*ts} {ts})
+rhint_late hint_late 0 1meg
+
 * control inputs of the test logic
 vrst rst_source 0 pwl(0 0 1u 0 1.001u {vdd})
 rrst rst_source rst_n 1k
@@ -63,6 +72,8 @@ by2q y2q 0 v=v(xdut.y2_q_p)-v(xdut.y2_q_n)
 .meas tran power_mw param='-1000*(supply_avg*vdd+refp_avg*(vdd/2+0.5)+refn_avg*(vdd/2-0.5))'
 .meas tran swing_y1_v param='max(max(y1i_max,-y1i_min),max(y1q_max,-y1q_min))'
 .meas tran swing_y2_v param='max(max(y2i_max,-y2i_min),max(y2q_max,-y2q_min))'
+
+.option klu
 
 .control
 run
