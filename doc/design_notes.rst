@@ -143,3 +143,21 @@ the second pass then hung in the co-simulator's thread handshake with no CPU tim
 hangs is held until the bench's time limit. This is the likely cause of the CI run that did not
 finish within its two hours. The .control block now ends with quit, and each run does the
 transient once.
+
+In-band floor from the timing of the DAC edges
+----------------------------------------------
+
+The first transients with the swing probes fixed still read about 49 dB at tt over a 1040-sample
+record. Out of band their spectrum follows the ideal loop's, but in band it stays flat near
+-65 dBFS per bin where the ideal loop's notch falls below -100 dBFS. A least-squares fit of the
+first integrator's update from one cycle to the next (its state, the two DAC bits and the input)
+left a white residual of 1.3 % of the DAC step, which is the floor seen in band. The DAC edges of
+the retimed decisions came 0.45 ns (rms) apart from cycle to cycle, and a timing error of that size
+on every transition gives about that residual.
+
+The spread is numerical. Tighter truncation control (trtol 2, or reltol 3e-4) doubled the timepoints
+and left it at 0.49 ns in the whole modulator. A clock and quantizer deck without the co-simulated
+logic shows 0.2 ns on clk_late and 0.39 ns on dout at the project's tolerances, and under 2 ps at
+reltol 2e-4. Breakpoints every 0.02 Ts across the window where the DACs switch at any corner bring
+the spread to 0.06 ns and the residual to 0.18 %, for 47 % more timepoints (98 to 144 per cycle).
+The modulator deck carries these breakpoints as sources that drive only a resistor each.
