@@ -28,13 +28,16 @@ vclock clock_source 0 pulse(0 {vdd} {ts/2} 1n 1n {ts/2-1n} {ts})
 rclock clock_source clk_in 50
 
 * timestep hints
-* breakpoints every 0.02 Ts from 0.575 to 0.715 Ts, across the window where the retimed decisions
-* switch the DACs at every corner. Without them ngspice placed those edges about 0.45 ns (rms) off
-* their true time, which the loop takes as DAC jitter, a white error at its input.
-vhint_early hint_early 0 pulse(0 1 {0.575*ts} {0.02*ts} {0.02*ts} {0.02*ts} {ts})
-rhint_early hint_early 0 1meg
-vhint_late hint_late 0 pulse(0 1 {0.655*ts} {0.02*ts} {0.02*ts} {0.02*ts} {ts})
-rhint_late hint_late 0 1meg
+* breakpoints every 0.01 Ts from 0.575 to 0.685 Ts, across the window where clk_late rises and the
+* retimed decisions switch the DACs at every corner. Without them ngspice spans these edges with
+* steps of up to 1 ns, and the DAC edges land about 0.45 ns (rms) off their true time, which the
+* loop takes as DAC jitter, a white error at its input.
+vhint_a hint_a 0 pulse(0 1 {0.575*ts} {0.01*ts} {0.01*ts} {0.01*ts} {ts})
+rhint_a hint_a 0 1meg
+vhint_b hint_b 0 pulse(0 1 {0.615*ts} {0.01*ts} {0.01*ts} {0.01*ts} {ts})
+rhint_b hint_b 0 1meg
+vhint_c hint_c 0 pulse(0 1 {0.655*ts} {0.01*ts} {0.01*ts} {0.01*ts} {ts})
+rhint_c hint_c 0 1meg
 
 * control inputs of the test logic
 vrst rst_source 0 pwl(0 0 1u 0 1.001u {vdd})
