@@ -32,7 +32,11 @@ def ngspice(folder, name, body):
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     deck.write_text(f"* {name}\n{header}\n{netlist}\n{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=3600)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                              timeout=3600)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice did not finish {name} within an hour") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines() if re.search(r"^\s*(Error|ERROR)\b|Timestep too small|aborted", line)]
@@ -116,8 +120,9 @@ xlogic clk rst_n test_en dout_i dout_q int1_reset int2_reset test_sel test_bit_i
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 if_negative done timeout vdd 0 test_mode_logic
 .save v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8)
 .save v(if_negative) v(done) v(timeout) v(dout_i) v(dout_q)
-.tran 10n {stop}u
+.control
 {measures}
+.endc
 """
 
 
@@ -165,10 +170,26 @@ def decode(log, vdd):
     return count, level["if_negative"], level["done"], level["timeout"]
 
 
+def level_measures(vdd):
+    """Control lines that stop the transient 0.1 us after done or timeout rises, and print each output's level."""
+    lines = [f"stop when v(done) > {vdd / 2}", f"stop when v(timeout) > {vdd / 2}", f"tran 10n {STOP_US}u",
+             "delete all",
+             "let last = length(time) - 1",
+             "let read_at = time[last] + 100e-9",
+             f"if read_at lt {STOP_US * 1e-6}",
+             "  stop when time > $&read_at",
+             "  resume",
+             "end",
+             "let last = length(time) - 1"]
+    lines += [f"let {name}_level = v({name})[last]" for name in BITS]
+    lines += ["print " + " ".join(f"{name}_level" for name in BITS), "quit"]
+    return "\n".join(lines)
+
+
 def estimate(folder, offset):
-    measures = "\n".join(f".meas tran {name}_level find v({name}) at={STOP_US - 0.05}u" for name in BITS)
+    measures = level_measures(float(os.environ["SIGNOFF_VDD"]))
     body = TRAN_BODY.format(root=ROOT, logic=logic_include(folder), half=offset / 2, minus_half=-offset / 2,
-                            stop=STOP_US, measures=measures)
+                            measures=measures)
     name = f"test_mode_{'plus' if offset > 0 else 'minus'}"
     return decode(ngspice(folder, name, body), float(os.environ["SIGNOFF_VDD"]))
 

@@ -161,3 +161,25 @@ logic shows 0.2 ns on clk_late and 0.39 ns on dout at the project's tolerances, 
 reltol 2e-4. Breakpoints every 0.02 Ts across the window where the DACs switch at any corner bring
 the spread to 0.06 ns and the residual to 0.18 %, for 47 % more timepoints (98 to 144 per cycle).
 The modulator deck carries these breakpoints as sources that drive only a resistor each.
+
+Retiming slave latch flipped at clk_late's falling edge
+-------------------------------------------------------
+
+At ff_hot the test-mode transient with +6 mV of offset counted 70 cycles in place of about 214.
+After the release 73 of 521 I decisions and 69 of 521 Q decisions reached dout with the wrong sign,
+some with 0.38 V at the comparator input, while the SR latch held the right one. Each error was made
+by the slave latch of the retiming flip-flop at the falling edge of clk_late, where it should hold.
+clk_late fell in two steps of 0.9 and 0.6 ns, and within the second step the slave node fell from
+1.97 to 0.16 V while latch_q stayed low, and then alternated in sign from one timepoint to the
+next, which is the ringing of trapezoidal integration over too long a step. The edge itself lasts
+about 0.15 ns. With a 0.1 ns maximum step the slave moved by at most 0.12 V and no decision was
+wrong, so the error is numerical. In the modulator transient the same flips showed at ff_hot as DAC
+edges half a cycle early (2 in 160 cycles with breakpoints at the rising edge only).
+
+Gear's method cured the flips in the test-mode transient but more than doubled its CPU time, and
+ff_cold no longer finished within an hour. The clock cell now ends clk_late's high phase with clk's
+falling edge (a NAND in place of the second sharpening inverter), so the slave closes on a sharp
+edge of the input clock, where the source's own breakpoints keep the steps short, and the master
+opens while the comparator resets and the SR latch holds. The rising edge, and with it the loop
+delay, is unchanged (0.085 to 0.157 Ts in the quantizer bench). In the modulator at ff_hot over 160
+cycles no DAC edge then fell outside the switching window.
