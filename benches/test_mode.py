@@ -120,6 +120,9 @@ xlogic clk rst_n test_en dout_i dout_q int1_reset int2_reset test_sel test_bit_i
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 if_negative done timeout vdd 0 test_mode_logic
 .save v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8)
 .save v(if_negative) v(done) v(timeout) v(dout_i) v(dout_q)
+* gear integration: trapezoidal steps across the retiming flip-flop's clock edges put its latches
+* in the wrong state at the fast corners, which finer steps never showed
+.option method=gear
 .control
 {measures}
 .endc
