@@ -3,6 +3,9 @@ BENCH ?= modulator
 CORNER ?= tt
 PYTHON ?= python3
 MAIN_OUT := build/main
+# ten runs at once on eight cores, so that the five modulator and five test-mode transients start
+# together rather than two of them waiting for a whole run
+SIGNOFF_JOBS ?= 10
 
 .PHONY: all tables loop logic sim modulator test pytest check pending clean
 
@@ -31,7 +34,7 @@ pytest:
 check: logic
 	@status=0; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
-		echo "signoff run $$config"; signoff run $$config || status=1; done; \
+		echo "signoff run $$config -j $(SIGNOFF_JOBS)"; signoff run $$config -j $(SIGNOFF_JOBS) || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 pending:
