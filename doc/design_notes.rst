@@ -183,3 +183,10 @@ edge of the input clock, where the source's own breakpoints keep the steps short
 opens while the comparator resets and the SR latch holds. The rising edge, and with it the loop
 delay, is unchanged (0.085 to 0.157 Ts in the quantizer bench). In the modulator at ff_hot over 160
 cycles no DAC edge then fell outside the switching window.
+
+The test-mode transient at ff_hot with the new clock and trapezoidal steps still counted wrongly
+(104 cycles), and with breakpoints at the rising edge as well it counted 212 but read the IF as
+negative. It is therefore integrated with Gear's method, and each run now stops 0.1 µs after done
+or timeout rises, about 25 µs into the run at tt and 15 µs at the fast corners, in place of the
+full 43 µs. With Gear the +6 mV runs counted 212 at ff_hot (1.10 %) and 196 at ff_cold (0.23 %),
+both with the right sign.
