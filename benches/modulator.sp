@@ -1,6 +1,5 @@
 modulator transient, -6 dBFS complex tone at 150 kHz
 .include ../cells/modulator.spice
-.include test_mode_logic.spice
 
 .param fclk=13e6 ts={1/fclk} ftone=150e3 amplitude=0.25 cycles=2600
 .param rsource=1k
@@ -39,16 +38,23 @@ rhint_b hint_b 0 1meg
 vhint_c hint_c 0 pulse(0 1 {0.655*ts} {0.01*ts} {0.01*ts} {0.01*ts} {ts})
 rhint_c hint_c 0 1meg
 
-* control inputs of the test logic
-vrst rst_source 0 pwl(0 0 1u 0 1.001u {vdd})
-rrst rst_source rst_n 1k
-vtest test_source 0 0
-rtest test_source test_en 1k
+* test logic in normal mode
+* the logic holds both integrators in reset until the first clock edge after its reset ends at
+* 1 us, and then holds every output low. those levels are driven here through its 200 ohm output
+* resistance, and the test-mode bench co-simulates the logic itself.
+vint1_reset int1_drive 0 pwl(0 {vdd} {13.5*ts} {vdd} {13.5*ts+1n} 0)
+rint1_reset int1_drive int1_reset 200
+vint2_reset int2_drive 0 pwl(0 {vdd} {13.5*ts} {vdd} {13.5*ts+1n} 0)
+rint2_reset int2_drive int2_reset 200
+vtest_sel test_sel_drive 0 0
+rtest_sel test_sel_drive test_sel 200
+vtest_bit_i test_bit_i_drive 0 0
+rtest_bit_i test_bit_i_drive test_bit_i 200
+vtest_bit_q test_bit_q_drive 0 0
+rtest_bit_q test_bit_q_drive test_bit_q 200
 
 xdut vin_i_p vin_i_n vin_q_p vin_q_n vrefp vrefn clk_in dout_i dout_q clk
 + int1_reset int2_reset test_sel test_bit_i test_bit_q vcm vdd 0 modulator
-xlogic clk rst_n test_en dout_i dout_q int1_reset int2_reset test_sel test_bit_i test_bit_q
-+ count0 count1 count2 count3 count4 count5 count6 count7 count8 if_negative done timeout vdd 0 test_mode_logic
 
 .save v(dout_i) v(dout_q) i(vsupply) i(vrefp_source) i(vrefn_source)
 
@@ -82,8 +88,7 @@ by2q y2q 0 v=v(xdut.y2_q_p)-v(xdut.y2_q_n)
 run
 linearize v(dout_i) v(dout_q)
 wrdata bits.txt v(dout_i) v(dout_q)
-* batch mode runs the .tran line again after this block, and d_cosim's Icarus simulation can't
-* be restarted, so leave here
+* batch mode would run the .tran line again after this block
 quit
 .endc
 .end

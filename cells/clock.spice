@@ -24,14 +24,8 @@ xcap2 ramp2 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * threshold and output buffer
 xshp1 sharp1 ramp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same devices and threshold as the second stage
 xshn1 sharp1 ramp2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* clk_late falls with clk
-* the nand ends clk_late's high phase with clk's falling edge, so that the retiming flip-flop's
-* slave closes on a sharp edge of the input clock rather than on the rc-delayed one
-xshp2 sharp2 sharp1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nand pull-ups, each as the inverter's
-xshp3 sharp2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xshn2 sharp2 sharp1 nand_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x for the series pair
-xshn3 nand_mid clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xshp2 sharp2 sharp1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xshn2 sharp2 sharp1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoutp clk_late sharp2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x unit for two retiming clock buffers and wire, about 15 ff
 xoutn clk_late sharp2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_clk_late clk_late vss 5f $ wire estimate
