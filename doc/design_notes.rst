@@ -176,17 +176,26 @@ about 0.15 ns. With a 0.1 ns maximum step the slave moved by at most 0.12 V and 
 wrong, so the error is numerical. In the modulator transient the same flips showed at ff_hot as DAC
 edges half a cycle early (2 in 160 cycles with breakpoints at the rising edge only).
 
-Gear's method cured the flips in the test-mode transient but more than doubled its CPU time, and
-ff_cold no longer finished within an hour. The clock cell now ends clk_late's high phase with clk's
-falling edge (a NAND in place of the second sharpening inverter), so the slave closes on a sharp
-edge of the input clock, where the source's own breakpoints keep the steps short, and the master
-opens while the comparator resets and the SR latch holds. The rising edge, and with it the loop
-delay, is unchanged (0.085 to 0.157 Ts in the quantizer bench). In the modulator at ff_hot over 160
-cycles no DAC edge then fell outside the switching window.
+A clock cell that ended clk_late's high phase with clk's falling edge (a NAND in place of the second
+sharpening inverter) was tried, so that the slave would close on a sharp edge of the input clock
+where the source's own breakpoints keep the steps short. It removed the flips in the modulator at
+ff_hot and kept the loop delay (0.085 to 0.157 Ts), but at tt the DAC edges still spread by 0.3 ns
+(rms) with the breakpoints of the modulator deck, and its 2600-cycle transient at tt read 40.5 dB. The
+clock cell was returned to the delayed edge alone. In the modulator deck the flips at the fast
+corners remain possible, 2 in 160 cycles at ff_hot with that clock.
 
-The test-mode transient at ff_hot with the new clock and trapezoidal steps still counted wrongly
-(104 cycles), and with breakpoints at the rising edge as well it counted 212 but read the IF as
-negative. It is therefore integrated with Gear's method, and each run now stops 0.1 µs after done
-or timeout rises, about 25 µs into the run at tt and 15 µs at the fast corners, in place of the
-full 43 µs. With Gear the +6 mV runs counted 212 at ff_hot (1.10 %) and 196 at ff_cold (0.23 %),
-both with the right sign.
+The test-mode transient is integrated with Gear's method, which has no trapezoidal ringing and
+spans the edge with steps of 0.03 to 0.21 ns, and each run stops 0.1 µs after done or timeout
+rises, about 25 µs into the run at tt and 15 µs at the fast corners, in place of the full 43 µs.
+With Gear and the present clock, over the full 43 µs, the runs at ff_hot counted 212 and 214
+(1.10 %) with the right sign, and the +6 mV run at tt counted 256 (1.65 %). With Gear, the stop at
+done and the NAND clock they counted 212 and 214 at ff_hot, and 196 at ff_cold (+6 mV run, 0.23 %).
+
+Modulator transient time
+------------------------
+
+With the breakpoints, the 2600-cycle transient took 97 minutes at ff_hot while five modulator and
+up to four test-mode transients shared the eight cores, close to the bench's 110-minute limit and
+the two hours of CI. The co-simulated test logic cost about 20 % of each run, while in normal
+conversion it only holds its outputs low. The modulator deck therefore drives those levels through
+the logic's output resistance, and the test-mode bench alone co-simulates the logic.
