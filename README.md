@@ -44,7 +44,8 @@ Solid-State Circuits, 2009, Section II.
 ## Results
 
 All figures are from the transistor schematic with estimated junction and wire loads (nothing is
-drawn yet), at the five locked corners, from the benches named in the next section.
+drawn yet), from the benches named in the table, run with `signoff sim` or `signoff run`. Where a
+row's deck or cells changed after the run, the table says so.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
@@ -56,24 +57,28 @@ drawn yet), at the five locked corners, from the benches named in the next secti
 | excess_loop_delay (late edge) | ≤ 0.17 Ts | 0.116 | 0.145 | 0.158 | 0.086 | 0.096 | quantizer |
 | excess_loop_delay (early edge) | ≥ 0.08 Ts | 0.115 | 0.144 | 0.157 | 0.085 | 0.096 | quantizer |
 | quantizer_decisions | all right | yes | yes | yes | yes | yes | quantizer |
-| test_mode_if_error, +6 mV run | ≤ 4 % | 2.45 | 1.38 | 1.36 | not finished | 206 (miss) | test_mode |
+| test_mode_if_error | ≤ 4 % | 1.65 (1) | not run (2) | not run (2) | 0.23, +6 mV only (3) | 1.10 (4) | test_mode |
+| test_mode_sign | 0 wrong | 0 (1) | not run | not run | 0, +6 mV only (3) | 0 (4) | test_mode |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | | | logic_bench (Icarus) |
-| modulator_sndr_typical | ≥ 60 dB | 51.9 (miss) | | | | | modulator |
-| modulator_stable | ≥ 50 dB | 51.9 | not finished | 38.5 (miss) | not finished | not finished | modulator |
-| modulator_tone_side | ≥ 40 dB | 53.3 | not finished | 43.0 | not finished | not finished | modulator |
-| power | ≤ 6.5 mW | 3.62 | | | | | modulator |
+| modulator_sndr_typical | ≥ 60 dB | 40.5 (5) | | | | | modulator |
+| modulator_stable | ≥ 50 dB | 40.5 (5) | stopped | 62.5 (5) | stopped | 59.6 (5) | modulator |
+| modulator_tone_side | ≥ 40 dB | 46.2 (5) | stopped | 50.7 (5) | stopped | 44.8 (5) | modulator |
+| power | ≤ 6.5 mW | 3.62 (5) | | | | | modulator |
+| swing_first_integrator | ≤ 0.7 V | 0.48 (5) | stopped | 0.33 (5) | stopped | 0.99 (5) | modulator |
+| swing_second_integrator | ≤ 0.8 V | 0.40 (5) | stopped | 0.28 (5) | stopped | 1.17 (5) | modulator |
 
-The OTA, bias and quantizer figures and the resonance come from the verification run of
-`signoff run` on a clean clone in this session. The test-mode counts come from `signoff sim ...
-test_mode` runs of the same commit's logic and circuits, of which only the transient with +6 mV
-of offset had finished at every corner but ff_cold when this was written. At ff_hot the count is
-70 cycles in place of about 214, so the row is open. The modulator figures at tt and ss_hot come from the
-same verification run (the output spectrum at tt is `doc/modulator_spectrum_tt.png`). The first
-whole transistor modulator converts the tone on the right side, but its in-band SNDR is 8 dB short
-at tt and 11.5 dB short of the stability row at ss_hot. The deck's swing measures name differential
-vectors that it does not save, and ngspice's 'no such vector' error voids the bench's runs in
-signoff, so every modulator row (power included, 3.62 mW in the log) is open until the deck is
-mended.
+The OTA, bias and quantizer figures come from the last whole `signoff run` on a clean clone, whose
+cells these benches use unchanged. The test-mode and modulator figures come from `signoff sim`
+runs of single benches:
+
+1. Trapezoidal integration, stopped at done; both offset runs counted 256 and 258. The bench now
+   uses Gear's method, with which the +6 mV run counted 256 over the full 43 µs.
+2. The last figures of these corners are from the first test logic and trapezoidal integration
+   (1.38 and 1.36 %, +6 mV runs).
+3. Gear's method with the NAND-gated clk_late that has since been removed (see the design notes).
+4. Gear's method with the present clock, both offset runs over the full 43 µs (212 and 214).
+5. A modulator deck with the NAND-gated clk_late and the co-simulated logic, both since changed.
+   The present deck has no whole run at any corner yet.
 
 Not built yet, and listed in `signoff/pending`: the model with each corner's block parameters (rows
 sndr_peak, image_rejection, dynamic_range and model_agreement), the layout of integrator1, the
@@ -83,9 +88,11 @@ a worst peak SQNR of 66.4 dB over RC 0.73 to 1.33 and excess delay 0.08 to 0.17 
 
 ## Run time
 
-The modulator transient is the longest run. With the test logic in d_cosim it needs the options
-xtrtol = 7 and chgtol = 1 fC (see the design notes). In this session's verification run, with
-ten simulations sharing eight cores, the 2600-cycle transient at tt had used 00:40:20 of CPU without
-finishing when the session ended, so its CPU time per clock cycle and the wall time of a whole CI
-run are not known yet. Signoff runs the corners side by side, and CI needs eight cores to stay
-within its two hours. The 30 minutes that CI aims at are not met.
+The modulator transient is the longest run. Its deck places ngspice breakpoints every 0.01 Ts
+across the DAC switching window, which the accuracy of the DAC edges needs (see the design notes),
+at about 40 % more timepoints. With five modulator and up to four test-mode transients sharing the
+eight cores, the 2600-cycle transient of the previous deck took 97 minutes of wall time at ff_hot,
+with the test logic co-simulated. The present deck drives the logic's normal-mode levels instead,
+which saved about 20 % in a short run. A whole CI run of the present commit has not been timed, and
+the 30 minutes that CI aims at are not met. `make check` runs signoff with ten jobs, so that the
+ten long transients start together.
