@@ -71,8 +71,9 @@ The OTA, bias and quantizer figures come from the last whole `signoff run` on a 
 cells these benches use unchanged. The test-mode and modulator figures come from `signoff sim`
 runs of single benches:
 
-1. Trapezoidal integration, stopped at done; both offset runs counted 256 and 258. The bench now
-   uses Gear's method, with which the +6 mV run counted 256 over the full 43 µs.
+1. Trapezoidal integration with the NAND-gated clk_late that has since been removed, stopped at
+   done; the offset runs counted 256 and 258. With Gear's method and the present clock the +6 mV
+   run counted 256 over the full 43 µs.
 2. The last figures of these corners are from the first test logic and trapezoidal integration
    (1.38 and 1.36 %, +6 mV runs).
 3. Gear's method with the NAND-gated clk_late that has since been removed (see the design notes).
