@@ -26,17 +26,11 @@ rinqn source_qn vin_q_n {rsource}
 vclock clock_source 0 pulse(0 {vdd} {ts/2} 1n 1n {ts/2-1n} {ts})
 rclock clock_source clk_in 50
 
-* timestep hints
-* breakpoints every 0.01 Ts from 0.575 to 0.685 Ts, across the window where clk_late rises and the
-* retimed decisions switch the DACs at every corner. Without them ngspice spans these edges with
-* steps of up to 1 ns, and the DAC edges land about 0.45 ns (rms) off their true time, which the
-* loop takes as DAC jitter, a white error at its input.
-vhint_a hint_a 0 pulse(0 1 {0.575*ts} {0.01*ts} {0.01*ts} {0.01*ts} {ts})
-rhint_a hint_a 0 1meg
-vhint_b hint_b 0 pulse(0 1 {0.615*ts} {0.01*ts} {0.01*ts} {0.01*ts} {ts})
-rhint_b hint_b 0 1meg
-vhint_c hint_c 0 pulse(0 1 {0.655*ts} {0.01*ts} {0.01*ts} {0.01*ts} {ts})
-rhint_c hint_c 0 1meg
+* no timestep hints. ngspice spans the DAC edges with steps of up to 1 ns, and they land about
+* 0.45 ns (rms) off their true time, which the loop takes as a white error at its input (an
+* estimated SNDR cap of about 50 dB). Breakpoints every 0.01 Ts across the DAC window cut that to
+* 0.06 ns in a 240-cycle run, but the 2600-cycle transient then took about 95 minutes of CPU a
+* corner, which CI can't hold at five corners beside the test mode; see the design notes.
 
 * test logic in normal mode
 * the logic holds both integrators in reset until the first clock edge after its reset ends at

@@ -11,6 +11,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -33,10 +34,9 @@ def ngspice(folder, name, body):
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     deck.write_text(f"* {name}\n{header}\n{netlist}\n{body}\n.end\n")
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=3600)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice did not finish {name} within an hour") from None
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    except OSError as error:
+        raise BenchError(f"can't start ngspice for {name}: {error}") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines() if re.search(r"^\s*(Error|ERROR)\b|Timestep too small|aborted", line)]
@@ -189,9 +189,9 @@ def level_measures(vdd):
     return "\n".join(lines)
 
 
-def estimate(folder, offset):
+def estimate(folder, offset, logic):
     measures = level_measures(float(os.environ["SIGNOFF_VDD"]))
-    body = TRAN_BODY.format(root=ROOT, logic=logic_include(folder), half=offset / 2, minus_half=-offset / 2,
+    body = TRAN_BODY.format(root=ROOT, logic=logic, half=offset / 2, minus_half=-offset / 2,
                             measures=measures)
     name = f"test_mode_{'plus' if offset > 0 else 'minus'}"
     return decode(ngspice(folder, name, body), float(os.environ["SIGNOFF_VDD"]))
@@ -226,9 +226,13 @@ def main():
     try:
         f_res = resonance(folder)
         print(f"resonance_khz = {f_res / 1e3:.3f}")
+        # the two offset runs are separate ngspice processes of one thread each, run side by side;
+        # each stops at done or at the logic's timeout, a count of clock cycles
+        logic = logic_include(folder)
+        with ThreadPoolExecutor(max_workers=len(OFFSETS_V)) as pool:
+            results = list(pool.map(lambda offset: estimate(folder, offset, logic), OFFSETS_V))
         runs = []
-        for offset in OFFSETS_V:
-            count, negative, done, timeout = estimate(folder, offset)
+        for offset, (count, negative, done, timeout) in zip(OFFSETS_V, results):
             runs.append((count, negative, done, timeout))
             tag = f"{offset * 1e3:+.0f}mv".replace("+", "p").replace("-", "m")
             print(f"count_{tag} = {count}")

@@ -199,3 +199,24 @@ up to four test-mode transients shared the eight cores, close to the bench's 110
 the two hours of CI. The co-simulated test logic cost about 20 % of each run, while in normal
 conversion it only holds its outputs low. The modulator deck therefore drives those levels through
 the logic's output resistance, and the test-mode bench alone co-simulates the logic.
+
+Modulator at every corner, and CI's time
+----------------------------------------
+
+A whole ``signoff run`` on 2026-12-20 (schematic, the deck with breakpoints and the logic's levels
+driven) gave SNDR 42.4 dB at tt, 38.8 at ss_hot and 33.4 at ff_hot, with power 3.62 mW at tt. At
+tt the in-band error, filtered from the bit streams outside the tone, is not spread evenly: two
+stretches of 104 samples near the middle of the record hold 10 and 15 times the median energy, so
+a few unshaped events, not the white DAC-edge error, set the figure. At ff_hot the spectrum has
+lost its noise shaping, and both integrators swing near 1 V. The suspected cause is the slave latch
+of the retiming flip-flop flipping under trapezoidal integration, as the test mode showed; Gear's
+method removed it there, but the test-mode transient with Gear takes about twice the modulator's
+CPU time a cycle. Not fixed in this issue.
+
+The same run showed that the five modulator transients with breakpoints (about 5,600 s of CPU each)
+and the ten test-mode transients (about 30 to 50 minutes each) need more CPU than eight cores give
+in CI's two hours: the modulator runs passed the bench's 110-minute limit, which the signoff run was
+stopped short of so that they could end. The CI deck therefore drops the breakpoints, and the
+test-mode bench runs its two offset transients side by side instead of one after the other. The
+bench's own one-hour time-out of each ngspice run was removed, so that only signoff's limit
+applies.

@@ -57,29 +57,30 @@ row's deck or cells changed after the run, the table says so.
 | excess_loop_delay (late edge) | ≤ 0.17 Ts | 0.116 | 0.145 | 0.158 | 0.086 | 0.096 | quantizer |
 | excess_loop_delay (early edge) | ≥ 0.08 Ts | 0.115 | 0.144 | 0.157 | 0.085 | 0.096 | quantizer |
 | quantizer_decisions | all right | yes | yes | yes | yes | yes | quantizer |
-| test_mode_if_error | ≤ 4 % | 1.65 (1) | not run (2) | not run (2) | 0.23, +6 mV only (3) | 1.10 (4) | test_mode |
-| test_mode_sign | 0 wrong | 0 (1) | not run | not run | 0, +6 mV only (3) | 0 (4) | test_mode |
+| test_mode_if_error | ≤ 4 % | 1.65 (1) | 1.38 (1) | 1.36 (1) | 1.27 (1) | 1.10 (1) | test_mode |
+| test_mode_sign | 0 wrong | 0 (1) | 0 (1) | 0 (1) | 0 (1) | 0 (1) | test_mode |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | | | logic_bench (Icarus) |
-| modulator_sndr_typical | ≥ 60 dB | 40.5 (5) | | | | | modulator |
-| modulator_stable | ≥ 50 dB | 40.5 (5) | stopped | 62.5 (5) | stopped | 59.6 (5) | modulator |
-| modulator_tone_side | ≥ 40 dB | 46.2 (5) | stopped | 50.7 (5) | stopped | 44.8 (5) | modulator |
-| power | ≤ 6.5 mW | 3.62 (5) | | | | | modulator |
-| swing_first_integrator | ≤ 0.7 V | 0.48 (5) | stopped | 0.33 (5) | stopped | 0.99 (5) | modulator |
-| swing_second_integrator | ≤ 0.8 V | 0.40 (5) | stopped | 0.28 (5) | stopped | 1.17 (5) | modulator |
+| modulator_sndr_typical | ≥ 60 dB | 42.4 (2) | | | | | modulator |
+| modulator_stable | ≥ 50 dB | 42.4 (2) | (3) | 38.8 (2) | (3) | 33.4 (2) | modulator |
+| modulator_tone_side | ≥ 40 dB | 45.6 (2) | (3) | 49.7 (2) | (3) | 33.2 (2) | modulator |
+| power | ≤ 6.5 mW | 3.62 (2) | | | | | modulator |
+| swing_first_integrator | ≤ 0.7 V | 0.50 (2) | (3) | 0.35 (2) | (3) | 0.98 (2) | modulator |
+| swing_second_integrator | ≤ 0.8 V | 0.46 (2) | (3) | 0.33 (2) | (3) | 0.96 (2) | modulator |
 
 The OTA, bias and quantizer figures come from the last whole `signoff run` on a clean clone, whose
-cells these benches use unchanged. The test-mode and modulator figures come from `signoff sim`
-runs of single benches:
+cells these benches use unchanged. The test-mode and modulator figures come from a whole `signoff
+run` in the working copy on 2026-12-20, whose cells are those of this commit:
 
-1. Trapezoidal integration with the NAND-gated clk_late that has since been removed, stopped at
-   done; the offset runs counted 256 and 258. With Gear's method and the present clock the +6 mV
-   run counted 256 over the full 43 µs.
-2. The last figures of these corners are from the first test logic and trapezoidal integration
-   (1.38 and 1.36 %, +6 mV runs).
-3. Gear's method with the NAND-gated clk_late that has since been removed (see the design notes).
-4. Gear's method with the present clock, both offset runs over the full 43 µs (212 and 214).
-5. A modulator deck with the NAND-gated clk_late and the co-simulated logic, both since changed.
-   The present deck has no whole run at any corner yet.
+1. The present test-mode bench, Gear's method, each transient stopped 0.1 µs after done. Counts:
+   tt 256 and 258, ss_cold 310 and 312, ss_hot 338 and 340, ff_cold 194 and 196, ff_hot 212 and
+   214 (+6 and −6 mV of input offset). The offset runs ran one after the other there; they now run
+   side by side, with the same decks.
+2. The modulator deck with timestep breakpoints every 0.01 Ts across the DAC window, which the
+   deck in this commit no longer has (see Run time). The spectrum at tt has an unshaped in-band
+   floor gathered in a stretch of about 200 cycles, and at ff_hot the noise is not shaped; the
+   design notes give the suspected cause, the retiming flip-flop's slave latch under trapezoidal
+   integration.
+3. These runs had not ended when this table was written.
 
 Not built yet, and listed in `signoff/pending`: the model with each corner's block parameters (rows
 sndr_peak, image_rejection, dynamic_range and model_agreement), the layout of integrator1, the
@@ -89,11 +90,13 @@ a worst peak SQNR of 66.4 dB over RC 0.73 to 1.33 and excess delay 0.08 to 0.17 
 
 ## Run time
 
-The modulator transient is the longest run. Its deck places ngspice breakpoints every 0.01 Ts
-across the DAC switching window, which the accuracy of the DAC edges needs (see the design notes),
-at about 40 % more timepoints. With five modulator and up to four test-mode transients sharing the
-eight cores, the 2600-cycle transient of the previous deck took 97 minutes of wall time at ff_hot,
-with the test logic co-simulated. The present deck drives the logic's normal-mode levels instead,
-which saved about 20 % in a short run. A whole CI run of the present commit has not been timed, and
-the 30 minutes that CI aims at are not met. `make check` runs signoff with ten jobs, so that the
-ten long transients start together.
+The modulator transient is the longest run. With timestep breakpoints across the DAC window it took
+5,595 s of CPU at tt for 2,600 cycles, 2.15 s a clock cycle, with ten runs sharing the eight cores
+(about 107 minutes of wall time); the five corners and the test mode together needed more CPU than
+CI's 120 minutes on eight cores hold. The deck in this commit drops the breakpoints, which in a
+short study cut the timepoints from 159 to 98 a cycle, at the cost of DAC-edge accuracy; it has no
+whole timed run yet. The test mode's two offset transients now run side by side, each about 30 to
+50 minutes of CPU with Gear's method. The last CI run on record ended after 6,624 s with signoff
+failing; the tail of its log that was kept does not say which item failed. The 30 minutes that CI
+aims at are not met. `make check` runs signoff with ten jobs, so that the long transients start
+together.
