@@ -215,8 +215,8 @@ CPU time a cycle. Not fixed in this issue.
 
 The same run showed that the five modulator transients with breakpoints (about 5,600 s of CPU each)
 and the ten test-mode transients (about 30 to 50 minutes each) need more CPU than eight cores give
-in CI's two hours: the modulator runs passed the bench's 110-minute limit, which the signoff run was
-stopped short of so that they could end. The CI deck therefore drops the breakpoints, and the
+in CI's two hours: the modulator runs passed the bench's 110-minute limit (the signoff process was
+stopped before that limit, so that its ngspice runs could end and be read). The CI deck therefore drops the breakpoints, and the
 test-mode bench runs its two offset transients side by side instead of one after the other. The
 bench's own one-hour time-out of each ngspice run was removed, so that only signoff's limit
 applies.
