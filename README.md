@@ -44,8 +44,8 @@ Solid-State Circuits, 2009, Section II.
 ## Results
 
 All figures are from the transistor schematic with estimated junction and wire loads (nothing is
-drawn yet), from the benches named in the table, run with `signoff sim` or `signoff run`. Where a
-row's deck or cells changed after the run, the table says so.
+drawn yet), from the whole `signoff run` of a clean-clone CI run of commit 911ce83 on 2026-12-20
+(`.ci/run`, empty HOME), whose cells and benches are those of this commit.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
@@ -58,29 +58,26 @@ row's deck or cells changed after the run, the table says so.
 | excess_loop_delay (early edge) | ≥ 0.08 Ts | 0.115 | 0.144 | 0.157 | 0.085 | 0.096 | quantizer |
 | quantizer_decisions | all right | yes | yes | yes | yes | yes | quantizer |
 | test_mode_if_error | ≤ 4 % | 1.65 (1) | 1.38 (1) | 1.36 (1) | 1.27 (1) | 1.10 (1) | test_mode |
-| test_mode_sign | 0 wrong | 0 (1) | 0 (1) | 0 (1) | 0 (1) | 0 (1) | test_mode |
+| test_mode_sign | 0 wrong | 0 | 0 | 0 | 0 | 0 | test_mode |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | | | logic_bench (Icarus) |
-| modulator_sndr_typical | ≥ 60 dB | 42.4 (2) | | | | | modulator |
-| modulator_stable | ≥ 50 dB | 42.4 (2) | (3) | 38.8 (2) | (3) | 33.4 (2) | modulator |
-| modulator_tone_side | ≥ 40 dB | 45.6 (2) | (3) | 49.7 (2) | (3) | 33.2 (2) | modulator |
-| power | ≤ 6.5 mW | 3.62 (2) | | | | | modulator |
-| swing_first_integrator | ≤ 0.7 V | 0.50 (2) | (3) | 0.35 (2) | (3) | 0.98 (2) | modulator |
-| swing_second_integrator | ≤ 0.8 V | 0.46 (2) | (3) | 0.33 (2) | (3) | 0.96 (2) | modulator |
+| modulator_sndr_typical | ≥ 60 dB | 48.9 (2) | | | | | modulator |
+| modulator_stable | ≥ 50 dB | 48.9 (2) | 26.7 | 33.0 | none (3) | 32.6 | modulator |
+| modulator_tone_side | ≥ 40 dB | 51.6 | 32.2 | 44.5 | none (3) | 36.1 | modulator |
+| power | ≤ 6.5 mW | 3.62 | | | | | modulator |
+| swing_first_integrator | ≤ 0.7 V | 0.73 | 0.60 | 0.39 | none (3) | 0.92 | modulator |
+| swing_second_integrator | ≤ 0.8 V | 0.71 | 0.74 | 0.45 | none (3) | 0.92 | modulator |
 
-The OTA, bias and quantizer figures come from the last whole `signoff run` on a clean clone, whose
-cells these benches use unchanged. The test-mode and modulator figures come from a whole `signoff
-run` in the working copy on 2026-12-20, whose cells are those of this commit:
+1. Gear's method, each transient stopped 0.1 µs after done. Counts: tt 256 and 258, ss_cold 310 and
+   312, ss_hot 338 and 340, ff_cold 194 and 196, ff_hot 212 and 214 (+6 and −6 mV of input offset).
+2. The spectrum, from the same run, is in doc/modulator_spectrum_tt.png. The noise is shaped, with
+   an unshaped in-band error gathered in short stretches of the record. At ss_cold the spectrum is
+   flat, and at ss_hot and ff_hot it is only weakly shaped; the design notes give the suspected
+   cause, the retiming flip-flop's slave latch under trapezoidal integration. A deck with timestep
+   breakpoints across the DAC window (working copy, same day) read 42.4 dB at tt, 38.8 at ss_hot
+   and 33.4 at ff_hot.
+3. The ff_cold transient had not finished at the bench's 110-minute limit, so signoff has no figure.
 
-1. The present test-mode bench, Gear's method, each transient stopped 0.1 µs after done. Counts:
-   tt 256 and 258, ss_cold 310 and 312, ss_hot 338 and 340, ff_cold 194 and 196, ff_hot 212 and
-   214 (+6 and −6 mV of input offset). The offset runs ran one after the other there; they now run
-   side by side, with the same decks.
-2. The modulator deck with timestep breakpoints every 0.01 Ts across the DAC window, which the
-   deck in this commit no longer has (see Run time). The spectrum at tt has an unshaped in-band
-   floor gathered in a stretch of about 200 cycles, and at ff_hot the noise is not shaped; the
-   design notes give the suspected cause, the retiming flip-flop's slave latch under trapezoidal
-   integration.
-3. These runs had not ended when this table was written.
+The modulator rows are not met and are listed in `signoff/pending`, as is every part below.
 
 Not built yet, and listed in `signoff/pending`: the model with each corner's block parameters (rows
 sndr_peak, image_rejection, dynamic_range and model_agreement), the layout of integrator1, the
@@ -90,13 +87,13 @@ a worst peak SQNR of 66.4 dB over RC 0.73 to 1.33 and excess delay 0.08 to 0.17 
 
 ## Run time
 
-The modulator transient is the longest run. With timestep breakpoints across the DAC window it took
-5,595 s of CPU at tt for 2,600 cycles, 2.15 s a clock cycle, with ten runs sharing the eight cores
-(about 107 minutes of wall time); the five corners and the test mode together needed more CPU than
-CI's 120 minutes on eight cores hold. The deck in this commit drops the breakpoints, which in a
-short study cut the timepoints from 159 to 98 a cycle, at the cost of DAC-edge accuracy; it has no
-whole timed run yet. The test mode's two offset transients now run side by side, each about 30 to
-50 minutes of CPU with Gear's method. The last CI run on record ended after 6,624 s with signoff
-failing; the tail of its log that was kept does not say which item failed. The 30 minutes that CI
-aims at are not met. `make check` runs signoff with ten jobs, so that the long transients start
-together.
+The clean-clone CI run of commit 911ce83 took 6,618 s of wall time on eight cores, ending SIGNOFF
+OPEN; signoff runs ten benches at once, and the test mode's two offset transients run side by side,
+so that up to fifteen ngspice runs share the cores. The modulator transient at tt ended after 5,848 s
+of wall time with about 4,030 s of CPU, 1.55 s a clock cycle (its CPU time read 3,697 s 332 s
+before it ended, when it had a core of its own). With a core of its own (seven runs on the eight
+cores), an 80-cycle run of the same deck took 1.23 s of CPU a cycle, set-up included, and 2.5 s
+with Gear's method. The ff_cold transient, the slowest, reached the
+bench's 110-minute limit, which also bounds CI's time below its two hours. A deck with timestep
+breakpoints across the DAC window took 2.15 s of CPU a cycle at tt with ten runs sharing the cores,
+too long for five corners in CI. The 30 minutes that CI aims at are not met.
