@@ -225,9 +225,9 @@ The CI deck without breakpoints, in a clean-clone CI run of commit 911ce83 (sche
 48.9 dB at tt, 26.7 at ss_cold, 33.0 at ss_hot and 32.6 at ff_hot, and ff_cold reached the
 110-minute limit; the run took 6,618 s and ended SIGNOFF OPEN. The tt spectrum is shaped with a
 notch near the IF. The ss_cold spectrum is flat, and the ss_hot and ff_hot spectra are only weakly
-shaped, with swings of 0.4 to 0.9 V, so the loop is not saturated there; a loop that converts but
-loses its shaping points again at errors in the feedback timing, not at the loop filter. Gear's
-method would test that: an 80-cycle run at tt took 2.5 s of CPU a cycle with it against 1.23 s
+shaped, with swings of 0.4 to 0.9 V, so the loop is not saturated there. A loop that converts but
+loses its shaping suggests errors in the feedback timing rather than in the loop filter, which is
+not shown. Gear's method would test that: an 80-cycle run at tt took 2.5 s of CPU a cycle with it against 1.23 s
 with trapezoidal integration, too slow for CI at five corners. Open: the next step is a retiming
 flip-flop whose slave holds under trapezoidal steps, or a one-corner Gear run of 2600 cycles as a
 make target, to tell the circuit from the integration method.
