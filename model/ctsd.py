@@ -2,50 +2,56 @@
 
 States are the complex integrator outputs. With W = Y2 - k1 Y1 + kd D the loop is
 
-    dY1/dt = a1 (X - D) + j wc Y1
+    dY1/dt = a1 (X - D) + j wc Y1 - g Y2
     dW/dt  = a2 Y1 + j wc W + j (1 - c) k1 wc Y1 - j wc kd D
     Y2     = W + k1 Y1 - kd D
 
 where c = 1 with the compensation resistors R_S1 (zeros of the summation moved to the IF) and
-c = 0 without them. The quantizer samples Y2 at each clock edge and the NRZ DAC applies the
-decision tau later. RC error scales a1, a2 and wc alike; k1 and kd are capacitor ratios.
+c = 0 without them. g is the local feedback of the second integrator's output into the first
+integrator of the same path (T network), which splits the NTF zeros to IF +- sqrt(g a2). The
+quantizer samples Y2 at each clock edge and the NRZ DAC applies the decision tau later. RC error
+scales a1, a2, g and wc alike; k1 and kd are capacitor ratios.
 """
 
 import dataclasses
 
 import numpy as np
 from scipy.linalg import expm
+from scipy.optimize import least_squares
+from scipy.signal import butter, lfilter
 
 FS = 13e6
 TS = 1 / FS
 IF_HZ = 100e3
+SPLIT_HZ = 58e3
 
 
 @dataclasses.dataclass(frozen=True)
 class Loop:
-    a1: float = 0.35 / TS
-    a2: float = 0.24 / TS
-    k1: float = 0.71
-    kd: float = 0.03
+    a1: float = 0.2348 / TS
+    a2: float = 0.2281 / TS
+    k1: float = 0.7517
+    kd: float = 0.0861
+    g: float = 0.003452 / TS
     wc: float = 2 * np.pi * IF_HZ
     compensated: bool = True
     rc: float = 1.0
-    delay: float = 0.12 * TS
+    delay: float = 0.513 * TS
 
     def scaled(self, **changes):
         return dataclasses.replace(self, **changes)
 
     @property
     def rates(self):
-        return self.a1 / self.rc, self.a2 / self.rc, self.wc / self.rc
+        return self.a1 / self.rc, self.a2 / self.rc, self.wc / self.rc, self.g / self.rc
 
     def matrices(self):
         """Complex A (2x2) and the input columns for X and D."""
-        a1, a2, wc = self.rates
+        a1, a2, wc, g = self.rates
         c = 1.0 if self.compensated else 0.0
-        a = np.array([[1j * wc, 0], [a2 + 1j * (1 - c) * self.k1 * wc, 1j * wc]], complex)
+        a = np.array([[1j * wc - g * self.k1, -g], [a2 + 1j * (1 - c) * self.k1 * wc, 1j * wc]], complex)
         b_x = np.array([a1, 0], complex)
-        b_d = np.array([-a1, -1j * wc * self.kd], complex)
+        b_d = np.array([-a1 + g * self.kd, -1j * wc * self.kd], complex)
         return a, b_x, b_d
 
     def output(self, state, d):
@@ -60,6 +66,45 @@ def _step(a, b_x, b_d, h):
     return e[:2, :2], e[:2, 2], e[:2, 3]
 
 
+def _delay(loop):
+    return min(max(loop.delay, 1e-15), TS - 1e-15)
+
+
+def _integrate(loop, x_of_t, n, start_state, start_bit, clip):
+    """Clock-edge states, the decisions, and the inputs held over the two parts of each cycle."""
+    a, b_x, b_d = loop.matrices()
+    tau = _delay(loop)
+    (f1, gx1, gd1), (f2, gx2, gd2) = _step(a, b_x, b_d, tau), _step(a, b_x, b_d, TS - tau)
+    times = np.arange(n) * TS
+    x_early = np.asarray(x_of_t(times + tau / 2), complex)
+    x_late = np.asarray(x_of_t(times + tau + (TS - tau) / 2), complex)
+
+    # scalar arithmetic, because numpy calls on 2-vectors dominate the run time
+    p11, p12, p21, p22 = (complex(v) for v in f1.ravel())
+    q11, q12, q21, q22 = (complex(v) for v in f2.ravel())
+    u1, u2, v1, v2 = complex(gx1[0]), complex(gx1[1]), complex(gd1[0]), complex(gd1[1])
+    r1, r2, w1, w2 = complex(gx2[0]), complex(gx2[1]), complex(gd2[0]), complex(gd2[1])
+    k1, kd = loop.k1, loop.kd
+    s1, s2 = complex(start_state[0]), complex(start_state[1])
+    d_old = complex(start_bit)
+    states = np.empty((n, 2), complex)
+    bits = np.empty(n, complex)
+    held = np.empty(n, complex)
+    for k, (xe, xl) in enumerate(zip(x_early.tolist(), x_late.tolist())):
+        states[k] = s1, s2
+        held[k] = d_old
+        y = s2 + k1 * s1 - kd * d_old
+        d_new = complex(1.0 if y.real >= 0 else -1.0, 1.0 if y.imag >= 0 else -1.0)
+        bits[k] = d_new
+        s1, s2 = p11 * s1 + p12 * s2 + u1 * xe + v1 * d_old, p21 * s1 + p22 * s2 + u2 * xe + v2 * d_old
+        s1, s2 = q11 * s1 + q12 * s2 + r1 * xl + w1 * d_new, q21 * s1 + q22 * s2 + r2 * xl + w2 * d_new
+        if clip is not None:
+            s1 = complex(min(max(s1.real, -clip), clip), min(max(s1.imag, -clip), clip))
+            s2 = complex(min(max(s2.real, -clip), clip), min(max(s2.imag, -clip), clip))
+        d_old = d_new
+    return states, bits, held, x_early, x_late
+
+
 def simulate(loop, x_of_t, n, start_state=(0j, 0j), start_bit=1 + 1j, clip=None):
     """Run n clock cycles. x_of_t(t) gives the complex input (array in, array out).
 
@@ -67,31 +112,48 @@ def simulate(loop, x_of_t, n, start_state=(0j, 0j), start_bit=1 + 1j, clip=None)
     The input is held at its value in the middle of each of the two sub-intervals of a cycle.
     clip, if given, limits each integrator's real and imaginary parts (an OTA's linear range).
     """
-    a, b_x, b_d = loop.matrices()
-    tau = min(max(loop.delay, 1e-15), TS - 1e-15)
-    first = _step(a, b_x, b_d, tau)
-    second = _step(a, b_x, b_d, TS - tau)
-    times = np.arange(n) * TS
-    x_early = x_of_t(times + tau / 2)
-    x_late = x_of_t(times + tau + (TS - tau) / 2)
-    state = np.array(start_state, complex)
-    d_old = start_bit
-    bits = np.empty(n, complex)
-    y1 = np.empty(n, complex)
-    y2 = np.empty(n, complex)
-    for k in range(n):
-        y1[k] = state[0]
-        y2[k] = loop.output(state, d_old)
-        d_new = (1.0 if y2[k].real >= 0 else -1.0) + 1j * (1.0 if y2[k].imag >= 0 else -1.0)
-        bits[k] = d_new
-        f, g_x, g_d = first
-        state = f @ state + g_x * x_early[k] + g_d * d_old
-        f, g_x, g_d = second
-        state = f @ state + g_x * x_late[k] + g_d * d_new
-        if clip is not None:
-            state = np.clip(state.real, -clip, clip) + 1j * np.clip(state.imag, -clip, clip)
-        d_old = d_new
+    states, bits, held, _, _ = _integrate(loop, x_of_t, n, start_state, start_bit, clip)
+    y1 = states[:, 0]
+    y2 = states[:, 1] + loop.k1 * y1 - loop.kd * held
     return bits, y1, y2
+
+
+def between_edges(loop, x_of_t, n, substeps=16, start_state=(0j, 0j), start_bit=1 + 1j):
+    """Y1 and Y2 on a grid of points within every cycle, for swings at their true peak.
+
+    Each cycle is cut into about substeps equal parts on either side of the DAC edge, and Y2 is
+    taken on both sides of that edge, where the direct path kd steps it. Column 0 is the clock
+    edge itself. Returns the bits and two (n, points) arrays.
+    """
+    states, bits, held, x_early, x_late = _integrate(loop, x_of_t, n, start_state, start_bit, None)
+    a, b_x, b_d = loop.matrices()
+    tau = _delay(loop)
+    early = max(1, round(substeps * tau / TS))
+    late = max(1, substeps - early)
+    f1, gx1, gd1 = _step(a, b_x, b_d, tau)
+
+    # before the DAC edge, old decision
+    parts = [_step(a, b_x, b_d, tau * m / early) for m in range(early + 1)]
+    y1_columns, y2_columns = [], []
+    for f, gx, gd in parts:
+        s = states @ f.T + np.outer(x_early, gx) + np.outer(held, gd)
+        y1_columns.append(s[:, 0])
+        y2_columns.append(s[:, 1] + loop.k1 * s[:, 0] - loop.kd * held)
+
+    # from the DAC edge to just before the next clock edge, new decision
+    at_edge = states @ f1.T + np.outer(x_early, gx1) + np.outer(held, gd1)
+    for m in range(late):
+        f, gx, gd = _step(a, b_x, b_d, (TS - tau) * m / late)
+        s = at_edge @ f.T + np.outer(x_late, gx) + np.outer(bits, gd)
+        y1_columns.append(s[:, 0])
+        y2_columns.append(s[:, 1] + loop.k1 * s[:, 0] - loop.kd * bits)
+    return bits, np.column_stack(y1_columns), np.column_stack(y2_columns)
+
+
+def peak_swing(values):
+    """Largest |Re| or |Im|, the peak of either path's differential voltage."""
+    values = np.asarray(values)
+    return float(max(np.abs(values.real).max(), np.abs(values.imag).max()))
 
 
 def tone(amplitude, frequency):
@@ -101,7 +163,7 @@ def tone(amplitude, frequency):
 def dt_system(loop):
     """The loop sampled at the clock edges: z[k+1] = A z[k] + B d[k], y2[k] = C z[k], z = (Y1, W, d[k-1])."""
     a, b_x, b_d = loop.matrices()
-    tau = min(max(loop.delay, 1e-15), TS - 1e-15)
+    tau = _delay(loop)
     f1, _, g1 = _step(a, b_x, b_d, tau)
     f2, _, g2 = _step(a, b_x, b_d, TS - tau)
     big_a = np.zeros((3, 3), complex)
@@ -126,6 +188,13 @@ def ntf(loop, f_norm):
     return 1 / (1 + loop_filter(loop, f_norm))
 
 
+def ntf_zeros(loop):
+    """NTF zeros in z (the sampled loop filter's poles), the delay state's pole at the origin left out."""
+    poles = np.linalg.eigvals(dt_system(loop)[0])
+    poles = np.delete(poles, np.argmin(np.abs(poles)))
+    return poles[np.argsort(np.angle(poles))]
+
+
 def impulse(loop, n=16):
     """First n samples of the DT loop filter's impulse response (the bit to -Y2)."""
     big_a, big_b, big_c = dt_system(loop)
@@ -137,53 +206,76 @@ def impulse(loop, n=16):
     return response
 
 
-def target_ntf(h_inf, f0_norm=IF_HZ / FS):
-    """Second-order NTF with both zeros at the IF and a maximally flat highpass denominator
-    whose out-of-band peak is h_inf, rotated from DC to the IF. Returns (zeros, poles) in z."""
-    from scipy.signal import butter
+def target_ntf(h_inf, split_norm=0.0):
+    """Lowpass prototype of a second-order NTF: zeros at +-split_norm (cycles per sample) and a
+    maximally flat highpass denominator whose out-of-band peak is h_inf. Returns (zeros, poles) in z."""
+    zeros = np.exp(2j * np.pi * np.array([-split_norm, split_norm]))
+    numerator = np.real(np.poly(zeros))
+    z = np.exp(1j * np.linspace(0, np.pi, 2048))
 
     def peak(cutoff):
         _, den = butter(2, cutoff, "high")
-        w = np.linspace(0, np.pi, 2048)
-        z = np.exp(1j * w)
-        return np.max(np.abs((1 - 1 / z) ** 2 / (den[0] + den[1] / z + den[2] / z**2)))
+        return np.max(np.abs(np.polyval(numerator, z) / np.polyval(den, z)))
 
     low, high = 1e-4, 0.99
     for _ in range(60):
         middle = (low + high) / 2
         low, high = (middle, high) if peak(middle) < h_inf else (low, middle)
     _, den = butter(2, (low + high) / 2, "high")
-    rotation = np.exp(2j * np.pi * f0_norm)
-    return np.array([rotation, rotation]), np.roots(den) * rotation
+    return zeros, np.roots(den)
 
 
 def dt_impulse(zeros, poles, n=16):
     """Impulse response of L = 1/NTF - 1 = (D - N)/N for the monic NTF N/D."""
     numerator, denominator = np.poly(zeros), np.poly(poles)
-    difference = denominator - numerator
-    response = np.zeros(n, complex)
-    state = np.zeros(n + len(numerator), complex)
-    impulse_in = np.zeros(n, complex)
-    impulse_in[0] = 1
-    for k in range(n):
-        acc = sum(difference[i] * (impulse_in[k - i] if k - i >= 0 else 0) for i in range(len(difference)))
-        acc -= sum(numerator[i] * response[k - i] for i in range(1, len(numerator)) if k - i >= 0)
-        response[k] = acc / numerator[0]
-    del state
-    return response
+    unit = np.zeros(n)
+    unit[0] = 1
+    return lfilter(np.real(denominator - numerator), np.real(numerator), unit)
 
 
-def map_ntf(zeros, poles, delay, a1_ts, samples=12):
-    """Impulse-invariant mapping: the CT products k1 a1, a1 a2 and the direct path kd whose
-    sampled NRZ response, with the given delay, matches the DT loop filter of the NTF."""
+def split_rate(a2, k1, split):
+    """g that puts the prototype's poles, roots of s^2 + g k1 s + g a2, at +-j split rad/s."""
+    discriminant = a2**2 - (k1 * split) ** 2
+    if discriminant < 0:
+        raise ValueError("no real g reaches this split with the given a2 and k1")
+    return 2 * (a2 - np.sqrt(discriminant)) / k1**2
+
+
+def map_ntf(zeros, poles, delay, a1_ts, samples=16):
+    """Impulse-invariant mapping of a lowpass prototype NTF to (a2, k1, kd, g) at the given a1.
+
+    The fit is made on the prototype (wc = 0), where the sampled NRZ response is real. The
+    complex loop is its translation to the IF by R_C and R_S1, which is exact in continuous time.
+    Mapping the rotated DT NTF instead would ask for complex coefficients, because the DAC pulse
+    does not rotate within the cycle. With g = 0 the fit is linear in k1 a1, a1 a2 and kd. The
+    split feedback goes through Y2 = W + k1 Y1, so g also damps the poles by g k1 / 2. g is then
+    tied to a2 and k1 so that the zeros keep their frequency exactly, and the rest is a nonlinear
+    least-squares fit started from the unsplit solution. Returns the loop and the largest error
+    of the fitted impulse response.
+    """
     target = dt_impulse(zeros, poles, samples)
-    basis = []
-    for k1a1, a1a2, kd in ((1.0, 0.0, 0.0), (0.0, 1.0, 0.0), (0.0, 0.0, 1.0)):
-        # unit a1 so that a1 a2 and k1 a1 enter linearly
-        probe = Loop(a1=1 / TS, a2=a1a2 / TS, k1=k1a1, kd=kd, delay=delay)
-        basis.append(impulse(probe, samples))
-    matrix = np.column_stack(basis)
-    solution, *_ = np.linalg.lstsq(np.vstack([matrix.real, matrix.imag]), np.concatenate([target.real, target.imag]), rcond=None)
-    k1a1, a1a2, kd = solution
     a1 = a1_ts / TS
-    return Loop(a1=a1, a2=a1a2 / TS**2 / a1, k1=k1a1 / (a1 * TS), kd=kd, delay=delay), float(np.max(np.abs(matrix @ solution - target)))
+    split = float(np.max(np.abs(np.angle(zeros)))) / TS
+
+    def build(a2_ts, k1, kd):
+        g = split_rate(a2_ts / TS, k1, split) if split > 0 else 0.0
+        return Loop(a1=a1, a2=a2_ts / TS, k1=k1, kd=kd, g=g, delay=delay)
+
+    def response(loop):
+        return impulse(loop.scaled(wc=0.0), samples).real
+
+    units = ((0.0, 1.0, 0.0), (1.0, 0.0, 0.0), (0.0, 0.0, 1.0))
+    basis = [response(Loop(a1=a1, a2=a2_ts / a1_ts / TS, k1=k1 / a1_ts, kd=kd, g=0.0, delay=delay)) for a2_ts, k1, kd in units]
+    (k1a1, a1a2, kd), *_ = np.linalg.lstsq(np.column_stack(basis), target, rcond=None)
+    guess = [a1a2 / a1_ts, k1a1 / a1_ts, kd]
+    if split > 0:
+
+        def residual(x):
+            try:
+                return response(build(*x)) - target
+            except ValueError:
+                return np.full(samples, 1e3)
+
+        guess = least_squares(residual, guess, x_scale="jac", xtol=1e-14, ftol=1e-14).x
+    loop = build(*guess)
+    return loop, float(np.max(np.abs(response(loop) - target)))

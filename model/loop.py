@@ -1,10 +1,9 @@
 """Loop coefficients of the modulator over the RC and excess-delay grid.
 
-Maps second-order NTFs to CT coefficients by the impulse-invariant transform with the excess loop
-delay, adds the starting point of the design review, simulates each candidate over RC 0.73 to 1.33
-and delay 0.08 to 0.17 Ts with and without the compensation resistors R_S1, and picks the one with
-the best worst-case ideal peak SQNR that keeps both integrators within their swing budgets.
-Prints the grid's worst figures and the element values for the cells.
+Second-order NTFs with their zeros split about the IF are mapped to CT coefficients at the nominal
+excess delay, simulated over the grid with and without R_S1, and scaled for the swing budgets at
+the true peak between clock edges. The candidate with the best worst-case ideal peak SQNR is
+printed with its NTF zeros, the element values for the cells and the resistors' thermal noise.
 """
 
 import argparse
@@ -12,6 +11,7 @@ import concurrent.futures
 import dataclasses
 import os
 import sys
+import time
 from pathlib import Path
 
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
@@ -21,21 +21,36 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.spectrum import tone_figures  # noqa: E402
-from model.ctsd import FS, IF_HZ, TS, Loop, map_ntf, simulate, target_ntf, tone  # noqa: E402
+from model.ctsd import (FS, IF_HZ, SPLIT_HZ, TS, Loop, between_edges, map_ntf, ntf, ntf_zeros,  # noqa: E402
+                        peak_swing, simulate, target_ntf, tone)
 
 RC_GRID = (0.73, 0.87, 1.0, 1.16, 1.33)
-DELAY_GRID = (0.08, 0.12, 0.17)
-LEVELS_DBFS = (-12.0, -6.0, -3.0, -1.5)
+DELAY_GRID = (0.45, 0.51, 0.57)
+NOMINAL_DELAY = 0.513
+LEVELS_DBFS = (-12.0, -6.0, -4.5, -3.0, -1.5)
+H_INF = (1.3, 1.4, 1.5, 1.6)
 SWING_LEVEL_DBFS = -3.0
 SWING_Y1 = 0.7
 SWING_Y2 = 0.8
+SWING_MARGIN = 0.97
+SUBSTEPS = 16
 TONE_HZ = 150e3
 SETTLE = 520
-RECORD = 8320
-NOMINAL_DELAY = 0.12
+RECORD = 4160
+RECORDS = 3
+UNBOUNDED = 50.0
 
 C1 = 0.71e-12
 C2 = 0.5e-12
+R_ARM = 1e6
+OHM_PER_UM = 995.0
+HEAD_OHM = 964.0
+WIDTH_UM = 0.35
+
+BAND_HZ = 200e3
+TEMPERATURE = 300.15
+BOLTZMANN = 1.380649e-23
+NOISE_BUDGET_DBFS = -82.0
 
 
 @dataclasses.dataclass
@@ -45,25 +60,35 @@ class GridPoint:
     peak_sqnr_db: float
     swing_y1: float
     swing_y2: float
+    edge_y1: float
+    edge_y2: float
+
+
+def record_sqnr(bits):
+    values = [tone_figures(bits[SETTLE + k * RECORD:SETTLE + (k + 1) * RECORD], TONE_HZ).sndr_db for k in range(RECORDS)]
+    return float(np.mean(values))
 
 
 def run_point(loop, rc, delay):
-    sqnr, swings = [], (0.0, 0.0)
+    point = loop.scaled(rc=rc, delay=delay * TS)
+    length = SETTLE + RECORDS * RECORD
+    sqnr, swings = [], (np.nan,) * 4
     for level in LEVELS_DBFS:
-        point = loop.scaled(rc=rc, delay=delay * TS)
-        bits, y1, y2 = simulate(point, tone(10 ** (level / 20), TONE_HZ), SETTLE + RECORD)
-        bounded = np.all(np.abs(y2) < 50)
-        sqnr.append(tone_figures(bits[SETTLE:], TONE_HZ).sndr_db if bounded else -np.inf)
+        source = tone(10 ** (level / 20), TONE_HZ)
         if level == SWING_LEVEL_DBFS:
-            peak = lambda values: float(max(np.abs(values.real).max(), np.abs(values.imag).max()))
-            swings = (peak(y1[SETTLE:]), peak(y2[SETTLE:]))
+            bits, y1, y2 = between_edges(point, source, length, SUBSTEPS)
+            y1, y2 = y1[SETTLE:], y2[SETTLE:]
+            swings = (peak_swing(y1), peak_swing(y2), peak_swing(y1[:, 0]), peak_swing(y2[:, 0]))
+        else:
+            bits, _, y2 = simulate(point, source, length)
+        bounded = np.all(np.abs(y2) < UNBOUNDED)
+        sqnr.append(record_sqnr(bits) if bounded else -np.inf)
     return GridPoint(rc, delay, float(max(sqnr)), *swings)
 
 
-def sweep(loop, jobs):
+def sweep(loop, pool):
     points = [(rc, delay) for rc in RC_GRID for delay in DELAY_GRID]
-    with concurrent.futures.ProcessPoolExecutor(jobs) as pool:
-        return list(pool.map(run_point, [loop] * len(points), *zip(*points)))
+    return list(pool.map(run_point, [loop] * len(points), *zip(*points)))
 
 
 def worst(grid):
@@ -72,74 +97,187 @@ def worst(grid):
 
 
 def candidates():
-    found = {"review start": Loop(a1=0.35 / TS, a2=0.24 / TS, k1=0.71, kd=0.03)}
-    for h_inf in (1.2, 1.3, 1.4):
-        zeros, poles = target_ntf(h_inf)
-        mapped, error = map_ntf(zeros, poles, NOMINAL_DELAY * TS, a1_ts=0.35)
-        found[f"NTF Hinf {h_inf} (fit error {error:.3f})"] = mapped
+    found = {"unsplit start": (Loop(a1=0.266 / TS, a2=0.193 / TS, k1=0.647, kd=0.090, g=0.0, delay=NOMINAL_DELAY * TS), 0.0)}
+    for h_inf in H_INF:
+        zeros, poles = target_ntf(h_inf, SPLIT_HZ / FS)
+        found[f"split, Hinf {h_inf}"] = map_ntf(zeros, poles, NOMINAL_DELAY * TS, a1_ts=0.3)
     return found
 
 
-def swing_scaled(loop, y1, y2, margin=0.95):
+def swing_scaled(loop, y1, y2, margin=SWING_MARGIN):
     """Rescale the integrators for their swing budgets. A 1-bit quantizer ignores the scale of Y2,
-    and a1 against a2 and k1 only moves Y1, so the noise shaping is unchanged."""
+    and a1 against a2 and k1 only moves Y1, so the noise shaping is unchanged. g carries Y2 back
+    into the first integrator, so it follows Y1's scale over Y2's and g a2 and g k1 stay put."""
     s1 = margin * SWING_Y1 / y1
     s2 = margin * SWING_Y2 / y2
-    return loop.scaled(a1=loop.a1 * s1, a2=loop.a2 / s1 * s2, k1=loop.k1 / s1 * s2, kd=loop.kd * s2)
+    return loop.scaled(a1=loop.a1 * s1, a2=loop.a2 / s1 * s2, k1=loop.k1 / s1 * s2, kd=loop.kd * s2, g=loop.g * s1 / s2)
+
+
+def zero_offsets(loop):
+    """The NTF zeros as (offset from the loop's own IF in Hz, radius), checked against |NTF| there."""
+    zeros = ntf_zeros(loop)
+    frequencies = np.angle(zeros) / (2 * np.pi) * FS
+    depth = np.abs(ntf(loop, frequencies / FS))
+    if np.any(depth > 0.01):
+        raise RuntimeError(f"|NTF| at its own zeros is {depth.max():.3g}")
+    centre = loop.rates[2] / (2 * np.pi)
+    return [(float(f - centre), float(abs(z))) for f, z in zip(frequencies, zeros)]
+
+
+def res_length(ohms):
+    """res_high_po length at w = 0.35 um for a resistance."""
+    return (ohms - HEAD_OHM) / OHM_PER_UM
+
+
+def t_network(r_total, arm=R_ARM):
+    """Shunt Rm between the p and n midpoints for two arms of arm each, with
+    R_T = 2 arm + arm^2 / (Rm / 2)."""
+    if r_total <= 2 * arm:
+        raise ValueError(f"R_T = {r_total:.3g} ohm needs no T network with {arm:.3g} ohm arms")
+    return 2 * arm**2 / (r_total - 2 * arm)
 
 
 def elements(loop):
     r_in = 1 / (loop.a1 * C1)
-    r2 = 1 / (loop.a2 * C2)
     r_c1 = 1 / (loop.wc * C1)
     r_c2 = 1 / (loop.wc * C2)
-    return {
-        "R_in = R_dac": f"{r_in / 1e3:.0f} kohm",
-        "C1": f"{C1 * 1e12:.2f} pF",
-        "R_C1": f"{r_c1 / 1e6:.2f} Mohm",
-        "R2": f"{r2 / 1e3:.0f} kohm",
-        "C2": f"{C2 * 1e12:.2f} pF",
-        "Ck1 = k1 C2": f"{loop.k1 * C2 * 1e15:.0f} fF",
-        "Cd = kd C2": f"{loop.kd * C2 * 1e15:.1f} fF",
-        "R_C2": f"{r_c2 / 1e6:.2f} Mohm",
-        "R_S1 = R_C2 / k1": f"{r_c2 / loop.k1 / 1e6:.2f} Mohm",
+    rows = [
+        ("R_in = R_dac", r_in),
+        ("R2", 1 / (loop.a2 * C2)),
+        ("R_C1", r_c1),
+        ("R_C2", r_c2),
+        ("R_S1 = R_C2 / k1", r_c2 / loop.k1),
+    ]
+    capacitors = [("C1", C1), ("C2", C2), ("Ck1 = k1 C2", loop.k1 * C2), ("Cd = kd C2", loop.kd * C2)]
+    if loop.g > 0:
+        r_total = 1 / (loop.g * C1)
+        rows += [("R_T,eff = 1 / (g C1)", r_total), ("Ra, each arm", R_ARM), ("Rm, midpoint to midpoint", t_network(r_total))]
+    return rows, capacitors
+
+
+def t_network_noise(arm, shunt):
+    """Short-circuit noise current density (A^2/Hz over 4kT) that one side of the T network
+    injects into its virtual ground, with the y2 end at AC ground. shunt is Rm / 2."""
+    share = (1 / arm) / (2 / arm + 1 / shunt)
+    return share**2 / arm + arm / (arm + 1 / (1 / arm + 1 / shunt)) ** 2 + share**2 / shunt
+
+
+def thermal_noise(loop, temperature=TEMPERATURE, band=BAND_HZ, arm=R_ARM):
+    """In-band input-referred thermal noise of the first integrator's resistors in dBFS.
+
+    Full scale is the complex tone of 1.0 V differential peak on each path (power 1 V^2 over the
+    complex record, as in the spectrum code). Each path's differential noise has the one-sided
+    density S, of which half lies at positive and half at negative frequencies, so the complex
+    band 0 to +band holds S band from the two paths together. Returns {source: dBFS}.
+    """
+    four_kt = 4 * BOLTZMANN * temperature
+    r_in = 1 / (loop.a1 * C1)
+    r_c1 = 1 / (loop.wc * C1)
+
+    # both sides of a path, referred to the input through R_in
+    density = {
+        "R_in": 2 * four_kt * r_in,
+        "R_dac": 2 * four_kt * r_in,
+        "R_C1": 2 * four_kt / r_c1 * r_in**2,
     }
+    if loop.g > 0:
+        shunt = t_network(1 / (loop.g * C1), arm) / 2
+        density["T network"] = 2 * four_kt * t_network_noise(arm, shunt) * r_in**2
+    figures = {name: 10 * np.log10(value * band) for name, value in density.items()}
+    figures["total"] = 10 * np.log10(sum(density.values()) * band)
+    return figures
 
 
-def report(name, loop, low, y1, y2):
-    print(f"{name:42s} {'yes' if loop.compensated else 'no':>4s} {loop.a1 * TS:6.3f} {loop.a2 * TS:6.3f} {loop.k1:6.3f} "
-          f"{loop.kd:6.3f} {low:8.1f}  {y1:7.2f} {y2:7.2f}")
+def show_candidate(name, loop, low, y1, y2):
+    print(f"{name:30s} {'yes' if loop.compensated else 'no':>4s} {loop.a1 * TS:6.3f} {loop.a2 * TS:6.3f} {loop.k1:6.3f} "
+          f"{loop.kd:6.3f} {loop.g * TS:8.5f} {low:8.1f} {y1:7.3f} {y2:7.3f}")
+
+
+def show_grid(grid):
+    print(f"  {'RC':>5s} {'delay':>6s} {'SQNR':>6s} {'Y1 peak':>8s} {'Y1 edge':>8s} {'y2 peak':>8s} {'y2 edge':>8s}")
+    for point in grid:
+        print(f"  {point.rc:5.2f} {point.delay:6.2f} {point.peak_sqnr_db:6.1f} {point.swing_y1:8.3f} {point.edge_y1:8.3f} "
+              f"{point.swing_y2:8.3f} {point.edge_y2:8.3f}")
+
+
+def show_zeros(loop):
+    for rc in (RC_GRID[0], 1.0, RC_GRID[-1]):
+        zeros = zero_offsets(loop.scaled(rc=rc))
+        text = ", ".join(f"IF {offset / 1e3:+.2f} kHz (|z| {radius:.5f})" for offset, radius in zeros)
+        print(f"  RC {rc:4.2f}: IF {IF_HZ / rc / 1e3:.1f} kHz, zeros at {text}")
+
+
+def show_elements(loop):
+    resistors, capacitors = elements(loop)
+    print(f"  {'element':28s} {'value':>12s} {'res_high_po l (um)':>19s}")
+    for name, ohms in resistors:
+        # R_T,eff is what the T network stands for, not a drawn resistor
+        length = "" if name.startswith("R_T") else f"{res_length(ohms):.1f}"
+        print(f"  {name:28s} {ohms / 1e3:9.1f} kΩ {length:>19s}")
+    for name, farads in capacitors:
+        print(f"  {name:28s} {farads * 1e15:9.1f} fF")
+    if loop.g > 0:
+        print("  split-zero feedback, crossed on each path: y2_i_n into vg_i_p and y2_i_p into vg_i_n,")
+        print("  y2_q_n into vg_q_p and y2_q_p into vg_q_n, each through one T arm, midpoint, second arm")
+    else:
+        print("  no split-zero feedback")
+
+
+def show_noise(loop):
+    figures = thermal_noise(loop)
+    print(f"  {TEMPERATURE - 273.15:.0f} °C, 0 to {BAND_HZ / 1e3:.0f} kHz, full scale 1 V^2 (complex tone of 1.0 V differential peak per path)")
+    for name, value in figures.items():
+        print(f"  {name:12s} {value:7.1f} dBFS")
+    if "T network" in figures:
+        without = 10 * np.log10(sum(10 ** (figures[name] / 10) for name in ("R_in", "R_dac", "R_C1")))
+        print(f"  without the T network {without:.1f} dBFS, so the T network adds {figures['total'] - without:.2f} dB")
+    room = 10 ** (NOISE_BUDGET_DBFS / 10) - 10 ** (figures["total"] / 10)
+    room_text = f"{10 * np.log10(room):.1f} dBFS" if room > 0 else "none"
+    print(f"  left for the OTAs within {NOISE_BUDGET_DBFS:.0f} dBFS: {room_text}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args()
+    start = time.time()
 
-    print(f"fs {FS / 1e6:g} MHz, IF {IF_HZ / 1e3:g} kHz, tone {TONE_HZ / 1e3:g} kHz, record {RECORD} after {SETTLE}")
-    print(f"grid: RC {RC_GRID}, delay {DELAY_GRID} Ts, peak over {LEVELS_DBFS} dBFS, swing at {SWING_LEVEL_DBFS} dBFS")
+    print(f"fs {FS / 1e6:g} MHz, IF {IF_HZ / 1e3:g} kHz, zeros split by ±{SPLIT_HZ / 1e3:g} kHz, tone {TONE_HZ / 1e3:g} kHz")
+    print(f"grid: RC {RC_GRID}, delay {DELAY_GRID} Ts, mapped at {NOMINAL_DELAY} Ts")
+    print(f"peak SQNR over {LEVELS_DBFS} dBFS, each the mean of {RECORDS} records of {RECORD} after {SETTLE}")
+    print(f"swing at {SWING_LEVEL_DBFS} dBFS, true peak on {SUBSTEPS} sub-steps a cycle, budgets Y1 {SWING_Y1} V, y2 {SWING_Y2} V")
     print()
-    print(f"{'candidate':42s} {'R_S1':>4s} {'a1Ts':>6s} {'a2Ts':>6s} {'k1':>6s} {'kd':>6s} {'SQNR min':>9s} {'Y1 max':>7s} {'Y2 max':>7s}")
+    print(f"{'candidate':30s} {'R_S1':>4s} {'a1Ts':>6s} {'a2Ts':>6s} {'k1':>6s} {'kd':>6s} {'gTs':>8s} {'SQNR min':>8s} {'Y1 max':>7s} {'y2 max':>7s}")
     best = None
-    for name, loop in candidates().items():
-        for compensated in (True, False):
-            trial = loop.scaled(compensated=compensated)
-            low, y1, y2 = worst(sweep(trial, args.jobs))
-            report(name, trial, low, y1, y2)
-            if compensated:
-                trial = swing_scaled(trial, y1, y2)
-                low, y1, y2 = worst(sweep(trial, args.jobs))
-                report(name + ", scaled", trial, low, y1, y2)
-                if y1 <= SWING_Y1 and y2 <= SWING_Y2 and (best is None or low > best[1]):
-                    best = (name + ", scaled", low, trial)
+    with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
+        for name, (loop, error) in candidates().items():
+            low, y1, y2 = worst(sweep(loop, pool))
+            show_candidate(f"{name} (fit {error:.1e})", loop, low, y1, y2)
+            if not np.isfinite(low):
+                continue
+            scaled = swing_scaled(loop, y1, y2)
+            grid = sweep(scaled, pool)
+            low, y1, y2 = worst(grid)
+            show_candidate(f"{name}, scaled", scaled, low, y1, y2)
+            show_candidate(f"{name}, scaled", scaled.scaled(compensated=False), *worst(sweep(scaled.scaled(compensated=False), pool)))
+            if y1 <= SWING_Y1 and y2 <= SWING_Y2 and (best is None or low > best[1]):
+                best = (name, low, scaled, grid)
     print()
     if best is None:
         print("no candidate keeps both integrators within their swing budgets")
         return 1
-    name, low, loop = best
-    print(f"chosen: {name}, worst ideal peak SQNR {low:.1f} dB over the grid")
-    for key, value in elements(loop).items():
-        print(f"  {key:18s} {value}")
+
+    name, low, loop, grid = best
+    print(f"chosen: {name}, scaled, worst ideal peak SQNR {low:.1f} dB over the grid (R_S1 in place)")
+    print(f"  a1 Ts {loop.a1 * TS:.4f}, a2 Ts {loop.a2 * TS:.4f}, k1 {loop.k1:.4f}, kd {loop.kd:.4f}, g Ts {loop.g * TS:.5f}")
+    show_grid(grid)
+    print("NTF zeros of the sampled loop at the nominal delay")
+    show_zeros(loop)
+    print("elements per path")
+    show_elements(loop)
+    print("thermal noise, input-referred")
+    show_noise(loop)
+    print(f"run time {time.time() - start:.0f} s with {args.jobs} jobs")
     return 0
 
 
