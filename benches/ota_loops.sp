@@ -42,24 +42,40 @@ xota_q vg_q_p vg_q_n y1_q_p y1_q_n vocm ibias2 vdd vss ota
 
 * first integrator network, as in its cell
 * input resistors
-* 348 kohm at w 0.35 (a1 ts 0.311 from the loop script): 995 ohm per um of length plus 964 ohm of heads, 122 um2 each for matching
-xrin_ip vin_i_p vg_i_p vss sky130_fd_pr__res_high_po w=0.35 l=348.8
-xrin_in vin_i_n vg_i_n vss sky130_fd_pr__res_high_po w=0.35 l=348.8
-xrin_qp vin_q_p vg_q_p vss sky130_fd_pr__res_high_po w=0.35 l=348.8
-xrin_qn vin_q_n vg_q_n vss sky130_fd_pr__res_high_po w=0.35 l=348.8
+* 461 kohm at w 0.35 (a1 ts 0.235 from the loop script)
+xrin_ip vin_i_p vg_i_p vss sky130_fd_pr__res_high_po w=0.35 l=462.8
+xrin_in vin_i_n vg_i_n vss sky130_fd_pr__res_high_po w=0.35 l=462.8
+xrin_qp vin_q_p vg_q_p vss sky130_fd_pr__res_high_po w=0.35 l=462.8
+xrin_qn vin_q_n vg_q_n vss sky130_fd_pr__res_high_po w=0.35 l=462.8
 
 * dac resistors, crossed for subtraction
-xrdac_ip dac_i_p vg_i_n vss sky130_fd_pr__res_high_po w=0.35 l=348.8
-xrdac_in dac_i_n vg_i_p vss sky130_fd_pr__res_high_po w=0.35 l=348.8
-xrdac_qp dac_q_p vg_q_n vss sky130_fd_pr__res_high_po w=0.35 l=348.8
-xrdac_qn dac_q_n vg_q_p vss sky130_fd_pr__res_high_po w=0.35 l=348.8
+xrdac_ip dac_i_p vg_i_n vss sky130_fd_pr__res_high_po w=0.35 l=462.8
+xrdac_in dac_i_n vg_i_p vss sky130_fd_pr__res_high_po w=0.35 l=462.8
+xrdac_qp dac_q_p vg_q_n vss sky130_fd_pr__res_high_po w=0.35 l=462.8
+xrdac_qn dac_q_n vg_q_p vss sky130_fd_pr__res_high_po w=0.35 l=462.8
 
 * cross-coupling, minus q into i and plus i into q
 * 2.24 mohm sets 1/(r c1) to 2 pi 100 khz
-xrc_ip y1_q_p vg_i_n vss sky130_fd_pr__res_high_po w=0.35 l=2250.4
-xrc_in y1_q_n vg_i_p vss sky130_fd_pr__res_high_po w=0.35 l=2250.4
-xrc_qp y1_i_p vg_q_p vss sky130_fd_pr__res_high_po w=0.35 l=2250.4
-xrc_qn y1_i_n vg_q_n vss sky130_fd_pr__res_high_po w=0.35 l=2250.4
+xrc_ip y1_q_p vg_i_n vss sky130_fd_pr__res_high_po w=0.35 l=2251.9
+xrc_in y1_q_n vg_i_p vss sky130_fd_pr__res_high_po w=0.35 l=2251.9
+xrc_qp y1_i_p vg_q_p vss sky130_fd_pr__res_high_po w=0.35 l=2251.9
+xrc_qn y1_i_n vg_q_n vss sky130_fd_pr__res_high_po w=0.35 l=2251.9
+
+* split-zero t networks from the second integrator, switches open
+xrt_ip1 y2_i_n t_i_p vss sky130_fd_pr__res_high_po w=0.35 l=1004.1
+xrt_ip2 t_i_p vg_i_p vss sky130_fd_pr__res_high_po w=0.35 l=1004.1
+xrt_in1 y2_i_p t_i_n vss sky130_fd_pr__res_high_po w=0.35 l=1004.1
+xrt_in2 t_i_n vg_i_n vss sky130_fd_pr__res_high_po w=0.35 l=1004.1
+xrt_i t_i_p t_i_n vss sky130_fd_pr__res_high_po w=0.35 l=67.4
+xrt_qp1 y2_q_n t_q_p vss sky130_fd_pr__res_high_po w=0.35 l=1004.1
+xrt_qp2 t_q_p vg_q_p vss sky130_fd_pr__res_high_po w=0.35 l=1004.1
+xrt_qn1 y2_q_p t_q_n vss sky130_fd_pr__res_high_po w=0.35 l=1004.1
+xrt_qn2 t_q_n vg_q_n vss sky130_fd_pr__res_high_po w=0.35 l=1004.1
+xrt_q t_q_p t_q_n vss sky130_fd_pr__res_high_po w=0.35 l=67.4
+xton_i t_i_p reset t_i_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtop_i t_i_p reset_b t_i_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xton_q t_q_p reset t_q_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtop_q t_q_p reset_b t_q_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * integrating capacitors
 * 0.71 pf at 2.06 ff/um2

@@ -5,17 +5,18 @@
 
 * references and clocks
 xbias ibias1 ibias2 ibias3 ibias4 vcm vdd vss bias
-xclock clk_in clk clk_late vdd vss clock
+xclock clk_in clk clk_b vdd vss clock
 
 * loop filter
 xint1 vin_i_p vin_i_n vin_q_p vin_q_n dac_i_p dac_i_n dac_q_p dac_q_n vg_i_p vg_i_n vg_q_p vg_q_n
-+ y1_i_p y1_i_n y1_q_p y1_q_n reset1 reset1_b vcm ibias1 ibias2 vdd vss integrator1
++ y1_i_p y1_i_n y1_q_p y1_q_n y2_i_p y2_i_n y2_q_p y2_q_n reset1 reset1_b reset2 reset2_b
++ vcm ibias1 ibias2 vdd vss integrator1
 xint2 y1_i_p y1_i_n y1_q_p y1_q_n dac_i_p dac_i_n dac_q_p dac_q_n y2_i_p y2_i_n y2_q_p y2_q_n
 + reset2 reset2_b vcm ibias3 ibias4 vdd vss integrator2
 
 * quantizers and feedback
-xquant_i y2_i_p y2_i_n clk clk_late test_bit_i test_sel dout_i d_i d_i_b vdd vss quantizer
-xquant_q y2_q_p y2_q_n clk clk_late test_bit_q test_sel dout_q d_q d_q_b vdd vss quantizer
+xquant_i y2_i_p y2_i_n clk clk_b test_bit_i test_sel dout_i d_i d_i_b vdd vss quantizer
+xquant_q y2_q_p y2_q_n clk clk_b test_bit_q test_sel dout_q d_q d_q_b vdd vss quantizer
 xdac_i d_i d_i_b vrefp vrefn dac_i_p dac_i_n vdd vss feedback_dac
 xdac_q d_q d_q_b vrefp vrefn dac_q_p dac_q_n vdd vss feedback_dac
 
@@ -36,7 +37,7 @@ cw_d_i_b d_i_b vss 5f
 cw_d_q d_q vss 5f
 cw_d_q_b d_q_b vss 5f
 cw_clk clk vss 20f
-cw_clk_late clk_late vss 15f
+cw_clk_b clk_b vss 15f
 cw_reset1 reset1 vss 10f
 cw_reset1_b reset1_b vss 10f
 cw_reset2 reset2 vss 10f
