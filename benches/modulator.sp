@@ -22,15 +22,12 @@ rinin source_in vin_i_n {rsource}
 rinqp source_qp vin_q_p {rsource}
 rinqn source_qn vin_q_n {rsource}
 
-* 13 MHz clock, rising at mid-cycle so that dout is settled on the sample grid
-vclock clock_source 0 pulse(0 {vdd} {ts/2} 1n 1n {ts/2-1n} {ts})
+* 13 MHz clock at 50 % duty, rising at each sample time so that dout, which changes after the
+* falling edge, is settled on the sample grid. the 0.2 ns edges end at source breakpoints just
+* before the clock buffer switches, so the simulator times the dac edges to a few picoseconds,
+* where 1 ns edges let the buffer switch between 0.2 ns steps of the ramp.
+vclock clock_source 0 pulse(0 {vdd} 0 0.2n 0.2n {ts/2-0.2n} {ts})
 rclock clock_source clk_in 50
-
-* no timestep hints. ngspice spans the DAC edges with steps of up to 1 ns, and they land about
-* 0.45 ns (rms) off their true time, which the loop takes as a white error at its input (an
-* estimated SNDR cap of about 50 dB). Breakpoints every 0.01 Ts across the DAC window cut that to
-* 0.06 ns in a 240-cycle run, but the 2600-cycle transient then took about 95 minutes of CPU a
-* corner, which CI can't hold at five corners beside the test mode; see the design notes.
 
 * test logic in normal mode
 * the logic holds both integrators in reset until the first clock edge after its reset ends at
@@ -51,6 +48,7 @@ xdut vin_i_p vin_i_n vin_q_p vin_q_n vrefp vrefn clk_in dout_i dout_q clk
 + int1_reset int2_reset test_sel test_bit_i test_bit_q vcm vdd 0 modulator
 
 .save v(dout_i) v(dout_q) i(vsupply) i(vrefp_source) i(vrefn_source)
+.save v(clk_in) v(xdut.d_i) v(xdut.d_i_b) v(xdut.d_q) v(xdut.d_q_b)
 
 * differential integrator outputs, probes for the swing measures only
 by1i y1i 0 v=v(xdut.y1_i_p)-v(xdut.y1_i_n)
@@ -59,7 +57,10 @@ by2i y2i 0 v=v(xdut.y2_i_p)-v(xdut.y2_i_n)
 by2q y2q 0 v=v(xdut.y2_q_p)-v(xdut.y2_q_n)
 .save v(y1i) v(y1q) v(y2i) v(y2q)
 
-.tran {ts} {cycles*ts+ts/4}
+* steps of at most ts/20. after a quiet stretch of up to 15 ns steps, the first step past the
+* clock's rising breakpoint now and then flipped the sr latch and both flip-flop latches at once
+* with the clock still low (trapezoidal and gear alike), and the dac switched half a period early.
+.tran {ts} {cycles*ts+ts/4} 0 {ts/20}
 
 .meas tran supply_avg avg i(vsupply) from={520*ts} to={cycles*ts}
 .meas tran refp_avg avg i(vrefp_source) from={520*ts} to={cycles*ts}
@@ -80,6 +81,7 @@ by2q y2q 0 v=v(xdut.y2_q_p)-v(xdut.y2_q_n)
 
 .control
 run
+wrdata edges.txt v(clk_in) v(xdut.d_i) v(xdut.d_i_b) v(xdut.d_q) v(xdut.d_q_b)
 linearize v(dout_i) v(dout_q)
 wrdata bits.txt v(dout_i) v(dout_q)
 * batch mode would run the .tran line again after this block

@@ -1,4 +1,5 @@
-"""Figures of the modulator transient from the bit streams that the deck wrote (bits.txt)."""
+"""Figures of the modulator transient from the files that the deck wrote: the bit streams (bits.txt)
+and the clock and DAC drive waveforms (edges.txt)."""
 
 import argparse
 import os
@@ -9,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from measure.edges import dac_edge_spread, read_edges  # noqa: E402
 from measure.spectrum import FS, MeasurementError, complex_record, spectrum, tone_figures  # noqa: E402
 
 TONE_HZ = 150e3
@@ -71,10 +73,13 @@ def main():
     parser.add_argument("--plot", help="write the output spectrum to this PNG")
     parser.add_argument("--title", default="modulator output spectrum")
     args = parser.parse_args()
+    folder = Path(args.folder)
     try:
-        bits_i, bits_q = read_bits(Path(args.folder) / "bits.txt", args.vdd)
+        bits_i, bits_q = read_bits(folder / "bits.txt", args.vdd)
         record = complex_record(bits_i, bits_q)
         figures = tone_figures(record, TONE_HZ)
+        time, clock, drives = read_edges(folder / "edges.txt")
+        edge_spread = dac_edge_spread(time, clock, drives, args.vdd, SETTLE / FS)
     except MeasurementError as error:
         print(f"error: {error}")
         return 1
@@ -83,6 +88,7 @@ def main():
     print(f"signal_dbfs = {figures.signal_dbfs:.2f}")
     print(f"offset_i = {figures.offset.real:.4f}")
     print(f"offset_q = {figures.offset.imag:.4f}")
+    print(f"dac_edge_spread_ps = {edge_spread * 1e12:.2f}")
     if args.plot:
         plot(record, args.plot, args.title)
     return 0

@@ -1,0 +1,90 @@
+"""Timing of the DAC drive edges against the clock edge that launches them.
+
+Each edge of a drive follows the last falling edge of the clock before it. Its delay is compared
+with the mean delay of the same drive's edges in the same direction, because the rising and falling
+paths through the drivers differ by a fixed amount that the loop's delay compensation takes up. What
+is left is the edge's timing error, which the loop sees as a white error at its input.
+"""
+
+import numpy as np
+
+from measure.spectrum import MeasurementError
+
+VECTORS = 5
+MIN_EDGES = 10
+
+
+def crossings(time, values, threshold, direction):
+    """Times at which values cross threshold upwards (direction "rise") or downwards ("fall").
+
+    Between two timepoints the waveform is taken as a straight line.
+    """
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if time.shape != values.shape or time.ndim != 1:
+        raise MeasurementError("the waveform and its time axis differ in length")
+    high = values > threshold
+    if direction == "rise":
+        start = np.flatnonzero(~high[:-1] & high[1:])
+    elif direction == "fall":
+        start = np.flatnonzero(high[:-1] & ~high[1:])
+    else:
+        raise ValueError(f"unknown direction {direction!r}")
+    before, after = values[start], values[start + 1]
+    share = (threshold - before) / (after - before)
+    return time[start] + share * (time[start + 1] - time[start])
+
+
+def read_edges(path):
+    """Time, clock and drive waveforms from ngspice's wrdata columns (a time and a value column each).
+
+    Returns (time, clock, [drives]) for the five vectors clock, d_i, d_i_b, d_q and d_q_b.
+    """
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"can't read {path}: {error}") from None
+    if data.shape[1] != 2 * VECTORS:
+        raise MeasurementError(f"{path} has {data.shape[1]} columns, not the {2 * VECTORS} of {VECTORS} vectors")
+    if len(data) < 2:
+        raise MeasurementError(f"{path} holds fewer than two timepoints")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path} holds a value that is not a number")
+    time = data[:, 0]
+    for column in range(2, 2 * VECTORS, 2):
+        if not np.array_equal(data[:, column], time):
+            raise MeasurementError(f"{path}: the vectors are on different time grids")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return time, data[:, 1], [data[:, column + 1] for column in range(2, 2 * VECTORS, 2)]
+
+
+def edge_delays(time, clock, drive, vdd, start_time, direction):
+    """Delays of a drive's edges in one direction after start_time from the last falling clock edge."""
+    clock_edges = crossings(time, clock, vdd / 2, "fall")
+    edges = crossings(time, drive, vdd / 2, direction)
+    edges = edges[edges > start_time]
+    launch = np.searchsorted(clock_edges, edges, side="left") - 1
+    if np.any(launch < 0):
+        first = edges[launch < 0][0]
+        raise MeasurementError(f"a drive edge at {first * 1e9:.3f} ns has no falling clock edge before it")
+    return edges - clock_edges[launch]
+
+
+def dac_edge_spread(time, clock, drives, vdd, start_time, min_edges=MIN_EDGES):
+    """Rms timing error of the drive edges after start_time, in seconds.
+
+    For each drive and each direction apart, an edge's error is its delay from the last falling
+    clock edge less the mean delay of that drive's edges in that direction.
+    """
+    if len(drives) == 0:
+        raise MeasurementError("no drive waveform")
+    errors = []
+    for number, drive in enumerate(drives):
+        for direction in ("rise", "fall"):
+            delays = edge_delays(time, clock, drive, vdd, start_time, direction)
+            if delays.size < min_edges:
+                raise MeasurementError(
+                    f"drive {number} has {delays.size} {direction} edges after {start_time * 1e6:.2f} us, "
+                    f"fewer than {min_edges}")
+            errors.append(delays - delays.mean())
+    return float(np.sqrt(np.mean(np.concatenate(errors) ** 2)))
