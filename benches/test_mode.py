@@ -3,8 +3,10 @@
 The resonance comes from an AC analysis of integrator1 driven by a complex (I, Q in quadrature)
 source and loaded by integrator2 in its resistive reset. The estimate comes from transients of the
 whole modulator with the test logic in d_cosim, with an input offset of either sign, which moves
-the centre of the ringing as an OTA offset would. The error figure is the worse of the two runs. Run by signoff as a command
-bench: it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in $SIGNOFF_DIR.
+the centre of the ringing as an OTA offset would. At the slow corners, where the ringing is
+smallest, further runs add a comparator offset to both quantizers. The error figure is the worst
+of the runs. Run by signoff as a command bench: it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and
+works in $SIGNOFF_DIR.
 """
 
 import os
@@ -18,10 +20,19 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 FS = 13e6
-# 6 mV at the input moves the ringing's centre by R_C1/R_in times that, about 38 mV, as 2.6 mV of
+# 6 mV at the input moves the ringing's centre by R_C1/R_in times that, about 29 mV, as 2.7 mV of
 # OTA offset does through 1 + 2 R_C1/R_in; the stop time covers the timeout 511 cycles after the slip
-OFFSETS_V = (0.006, -0.006)
+INPUT_OFFSETS_V = (0.006, -0.006)
 STOP_US = 43.0
+# one transient at a time, so that signoff's jobs alone bound the ngspice runs on the machine
+PARALLEL_RUNS = 1
+
+# comparator offset, from the threshold of one input device of each strongarm
+# the input offset moves the centres of y2_i and y2_q the same way (+28 and +30 mV for +6 mV at tt),
+# so a comparator offset of the same sign on both paths and against that shift is the worst case
+COMPARATOR_OFFSET_V = 0.020
+COMPARATORS = ("xquant_i", "xquant_q")
+INPUT_DEVICE = "xinp.msky130_fd_pr__nfet_01v8_lvt"
 
 
 class BenchError(RuntimeError):
@@ -76,8 +87,10 @@ vreset1 reset1 0 0
 vreset1b reset1_b 0 {{vdd}}
 vreset2 reset2 0 {{vdd}}
 vreset2b reset2_b 0 0
+* the split-zero feedback is switched off by the second integrator's reset, as at the top level
 xint1 vin_i_p vin_i_n vin_q_p vin_q_n dac_i_p dac_i_n dac_q_p dac_q_n vg_i_p vg_i_n vg_q_p vg_q_n
-+ y1_i_p y1_i_n y1_q_p y1_q_n reset1 reset1_b vocm ibias1 ibias2 vdd 0 integrator1
++ y1_i_p y1_i_n y1_q_p y1_q_n y2_i_p y2_i_n y2_q_p y2_q_n reset1 reset1_b reset2 reset2_b
++ vocm ibias1 ibias2 vdd 0 integrator1
 xint2 y1_i_p y1_i_n y1_q_p y1_q_n dac_i_p dac_i_n dac_q_p dac_q_n y2_i_p y2_i_n y2_q_p y2_q_n
 + reset2 reset2_b vocm ibias3 ibias4 vdd 0 integrator2
 .control
@@ -108,7 +121,8 @@ rip cm_ip vin_i_p 1k
 rin cm_in vin_i_n 1k
 rqp cm_qp vin_q_p 1k
 rqn cm_qn vin_q_n 1k
-vclock clock_source 0 pulse(0 {{vdd}} {{ts/2}} 1n 1n {{ts/2-1n}} {{ts}})
+* 0.2 ns edges and steps of at most ts/20, as in the modulator deck (design notes)
+vclock clock_source 0 pulse(0 {{vdd}} {{ts/2}} 0.2n 0.2n {{ts/2-0.2n}} {{ts}})
 rclock clock_source clk_in 50
 vrst rst_source 0 pwl(0 0 1u 0 1.001u {{vdd}})
 rrst rst_source rst_n 1k
@@ -120,9 +134,6 @@ xlogic clk rst_n test_en dout_i dout_q int1_reset int2_reset test_sel test_bit_i
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 if_negative done timeout vdd 0 test_mode_logic
 .save v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8)
 .save v(if_negative) v(done) v(timeout) v(dout_i) v(dout_q)
-* gear integration: trapezoidal steps across the retiming flip-flop's clock edges put its latches
-* in the wrong state at the fast corners, which finer steps never showed
-.option method=gear
 .control
 {measures}
 .endc
@@ -173,28 +184,80 @@ def decode(log, vdd):
     return count, level["if_negative"], level["done"], level["timeout"]
 
 
-def level_measures(vdd):
+def offset_runs(corner):
+    """(input offset, comparator offset) of each transient at a corner."""
+    runs = [(offset, 0.0) for offset in INPUT_OFFSETS_V]
+    if corner.startswith("ss"):
+        high, low = INPUT_OFFSETS_V
+        runs += [(high, COMPARATOR_OFFSET_V), (low, -COMPARATOR_OFFSET_V),
+                 (high, -COMPARATOR_OFFSET_V), (low, COMPARATOR_OFFSET_V)]
+    return runs
+
+
+def millivolts(value):
+    return f"{value * 1e3:+.0f}mv".replace("+", "p").replace("-", "m")
+
+
+def run_tag(offset, comparator_offset):
+    tag = millivolts(offset)
+    if comparator_offset:
+        tag += f"_cmp_{millivolts(comparator_offset)}"
+    return tag
+
+
+def comparator_offset_lines(comparator_offset):
+    """Control lines that raise the threshold of each comparator's inp device by comparator_offset.
+
+    The kit sets delvto on every device for its corner, so the offset is added to the value
+    already there. The shift applied is printed for comparator_offset_check.
+    """
+    if not comparator_offset:
+        return []
+    lines = []
+    for comparator in COMPARATORS:
+        device = f"@m.xdut.{comparator}.{INPUT_DEVICE}[delvto]"
+        lines += [f"let delvto_{comparator} = {device}",
+                  f"alter {device} = delvto_{comparator} + {comparator_offset}",
+                  f"let shift_{comparator} = {device} - delvto_{comparator}",
+                  f"print shift_{comparator}"]
+    return lines
+
+
+def comparator_offset_check(log, comparator_offset):
+    """Fail unless each comparator's inp device was shifted by the offset asked for."""
+    if not comparator_offset:
+        return
+    for comparator in COMPARATORS:
+        shift = value(log, f"shift_{comparator}")
+        if abs(shift - comparator_offset) > 1e-6:
+            raise BenchError(f"{comparator}'s input device moved by {shift * 1e3:.3f} mV, "
+                             f"not {comparator_offset * 1e3:.3f} mV")
+
+
+def level_measures(vdd, comparator_offset=0.0):
     """Control lines that stop the transient 0.1 us after done or timeout rises, and print each output's level."""
-    lines = [f"stop when v(done) > {vdd / 2}", f"stop when v(timeout) > {vdd / 2}", f"tran 10n {STOP_US}u",
-             "delete all",
-             "let last = length(time) - 1",
-             "let read_at = time[last] + 100e-9",
-             f"if read_at lt {STOP_US * 1e-6}",
-             "  stop when time > $&read_at",
-             "  resume",
-             "end",
-             "let last = length(time) - 1"]
+    lines = comparator_offset_lines(comparator_offset)
+    lines += [f"stop when v(done) > {vdd / 2}", f"stop when v(timeout) > {vdd / 2}", f"tran 10n {STOP_US}u 0 {1 / FS / 20:.4g}",
+              "delete all",
+              "let last = length(time) - 1",
+              "let read_at = time[last] + 100e-9",
+              f"if read_at lt {STOP_US * 1e-6}",
+              "  stop when time > $&read_at",
+              "  resume",
+              "end",
+              "let last = length(time) - 1"]
     lines += [f"let {name}_level = v({name})[last]" for name in BITS]
     lines += ["print " + " ".join(f"{name}_level" for name in BITS), "quit"]
     return "\n".join(lines)
 
 
-def estimate(folder, offset, logic):
-    measures = level_measures(float(os.environ["SIGNOFF_VDD"]))
+def estimate(folder, offset, comparator_offset, logic):
+    vdd = float(os.environ["SIGNOFF_VDD"])
     body = TRAN_BODY.format(root=ROOT, logic=logic, half=offset / 2, minus_half=-offset / 2,
-                            measures=measures)
-    name = f"test_mode_{'plus' if offset > 0 else 'minus'}"
-    return decode(ngspice(folder, name, body), float(os.environ["SIGNOFF_VDD"]))
+                            measures=level_measures(vdd, comparator_offset))
+    log = ngspice(folder, f"test_mode_{run_tag(offset, comparator_offset)}", body)
+    comparator_offset_check(log, comparator_offset)
+    return decode(log, vdd)
 
 
 def if_error_pct(count, f_res, fs=FS):
@@ -226,15 +289,13 @@ def main():
     try:
         f_res = resonance(folder)
         print(f"resonance_khz = {f_res / 1e3:.3f}")
-        # the two offset runs are separate ngspice processes of one thread each, run side by side;
-        # each stops at done or at the logic's timeout, a count of clock cycles
+        # each run is an ngspice process of one thread, and stops at done or at the logic's timeout
         logic = logic_include(folder)
-        with ThreadPoolExecutor(max_workers=len(OFFSETS_V)) as pool:
-            results = list(pool.map(lambda offset: estimate(folder, offset, logic), OFFSETS_V))
-        runs = []
-        for offset, (count, negative, done, timeout) in zip(OFFSETS_V, results):
-            runs.append((count, negative, done, timeout))
-            tag = f"{offset * 1e3:+.0f}mv".replace("+", "p").replace("-", "m")
+        settings = offset_runs(os.environ.get("SIGNOFF_CORNER", ""))
+        with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+            runs = list(pool.map(lambda setting: estimate(folder, *setting, logic), settings))
+        for setting, (count, negative, done, timeout) in zip(settings, runs):
+            tag = run_tag(*setting)
             print(f"count_{tag} = {count}")
             print(f"if_negative_{tag} = {int(negative)}")
             print(f"timeout_{tag} = {int(timeout)}")

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from benches.test_mode import BenchError, decode, if_error_pct, peak_frequency, summarise, value
+from benches.test_mode import (BenchError, comparator_offset_check, comparator_offset_lines, decode, if_error_pct,
+                               level_measures, offset_runs, peak_frequency, run_tag, summarise, value)
 
 VDD = 1.8
 
@@ -71,3 +72,53 @@ def test_wrong_sign_and_unfinished_runs_are_counted():
     good = (260, False, True, False)
     assert summarise([good, (260, True, True, False)], 100e3)[1] == 1
     assert summarise([(0, False, False, True), good], 100e3) == (100.0, 1)
+
+
+def test_typical_and_fast_corners_run_the_input_offsets_alone():
+    for corner in ("tt", "ff_cold", "ff_hot"):
+        assert offset_runs(corner) == [(0.006, 0.0), (-0.006, 0.0)]
+
+
+def test_slow_corners_add_comparator_offsets_against_and_with_the_input_offset():
+    for corner in ("ss_cold", "ss_hot"):
+        runs = offset_runs(corner)
+        assert runs[:2] == [(0.006, 0.0), (-0.006, 0.0)]
+        assert sorted(runs[2:]) == sorted([(0.006, 0.02), (-0.006, -0.02), (0.006, -0.02), (-0.006, 0.02)])
+
+
+def test_every_run_has_its_own_name():
+    tags = [run_tag(*setting) for setting in offset_runs("ss_hot")]
+    assert tags[:2] == ["p6mv", "m6mv"]
+    assert "p6mv_cmp_m20mv" in tags and "m6mv_cmp_p20mv" in tags
+    assert len(set(tags)) == len(tags) == 6
+
+
+def test_comparator_offset_is_added_to_the_kit_threshold_of_each_inp_device():
+    assert comparator_offset_lines(0.0) == []
+    lines = comparator_offset_lines(0.02)
+    for comparator in ("xquant_i", "xquant_q"):
+        device = f"@m.xdut.{comparator}.xinp.msky130_fd_pr__nfet_01v8_lvt[delvto]"
+        assert f"let delvto_{comparator} = {device}" in lines
+        assert f"alter {device} = delvto_{comparator} + 0.02" in lines
+    assert "alter @m.xdut.xquant_i.xinp.msky130_fd_pr__nfet_01v8_lvt[delvto] = delvto_xquant_i + -0.02" \
+        in comparator_offset_lines(-0.02)
+
+
+def test_offset_is_set_before_the_transient():
+    lines = level_measures(VDD, -0.02).splitlines()
+    alters = [n for n, line in enumerate(lines) if line.startswith("alter ")]
+    assert len(alters) == 2
+    assert max(alters) < next(n for n, line in enumerate(lines) if line.startswith("tran "))
+    assert not any(line.startswith("alter ") for line in level_measures(VDD).splitlines())
+
+
+def test_offset_check_fails_unless_both_devices_moved_as_asked():
+    log = "shift_xquant_i = 2.000000e-02\nshift_xquant_q = 2.000000e-02\n"
+    comparator_offset_check(log, 0.02)
+    comparator_offset_check("", 0.0)
+    with pytest.raises(BenchError):
+        comparator_offset_check(log, -0.02)
+    with pytest.raises(BenchError):
+        comparator_offset_check("shift_xquant_i = 2.000000e-02\n", 0.02)
+    with pytest.raises(BenchError):
+        comparator_offset_check("shift_xquant_i = 2.000000e-02\nshift_xquant_q = 0.000000e+00\n", 0.02)
