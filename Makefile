@@ -3,11 +3,10 @@ BENCH ?= modulator
 CORNER ?= tt
 PYTHON ?= python3
 MAIN_OUT := build/main
-# ten runs at once on eight cores, so that the five modulator and five test-mode transients start
-# together rather than two of them waiting for a whole run
-SIGNOFF_JOBS ?= 10
+# one ngspice run a job and a core: every bench runs its own simulations one at a time
+SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all tables loop logic sim modulator test pytest check pending clean
+.PHONY: all tables loop logic sim modulator modulator-diag crossed test pytest check pending clean
 
 all: logic
 
@@ -27,6 +26,19 @@ modulator: logic
 	signoff sim $(CONFIG) modulator --corner tt --out $(MAIN_OUT)
 	$(PYTHON) benches/modulator_post.py --folder "$$(dirname $$(ls $(MAIN_OUT)/spec/modulator/*/bits.txt | head -n 1))" \
 		--plot doc/modulator_spectrum_tt.png --title "modulator at tt, schematic, -6 dBFS at 150 kHz (make modulator)"
+
+# one corner of the modulator transient with its decisions checked against y2, outside CI:
+# DIAG_METHOD gear, trap or maxstep (0.1 ns step limit) tells the circuit from the integration
+DIAG_METHOD ?= gear
+DIAG_CORNER ?= tt
+modulator-diag: logic
+	$(PYTHON) benches/modulator_diag.py prepare --method $(DIAG_METHOD)
+	signoff sim build/diag/diag.toml modulator_diag --corner $(DIAG_CORNER) --out build/diag/$(DIAG_METHOD)_$(DIAG_CORNER)
+
+# each block's shortest bench at the crossed corners, outside CI; CROSSED_FLAGS may hold
+# --bench NAME and --corner NAME to run fewer
+crossed: logic
+	$(PYTHON) benches/crossed.py $(CROSSED_FLAGS)
 
 pytest:
 	$(PYTHON) -m pytest -q
