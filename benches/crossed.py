@@ -1,5 +1,5 @@
 """Each block's shortest bench at crossings of process, supply, temperature and passives that the locked
-corners leave out, judged against the project's rows. Run outside CI by `make crossed`.
+corners leave out, with signoff's own verdict on each row. Run outside CI by `make crossed`.
 """
 
 import argparse
@@ -23,7 +23,7 @@ CORNERS = [
     {"name": "ss_cold_high_vdd", "process": "ss", "vdd": 1.98, "temp": -40},
 ]
 BLOCK_BENCHES = ["ota_gain", "ota_loops", "quantizer", "bias_startup"]
-# the test-mode bench runs two transients of its own at once, so it runs alone, after the rest
+# the test-mode bench runs up to six transients of its own, so it runs last, one crossing at a time
 LAST_BENCH = "test_mode"
 JOBS = 2
 
@@ -73,23 +73,18 @@ def figures(output, bench, corner):
     return values
 
 
+def verdicts(output):
+    """signoff's own verdict on each row it judged, by row name."""
+    return dict(re.findall(r"(?m)^row (\S+), (.+)$", output))
+
+
 def simulate(config, bench, corner, folder):
     out = folder / corner / bench
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(out), "-j", "1"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (ROOT / folder / corner / f"{bench}.log").write_text(f"$ {' '.join(command)}\n{log}")
-    return figures(log, bench, corner)
-
-
-def judge(row, number):
-    if not isinstance(number, float):
-        return False
-    if "min" in row and number < row["min"]:
-        return False
-    if "max" in row and number > row["max"]:
-        return False
-    return True
+    return figures(log, bench, corner), verdicts(log)
 
 
 def limit_text(row):
@@ -102,8 +97,9 @@ def limit_text(row):
     return f"{row['name']} {' and '.join(parts)}{unit}"
 
 
-def table(results, benches, corners, spec_rows):
-    """Markdown of every figure at every crossing, with the rows that judge it; returns it and the misses."""
+def table(results, judged_rows, benches, corners, spec_rows):
+    """Markdown of every figure at every crossing, with the rows on it and signoff's verdict where it
+    missed one; returns it and the misses."""
     lines = ["# Crossed corners", "",
              "| crossing | process | vdd (V) | temperature (°C) | res and cap |", "|---|---|---|---|---|"]
     for corner in CORNERS:
@@ -130,7 +126,9 @@ def table(results, benches, corners, spec_rows):
                     cells.append("none")
                     continue
                 text = f"{number:.5g}" if isinstance(number, float) else str(number)
-                failed = [row["name"] for row in judged if not row.get("stretch") and not judge(row, number)]
+                said = judged_rows.get((bench, corner), {})
+                failed = [row["name"] for row in judged
+                          if row["name"] in said and not said[row["name"]].startswith("met")]
                 if failed:
                     misses.append(f"{bench}.{name} = {text} at {corner} misses {', '.join(failed)}")
                     text = f"**{text} (misses)**"
@@ -162,17 +160,17 @@ def main():
 
     # block benches two at a time, then the test mode one crossing at a time
     pairs = [(bench, corner) for bench in benches if bench != LAST_BENCH for corner in corners]
-    results = {}
+    results, judged = {}, {}
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        for pair, found in zip(pairs, pool.map(lambda pair: simulate(config, *pair, BUILD), pairs)):
-            results[pair] = found
+        for pair, (found, said) in zip(pairs, pool.map(lambda pair: simulate(config, *pair, BUILD), pairs)):
+            results[pair], judged[pair] = found, said
             print(f"{pair[0]} at {pair[1]}: {len(found)} figures", flush=True)
     if LAST_BENCH in benches:
         for corner in corners:
-            results[LAST_BENCH, corner] = simulate(config, LAST_BENCH, corner, BUILD)
+            results[LAST_BENCH, corner], judged[LAST_BENCH, corner] = simulate(config, LAST_BENCH, corner, BUILD)
             print(f"{LAST_BENCH} at {corner}: {len(results[LAST_BENCH, corner])} figures", flush=True)
 
-    text, misses = table(results, benches, corners, rows())
+    text, misses = table(results, judged, benches, corners, rows())
     (ROOT / BUILD / "table.md").write_text(text)
     print(text)
     return 1 if misses else 0
