@@ -28,8 +28,9 @@ STOP_US = 43.0
 PARALLEL_RUNS = 1
 
 # comparator offset, from the threshold of one input device of each strongarm
-# the input offset moves the centres of y2_i and y2_q the same way (+28 and +30 mV for +6 mV at tt),
-# so a comparator offset of the same sign on both paths and against that shift is the worst case
+# the input offset moves the centres of y2_i and y2_q the same way (+28 and +30 mV for +6 mV at tt).
+# a threshold raised on inp moves the comparator's trip point up by as much, so the worst cases put
+# the trip point of both paths 20 mV on the other side of zero from that shift
 COMPARATOR_OFFSET_V = 0.020
 COMPARATORS = ("xquant_i", "xquant_q")
 INPUT_DEVICE = "xinp.msky130_fd_pr__nfet_01v8_lvt"
@@ -189,8 +190,7 @@ def offset_runs(corner):
     runs = [(offset, 0.0) for offset in INPUT_OFFSETS_V]
     if corner.startswith("ss"):
         high, low = INPUT_OFFSETS_V
-        runs += [(high, COMPARATOR_OFFSET_V), (low, -COMPARATOR_OFFSET_V),
-                 (high, -COMPARATOR_OFFSET_V), (low, COMPARATOR_OFFSET_V)]
+        runs += [(high, -COMPARATOR_OFFSET_V), (low, COMPARATOR_OFFSET_V)]
     return runs
 
 

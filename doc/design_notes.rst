@@ -231,3 +231,144 @@ not shown. Gear's method would test that: an 80-cycle run at tt took 2.5 s of CP
 with trapezoidal integration, too slow for CI at five corners. Open: the next step is a retiming
 flip-flop whose slave holds under trapezoidal steps, or a one-corner Gear run of 2600 cycles as a
 make target, to tell the circuit from the integration method.
+
+Half-period retiming
+--------------------
+
+The delay line was removed, and the retiming flip-flop now takes the falling edge of the clock, so
+the DAC switches half a period after the comparator decides. The clock cell is a buffer whose clk
+and clk_b outputs follow the input within 8 to 18 ps at every corner, and the flip-flops' local
+clocks follow clk_b through one matched stage. In the quantizer bench the DAC drives switch 0.50 to
+0.51 Ts after the deciding edge at 50 % duty, and no 300 mV decision reached the DAC before the
+falling edge at any corner (the slave closes 123 to 302 ps before a 300 mV decision reaches the SR
+latch).
+
+Split-zero feedback in the test mode
+------------------------------------
+
+The split-zero T networks feed the second integrator's output back into the first. In the test
+mode the second integrator is held in its resistive reset, where it follows y1 with a gain of about
+1 + k1 (1.75) at the IF, so the T networks would add a real loss of about g·(1 + k1), or
+7.9·10⁴ s⁻¹, to the first integrator's ringing. Over the two counted periods that damps the ringing
+to between a tenth and a fifth of its start, which the comparator offsets of the test would then
+meet. This is an estimate from the loop coefficients and was not simulated without the switch. A
+transmission gate across each T network's shunt resistor, closed by the second integrator's reset,
+leaves about 3 % of the feedback in the test mode.
+
+Latch flips at the clock's rising breakpoint
+--------------------------------------------
+
+The first transients with the half-period retiming read 45.5 dB at tt, with the DAC edge spread at
+1.6 ns (rms). A handful of DAC edges (2 on I and 3 on Q in the record) came right at the rising
+clock edge instead of half a period later. A rerun of that deck from 600 to 830 cycles, saving the
+quantizer's inner nodes, repeated the events at the same cycles: in the first step after the
+clock's rising breakpoint, with clk_in at 0.37 V and clk still low, the SR latch, the master (whose
+gates were closed) and the slave all changed state in one accepted step. Every such step followed
+a quiet stretch whose last step was about 15 ns long, while in other cycles the last step was 3 ns
+or less. The flips are numerical. Gear's method with the same steps read 50.3 dB with the same kind
+of event, and xmu = 0.4 read 39.9 dB. A maximum step of ts/20 (3.8 ns) removed them for 17 % more
+timepoints, and the modulator deck now sets it.
+
+DAC edges on a slow clock ramp
+------------------------------
+
+With the step limit alone the transient read 68.7 dB at tt, but the DAC edges still spread by
+29 ps (rms). Over a 1 ns clock ramp the simulator took steps of about 0.2 ns, and the clock buffer
+and flip-flop switched between them, so the same DAC edge came 510 or 718 ps after the clock edge
+depending on where the steps fell. A tighter truncation tolerance (trtol = 1) brought the spread to
+0.4 ps and 72.8 dB, for about 1.6 times the run time. The deck now takes 0.2 ns clock edges, which
+end at source breakpoints just before the buffer switches. With them and the step limit the spread
+was 1.2 ps at tt and 0.6 ps at ff_hot, and the transient read 72.4 and 68.2 dB.
+
+In-band error of the first transients at typical
+------------------------------------------------
+
+The transients of the delay-line design read about 10 dB below the ideal loop at tt and ff_hot even
+with a sharp retiming edge (58.5 dB at tt). A copy of that design with both integrators' OTAs
+replaced by ideal amplifiers and the same sharp edge read 68.7 dB at tt, so the OTAs were suspected
+first. A DC sweep of the OTA in a unity-gain inverting stage showed its gain flat within 0.4 dB up
+to 0.7 V of differential output at tt and ff_hot and within 1.4 dB at ss_cold, so the suspicion was
+dynamic. With the half-period retiming, the step limit and sharp clock edges the transistor
+modulator with its own OTAs reads 72.4 dB at tt, within 4 dB of the ideal loop at that point, and
+the decisions match the sign of y2 at the clock edge in all but 4 and 1 of 2080 cycles, each within
+0.3 mV of zero. The gap of the earlier design is therefore not an OTA limit in the present one; its
+cause was not isolated further.
+
+Thermal noise of the resistors
+------------------------------
+
+The loop remapped at the half-period delay has a1·Ts = 0.235, so R_in = R_dac = 461 kΩ. Input
+referred, R_in, R_dac, R_C1 and the T networks give -80.9 dBFS over the band at 27 °C (loop script),
+already over the -82 dBFS allocation before the OTAs are added. The T networks add 0.8 dB of that.
+The figure is an estimate from the resistors' thermal noise alone; the model with noise from
+.noise, which judges the binding SNDR row, is not built yet.
+
+Modulator at every corner
+-------------------------
+
+With the half-period retiming, the split zeros, 0.2 ns clock edges and the ts/20 step limit, the
+2600-cycle transient (schematic, -6 dBFS at 150 kHz, trapezoidal) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - SNDR (dB)
+     - tone side (dB)
+     - swing y1 / y2 (V)
+     - DAC edge spread (ps)
+     - power (mW)
+   * - tt
+     - 72.4
+     - 58.0
+     - 0.35 / 0.39
+     - 1.16
+     - 3.59
+   * - ss_cold
+     - 71.9
+     - 48.3
+     - 0.26 / 0.34
+     - 1.07
+     - 2.12
+   * - ss_hot
+     - 65.9
+     - 48.4
+     - 0.25 / 0.33
+     - 1.03
+     - 3.36
+   * - ff_cold
+     - 67.1
+     - 48.2
+     - 0.60 / 0.61
+     - 1.60
+     - 4.10
+   * - ff_hot
+     - 68.2
+     - 56.9
+     - 0.50 / 0.55
+     - 0.56
+     - 6.39
+
+These were `signoff sim` runs of the diagnostic copy of the deck (``make modulator-diag`` with
+trapezoidal integration), which saves more vectors and has the same solution. In every run the
+decisions matched the sign of y2 at the clock edge in all but 1 to 9 of 2080 cycles a path, each
+within 0.7 mV of zero, and dout always followed latch_q. Each run took 23 to 27 minutes of wall
+time with five to eight ngspice runs sharing the eight cores. The same deck with Gear's method at
+tt (``make modulator-diag DIAG_METHOD=gear``) read 71.5 dB with a DAC edge spread of
+0.5 ps and the same decision record, in about 37 minutes, so with these settings the trapezoidal
+result is not an artefact of the integration method.
+
+Crossed corners
+---------------
+
+``make crossed`` ran ota_gain, ota_loops, quantizer, bias_startup and test_mode once at four
+crossings that the locked corners leave out: ss at 1.62 V and 125 °C with res and cap low, ff at
+1.98 V and -40 °C with res and cap high, ff at 1.62 V and 125 °C, and ss at 1.98 V and -40 °C (the
+last two with typical passives). Every block row was met at all four (schematic; DC gain 57.8 to
+58.0 dB, UGF 99 to 164 MHz, phase margins 79 to 90°, delay 0.505 to 0.509 Ts, no DAC edge in the
+high phase, start-up within 0.06 µs, test-mode error 0.56 to 1.94 %). One test-mode run failed: at
+ff, 1.98 V, -40 °C with res and cap high, the run with +6 mV of input offset read a negative IF
+(count 332). That run used 1 ns clock edges and a 10 ns step limit. Run again with the present
+bench (0.2 ns edges, ts/20 steps), the same case read the right sign in both runs (counts 332
+and 334, 1.01 %), so the miss is taken as the numerical latch flip described above. The crossing is
+not a locked corner and is not run in CI.

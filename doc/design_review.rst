@@ -115,3 +115,81 @@ is listed in ``signoff/pending``.
      - The window-weighted mean is subtracted before the transform, the band is integrated from
        0 to +200 kHz, and the offset is reported on its own.
      - ``tests/test_spectrum.py`` (noise beside DC counts; offset removed and reported)
+
+Second review
+-------------
+
+The first whole transistor modulator was reviewed with its transients run again, and the change to
+half-period retiming was reviewed before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The DAC was timed by a delayed clock made from two RC ramps crossing inverter thresholds.
+       The simulator placed those edges by its time step (0.45 ns rms, a floor near 51 dB at
+       -6 dBFS), and at the fast corners the retiming slave flipped on the slow falling edge.
+       The transients read 48.9 dB at tt, 26.7 dB at ss_cold and 32.6 dB at ff_hot.
+     - high
+     - The retiming flip-flop takes the falling edge of the clock, so the DAC switches half a
+       period after the decision (0.45 to 0.57 Ts over duty cycle and corners), timed by a
+       clock edge through a few gates. The delay line is removed and the loop remapped.
+     - modulator bench at every corner, with its row dac_edge_spread; quantizer bench rows
+       excess_loop_delay_late and excess_loop_delay_early
+   * - 11
+     - CI took 6,618 of its 7,200 s, with up to fifteen ngspice runs on eight cores and the
+       test-mode transients integrated with Gear's method.
+     - high
+     - No more ngspice runs at once than cores, every transient trapezoidal, CPU minutes of
+       each bench in the README.
+     - CI wall time in the README
+   * - 12
+     - With the test bits switching just after the rising edge, the comparator samples just
+       before each test DAC edge, where the first integrator's ripple and the Cd step add up.
+       At ss_hot 15 mV of comparator offset set timeout (model).
+     - high
+     - The test bits are retimed on the falling edge in their own flip-flop ahead of the mux.
+     - test_mode bench with comparator offsets of ±20 mV at ss_cold and ss_hot
+   * - 13
+     - With sharp DAC edges a trial still read 58.5 dB at tt and ff_hot against 67.3 dB at
+       ss_cold, so about 10 dB of in-band error was not explained by the edge.
+     - high
+     - The decisions are checked against the sign of y2 in the transient, and one corner is run
+       with Gear's method to separate numerical error from the circuit (design notes).
+     - ``make modulator-diag``; row modulator_sndr_typical
+   * - 14
+     - The remapped unsplit loop's worst ideal peak SQNR was 65.7 to 66.0 dB, which left under
+       1 dB for circuit errors after the noise allocations.
+     - high
+     - The NTF zeros are split to IF ± 58 kHz by a T network per path from the second
+       integrator's output into the first integrator, and the DAC-edge budget is 10 ps rms.
+     - ``make loop`` (worst ideal peak SQNR over the grid); row sndr_peak on the model (not built
+       yet)
+   * - 15
+     - The loop script took swings at the clock edges, while with the DAC switching mid-cycle the
+       integrators peak between samples (0.60 V at the edges against 0.70 V at the peak).
+     - medium
+     - The loop script evaluates the states on 16 sub-steps a cycle and scales to the true peak.
+     - ``make loop``; swing rows of the modulator bench, measured over every timepoint
+   * - 16
+     - The run-time budget of 0.5 s a cycle did not match the 1.23 s recorded, and the ten
+       test-mode transients of 30 to 50 minutes alone exceeded CI's time.
+     - medium
+     - The test-mode transients are trapezoidal and stop at done or timeout, and the README sums
+       the CPU minutes of the CI run.
+     - CI wall time in the README
+   * - 17
+     - The retiming slave closes on the rising edge while its master opens and the comparator
+       starts to resolve, a hold race of tens of picoseconds.
+     - medium
+     - The flip-flop's clocks follow clk_b through one matched stage, so the slave closes within
+       one gate of the edge while a decision needs the comparator's regeneration and several
+       gates to reach it.
+     - row quantizer_hold of the quantizer bench (300 mV input, no DAC edge after a rising
+       edge) at every corner

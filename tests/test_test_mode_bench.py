@@ -79,18 +79,18 @@ def test_typical_and_fast_corners_run_the_input_offsets_alone():
         assert offset_runs(corner) == [(0.006, 0.0), (-0.006, 0.0)]
 
 
-def test_slow_corners_add_comparator_offsets_against_and_with_the_input_offset():
+def test_slow_corners_add_comparator_offsets_against_the_input_offset():
     for corner in ("ss_cold", "ss_hot"):
         runs = offset_runs(corner)
         assert runs[:2] == [(0.006, 0.0), (-0.006, 0.0)]
-        assert sorted(runs[2:]) == sorted([(0.006, 0.02), (-0.006, -0.02), (0.006, -0.02), (-0.006, 0.02)])
+        assert sorted(runs[2:]) == sorted([(0.006, -0.02), (-0.006, 0.02)])
 
 
 def test_every_run_has_its_own_name():
     tags = [run_tag(*setting) for setting in offset_runs("ss_hot")]
     assert tags[:2] == ["p6mv", "m6mv"]
     assert "p6mv_cmp_m20mv" in tags and "m6mv_cmp_p20mv" in tags
-    assert len(set(tags)) == len(tags) == 6
+    assert len(set(tags)) == len(tags) == 4
 
 
 def test_comparator_offset_is_added_to_the_kit_threshold_of_each_inp_device():

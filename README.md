@@ -2,13 +2,15 @@
 
 A second-order continuous-time quadrature bandpass sigma-delta modulator for a low-IF GSM/EDGE
 receiver in SKY130. It converts a complex IF signal (I + jQ) into two 1-bit streams at 13 MHz, with
-its noise-transfer zeros at +100 kHz and a complex signal band from 0 to +200 kHz (OSR 65). The loop
-filter is a chain of two complex RC integrators with weighted capacitive feedforward summation
-(CICFF): the first integrator's output is summed into the second integrator's virtual ground by a
-capacitor Ck1, and compensation resistors R_S1 from the other path move the zeros of that summation
-from DC to the IF. Every block is designed at transistor level from the kit's 1.8 V devices,
-res_high_po resistors and cap_mim_m3_1 capacitors, and a SystemVerilog test mode measures the IF of
-the first integrator on the tester.
+its noise-transfer zeros split about the 100 kHz IF (at IF ± 58 kHz) and a complex signal band from
+0 to +200 kHz (OSR 65). The loop filter is a chain of two complex RC integrators with weighted
+capacitive feedforward summation (CICFF): the first integrator's output is summed into the second
+integrator's virtual ground by a capacitor Ck1, and compensation resistors R_S1 from the other path
+move the zeros of that summation from DC to the IF. A T network per path feeds the second
+integrator's output back into the first to split the NTF zeros. The comparators decide on the
+rising clock edge and the DAC is retimed on the falling edge, half a period later. Every block is
+designed at transistor level from the PDK's 1.8 V devices, res_high_po resistors and cap_mim_m3_1
+capacitors, and a SystemVerilog test mode measures the IF of the first integrator on the tester.
 
 The loop follows Kim, Joeres, Wunderlich and Heinen, "A 2.7 mW, 90.3 dB DR Continuous-Time Quadrature
 Bandpass Sigma-Delta Modulator for GSM/EDGE Low-IF Receiver in 0.25 um CMOS", IEEE Journal of
@@ -19,81 +21,103 @@ Solid-State Circuits, 2009, Section II.
 ```
  vin_i ──R_in──┐                        ┌──R2, Ck1──┐
                ├─[integrator1 I]──y1_i──┤           ├─[integrator2 I]──y2_i──[quantizer I]──┬── dout_i
- dac_i ──R_dac─┘     ↕ R_C1             │  ↕ R_S1   │     ↕ R_C2, Cd ← dac_i              │
+ dac_i ──R_dac─┘  ↕ R_C1  ↑ T network   │  ↕ R_S1   │     ↕ R_C2, Cd ← dac_i              │
+                          └──────────── y2_i ───────┘                                     │
  vin_q ──R_in──┐                        │           │                                     │
                ├─[integrator1 Q]──y1_q──┤           ├─[integrator2 Q]──y2_q──[quantizer Q]──┼── dout_q
  dac_q ──R_dac─┘                        └──R2, Ck1──┘                                     │
      ↑                                                                                    │
- [feedback_dac I, Q] ←── d, d_b: retimed decision, or the test bit in test mode ──────────┘
+ [feedback_dac I, Q] ←── d, d_b: decision retimed on the falling edge, or the test bit ───┘
 
- [bias]: 4 × 20 µA and VCM      [clock]: clk, clk_late      [test_mode]: SystemVerilog, via d_cosim
+ [bias]: 4 × 20 µA and VCM      [clock]: clk, clk_b      [test_mode]: SystemVerilog, via d_cosim
 ```
 
 | cell | contents |
 |---|---|
 | `ota` | folded-cascode OTA (nfet_01v8_lvt input pair) with a differential-difference CMFB as its own subcircuit |
-| `integrator1` | two OTAs, C1, R_in, R_dac and R_C1 of both paths, a compensation MIM at each output, reset switches across C1 |
+| `integrator1` | two OTAs, C1, R_in, R_dac and R_C1 of both paths, the split-zero T networks with a switch that opens them while the second integrator is in reset, a compensation MIM at each output, reset switches across C1 |
 | `integrator2` | two OTAs, C2, Ck1, Cd, R2, R_C2 and R_S1 of both paths, a resistive reset (R_T = R2 and a switch) across C2 |
-| `quantizer` | StrongARM comparator, NAND SR latch, retiming flip-flop on clk_late, test mux after it, DAC drivers |
+| `quantizer` | StrongARM comparator on the rising edge of clk, NAND SR latch, retiming flip-flop and test-bit flip-flop on the falling edge, test mux after them, DAC drivers |
 | `feedback_dac` | transmission gates that switch each R_dac end between vrefp and vrefn (NRZ) |
-| `clock` | input buffer and clk_late, delayed by two res_high_po and MIM stages |
+| `clock` | input buffer that gives clk and clk_b with matched edges |
 | `bias` | beta-multiplier reference on res_high_po with start-up, four cascoded outputs, VCM divider |
 | `logic_buffer` | drivers from the test logic to the integrators' reset switches |
 | `modulator` | top level, wiring only |
 
+Element values come from the loop script (`make loop`), which maps the NTF to the continuous-time
+coefficients at the nominal delay of 0.513 Ts and scales them for the integrators' swing:
+
+| coefficient | value | element (nominal) |
+|---|---|---|
+| a1·Ts | 0.235 | R_in = R_dac = 461 kΩ, C1 = 0.71 pF |
+| a2·Ts | 0.228 | R2 = 675 kΩ, C2 = 0.5 pF |
+| k1 | 0.752 | Ck1 = 376 fF |
+| kd | 0.086 | Cd = 43 fF |
+| g·Ts | 0.00345 | T network: 2 × 1 MΩ per side, 68 kΩ between the p and n midpoints (31.4 MΩ) |
+| ωc | 2π·100 kHz | R_C1 = 2.24 MΩ, R_C2 = 3.18 MΩ, R_S1 = 4.24 MΩ |
+
 ## Results
 
 All figures are from the transistor schematic with estimated junction and wire loads (nothing is
-drawn yet), from the whole `signoff run` of a clean-clone CI run of commit 911ce83 on 2026-12-20
-(`.ci/run`, empty HOME), whose cells and benches are those of this commit.
+drawn yet). The short benches are `signoff sim` runs of this commit's cells at each corner, and the
+modulator figures come from `make modulator-diag DIAG_METHOD=trap`-style runs of the same deck with
+extra saved vectors (2026-12-20 and 21), whose solution is that of the modulator bench.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| ota_ugf | ≥ 20 MHz | 127.1 | 90.35 | 96.87 | 170.3 | 176.6 | ota_gain |
-| ota_dc_gain | ≥ 55 dB | 57.34 | 56.21 | 56.96 | 57.43 | 57.99 | ota_gain |
-| ota_pm_differential | ≥ 50° | 80.0 | 79.5 | 81.2 | 79.1 | 80.7 | ota_loops |
-| ota_pm_common_mode | ≥ 50° | 88.9 | 90.6 | 92.0 | 86.4 | 87.5 | ota_loops |
+| ota_ugf | ≥ 20 MHz | 126.9 | 90.1 | 96.7 | 169.9 | 176.3 | ota_gain |
+| ota_dc_gain | ≥ 55 dB | 58.14 | 57.00 | 57.78 | 58.23 | 58.82 | ota_gain |
+| ota_pm_differential | ≥ 50° | 80.1 | 79.6 | 81.3 | 79.2 | 80.7 | ota_loops |
+| ota_pm_common_mode | ≥ 50° | 88.6 | 90.5 | 91.8 | 86.2 | 87.2 | ota_loops |
 | bias_startup | ≤ 10 µs | 0 | 0.13 | 0 | 0 | 0 | bias_startup |
-| excess_loop_delay (late edge) | ≤ 0.17 Ts | 0.116 | 0.145 | 0.158 | 0.086 | 0.096 | quantizer |
-| excess_loop_delay (early edge) | ≥ 0.08 Ts | 0.115 | 0.144 | 0.157 | 0.085 | 0.096 | quantizer |
+| excess_loop_delay_late | ≤ 0.52 Ts | 0.507 | 0.511 | 0.509 | 0.505 | 0.504 | quantizer |
+| excess_loop_delay_early | ≥ 0.50 Ts | 0.506 | 0.510 | 0.508 | 0.505 | 0.504 | quantizer |
+| quantizer_hold | 0 edges | 0 | 0 | 0 | 0 | 0 | quantizer |
 | quantizer_decisions | all right | yes | yes | yes | yes | yes | quantizer |
-| test_mode_if_error | ≤ 4 % | 1.65 (1) | 1.38 (1) | 1.36 (1) | 1.27 (1) | 1.10 (1) | test_mode |
-| test_mode_sign | 0 wrong | 0 | 0 | 0 | 0 | 0 | test_mode |
+| test_mode_if_error | ≤ 4 % | 0.84 | (2) | 1.34 (1) | (2) | (2) | test_mode |
+| test_mode_sign | 0 wrong | 0 | (2) | 0 (1) | (2) | (2) | test_mode |
+| modulator_sndr_typical | ≥ 60 dB | 72.4 | | | | | modulator |
+| modulator_stable | ≥ 50 dB | 72.4 | 71.9 | 65.9 | 67.1 | 68.2 | modulator |
+| modulator_tone_side | ≥ 40 dB | 58.0 | 48.3 | 48.4 | 48.2 | 56.9 | modulator |
+| dac_edge_spread | ≤ 10 ps | 1.16 | 1.07 | 1.03 | 1.60 | 0.56 | modulator |
+| swing_first_integrator | ≤ 0.7 V | 0.35 | 0.26 | 0.25 | 0.60 | 0.50 | modulator |
+| swing_second_integrator | ≤ 0.8 V | 0.39 | 0.34 | 0.33 | 0.61 | 0.55 | modulator |
+| power | ≤ 6.5 mW | 3.59 | | | | | modulator |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | | | logic_bench (Icarus) |
-| modulator_sndr_typical | ≥ 60 dB | 48.9 (2) | | | | | modulator |
-| modulator_stable | ≥ 50 dB | 48.9 (2) | 26.7 | 33.0 | none (3) | 32.6 | modulator |
-| modulator_tone_side | ≥ 40 dB | 51.6 | 32.2 | 44.5 | none (3) | 36.1 | modulator |
-| power | ≤ 6.5 mW | 3.62 | | | | | modulator |
-| swing_first_integrator | ≤ 0.7 V | 0.73 | 0.60 | 0.39 | none (3) | 0.92 | modulator |
-| swing_second_integrator | ≤ 0.8 V | 0.71 | 0.74 | 0.45 | none (3) | 0.92 | modulator |
 
-1. Gear's method, each transient stopped 0.1 µs after done. Counts: tt 256 and 258, ss_cold 310 and
-   312, ss_hot 338 and 340, ff_cold 194 and 196, ff_hot 212 and 214 (+6 and −6 mV of input offset).
-2. The spectrum, from the same run, is in doc/modulator_spectrum_tt.png. The noise is shaped, with
-   an unshaped in-band error gathered in short stretches of the record. At ss_cold the spectrum is
-   flat, and at ss_hot and ff_hot it is only weakly shaped; the design notes give the suspected
-   cause, the retiming flip-flop's slave latch under trapezoidal integration. A deck with timestep
-   breakpoints across the DAC window (working copy, same day) read 42.4 dB at tt, 38.8 at ss_hot
-   and 33.4 at ff_hot.
-3. The ff_cold transient had not finished at the bench's 110-minute limit, so signoff has no figure.
+1. ss_hot test mode from an earlier bench setting (1 ns clock edges, 10 ns step limit), six
+   transients with input offsets of ±6 mV and comparator offsets of ±20 mV.
+2. Not run with the present test-mode bench outside CI.
 
-The modulator rows are not met and are listed in `signoff/pending`, as is every part below.
+The model rows (sndr_peak, image_rejection, dynamic_range, model_agreement), the logic's flow rows,
+the layout of integrator1 and the datasheet are not built yet and are listed in `signoff/pending`.
+The ideal loop alone (`make loop`, model) gives a worst peak SQNR of 68.1 dB over RC 0.73 to 1.33
+and excess delay 0.45 to 0.57 Ts. The output spectrum at tt is in `doc/modulator_spectrum_tt.png`.
 
-Not built yet, and listed in `signoff/pending`: the model with each corner's block parameters (rows
-sndr_peak, image_rejection, dynamic_range and model_agreement), the layout of integrator1, the
-OpenROAD flow of the test logic, and the datasheet. The ideal loop alone (`make loop`, model) gives
-a worst peak SQNR of 66.4 dB over RC 0.73 to 1.33 and excess delay 0.08 to 0.17 Ts, short of the
-67 dB that the loop was planned for.
+## Use
 
-## Run time
+The project needs ngspice (45), Icarus Verilog, GNU make, Python 3 with the packages in
+`requirements.txt`, the SKY130 PDK under `PDK_ROOT`, and the sign-off command `signoff`, which runs
+every bench at every corner and judges the figures against the limits. The last line of
+`signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failed item is listed in `signoff/pending`, which is printed after each run.
 
-The clean-clone CI run of commit 911ce83 took 6,618 s of wall time on eight cores, ending SIGNOFF
-OPEN; signoff runs ten benches at once, and the test mode's two offset transients run side by side,
-so that up to fifteen ngspice runs share the cores. The modulator transient at tt ended after 5,848 s
-of wall time with about 4,030 s of CPU, 1.55 s a clock cycle (its CPU time read 3,697 s 332 s
-before it ended, when it had a core of its own). With a core of its own (seven runs on the eight
-cores), an 80-cycle run of the same deck took 1.23 s of CPU a cycle, set-up included, and 2.5 s
-with Gear's method. The ff_cold transient, the slowest, reached the
-bench's 110-minute limit, which also bounds CI's time below its two hours. A deck with timestep
-breakpoints across the DAC window took 2.15 s of CPU a cycle at tt with ten runs sharing the cores,
-too long for five corners in CI. The 30 minutes that CI aims at are not met.
+Main job, the whole modulator at tt with its output spectrum (about 25 minutes of CPU time, written
+to `doc/modulator_spectrum_tt.png`, figures printed):
+
+```
+python3 -m pip install -r requirements.txt && make modulator
+```
+
+Tests, the measurement code's unit tests and then `signoff run` on every configuration (the
+command that CI runs):
+
+```
+python3 -m pip install -r requirements.txt && make test
+```
+
+Other targets: `make loop` (ideal loop over the RC and delay grid), `make tables` (gm/ID and delay
+tables from ngspice sweeps), `make sim BENCH=quantizer CORNER=ff_hot` (one bench at one corner),
+`make modulator-diag DIAG_METHOD=gear DIAG_CORNER=tt` (the transient with its decisions checked
+against the loop filter's output, with Gear's method or a 0.1 ns step limit), `make crossed` (each
+block's short benches at crossed corners).
