@@ -59,9 +59,8 @@ coefficients at the nominal delay of 0.513 Ts and scales them for the integrator
 ## Results
 
 All figures are from the transistor schematic with estimated junction and wire loads (nothing is
-drawn yet). The short benches are `signoff sim` runs of this commit's cells at each corner, and the
-modulator figures come from `make modulator-diag DIAG_METHOD=trap`-style runs of the same deck with
-extra saved vectors (2026-12-20 and 21), whose solution is that of the modulator bench.
+drawn yet), from `signoff run` in the clean-clone CI run of commit 0548a9d on 2026-12-21
+(`.ci/run` with an empty HOME), whose cells and benches are those of this commit.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
@@ -74,8 +73,8 @@ extra saved vectors (2026-12-20 and 21), whose solution is that of the modulator
 | excess_loop_delay_early | ≥ 0.50 Ts | 0.506 | 0.510 | 0.508 | 0.505 | 0.504 | quantizer |
 | quantizer_hold | 0 edges | 0 | 0 | 0 | 0 | 0 | quantizer |
 | quantizer_decisions | all right | yes | yes | yes | yes | yes | quantizer |
-| test_mode_if_error | ≤ 4 % | 0.84 | (2) | 1.34 (1) | (2) | (2) | test_mode |
-| test_mode_sign | 0 wrong | 0 | (2) | 0 (1) | (2) | (2) | test_mode |
+| test_mode_if_error | ≤ 4 % | 0.84 | 1.34 | 1.34 | 0.21 | 1.09 | test_mode |
+| test_mode_sign | 0 wrong | 0 | 0 | 0 | 0 | 0 | test_mode |
 | modulator_sndr_typical | ≥ 60 dB | 72.4 | | | | | modulator |
 | modulator_stable | ≥ 50 dB | 72.4 | 71.9 | 65.9 | 67.1 | 68.2 | modulator |
 | modulator_tone_side | ≥ 40 dB | 58.0 | 48.3 | 48.4 | 48.2 | 56.9 | modulator |
@@ -85,14 +84,32 @@ extra saved vectors (2026-12-20 and 21), whose solution is that of the modulator
 | power | ≤ 6.5 mW | 3.59 | | | | | modulator |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | | | logic_bench (Icarus) |
 
-1. ss_hot test mode from an earlier bench setting (1 ns clock edges, 10 ns step limit), six
-   transients with input offsets of ±6 mV and comparator offsets of ±20 mV.
-2. Not run with the present test-mode bench outside CI.
+The test mode runs with ±6 mV of input offset at every corner, and at ss_cold and ss_hot also with
+±20 mV of comparator offset against it. The modulator transient is 2600 cycles with a -6 dBFS
+complex tone at 150 kHz, and its spectrum at tt is in `doc/modulator_spectrum_tt.png` (a
+`signoff sim` run of the same deck, same figures).
 
 The model rows (sndr_peak, image_rejection, dynamic_range, model_agreement), the logic's flow rows,
 the layout of integrator1 and the datasheet are not built yet and are listed in `signoff/pending`.
 The ideal loop alone (`make loop`, model) gives a worst peak SQNR of 68.1 dB over RC 0.73 to 1.33
-and excess delay 0.45 to 0.57 Ts. The output spectrum at tt is in `doc/modulator_spectrum_tt.png`.
+and excess delay 0.45 to 0.57 Ts.
+
+## Run time
+
+The same CI run took 38.6 minutes of wall time on eight cores, with `signoff run -j 8` and each
+bench running one ngspice process at a time, and 247 minutes of CPU in all. Each run of a bench
+took the following minutes on a core of its own (wall time of its run folder):
+
+| bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | sum |
+|---|---|---|---|---|---|---|
+| modulator | 28.8 | 32.7 | 29.8 | 27.2 | 27.6 | 146.1 |
+| test_mode | 12.7 | 31.6 | 30.0 | 10.8 | 9.8 | 94.9 |
+| quantizer | 2.1 | 2.2 | 1.7 | 1.8 | 1.3 | 9.0 |
+| ota_gain, ota_loops, bias_startup | under 0.1 each | | | | | 0.4 |
+
+The modulator transient takes about 0.65 s of CPU a clock cycle. The 30 minutes that CI aims at
+are not met, because the slowest modulator and slow-corner test-mode runs each take about 30
+minutes by themselves.
 
 ## Use
 
