@@ -97,8 +97,10 @@ and excess delay 0.45 to 0.57 Ts.
 ## Run time
 
 The same CI run took 38.6 minutes of wall time on eight cores, with `signoff run -j 8` and each
-bench running one ngspice process at a time, and 247 minutes of CPU in all. Each run of a bench
-took the following minutes on a core of its own (wall time of its run folder):
+bench running one ngspice process at a time, and 247 minutes of CPU in all. The clean-clone CI run
+of the next commit, 0813ecd, which changed only the pending list and this file, gave the same
+figures, ended SIGNOFF OPEN and took 34.3 minutes (219 minutes of CPU). Each run of a bench in the
+first of these took the following minutes on a core of its own (wall time of its run folder):
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | sum |
 |---|---|---|---|---|---|---|
@@ -119,7 +121,7 @@ every bench at every corner and judges the figures against the limits. The last 
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failed item is listed in `signoff/pending`, which is printed after each run.
 
-Main job, the whole modulator at tt with its output spectrum (about 25 minutes of CPU time, written
+Main job, the whole modulator at tt with its output spectrum (about 30 minutes of CPU time, written
 to `doc/modulator_spectrum_tt.png`, figures printed):
 
 ```
