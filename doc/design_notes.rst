@@ -358,6 +358,11 @@ tt (``make modulator-diag DIAG_METHOD=gear``) read 71.5 dB with a DAC edge sprea
 0.5 ps and the same decision record, in about 37 minutes, so with these settings the trapezoidal
 result is not an artefact of the integration method.
 
+The step limit and the sharper edges raise the cost of the transient to about 0.65 s of CPU a
+clock cycle (27 to 33 minutes a corner in CI, one run a core), above the 0.5 s that the run-time
+budget allowed. CI took 34 to 39 minutes, within its 45-minute bound but not the 30 minutes it aims
+at.
+
 Crossed corners
 ---------------
 
