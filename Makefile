@@ -21,11 +21,14 @@ loop:
 sim: logic
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# main job: the whole modulator at typical, with its output spectrum
+# main job: the whole modulator at typical, with its output spectrum. signoff sim exits non-zero
+# while a row of the bench is not built (model_agreement), so its verdict is printed and the
+# spectrum is still drawn; a run that wrote no bit streams fails in the post script.
 modulator: logic
-	signoff sim $(CONFIG) modulator --corner tt --out $(MAIN_OUT)
-	$(PYTHON) benches/modulator_post.py --folder "$$(dirname $$(ls $(MAIN_OUT)/spec/modulator/*/bits.txt | head -n 1))" \
-		--plot doc/modulator_spectrum_tt.png --title "modulator at tt, schematic, -6 dBFS at 150 kHz (make modulator)"
+	signoff sim $(CONFIG) modulator --corner tt --out $(MAIN_OUT) || \
+		echo "signoff sim: some rows of the modulator bench are not met or not measured at tt (above); signoff/pending lists what is not built"
+	$(PYTHON) benches/modulator_post.py --folder $(MAIN_OUT)/spec/modulator/tt \
+		--plot doc/modulator_spectrum_tt.png --title "modulator at tt, schematic, -6 dBFS at 150 kHz, 2080 samples (make modulator)"
 
 # one corner of the modulator transient with its decisions checked against y2, outside CI:
 # DIAG_METHOD gear, trap or maxstep (0.1 ns step limit) tells the circuit from the integration

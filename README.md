@@ -87,7 +87,7 @@ drawn yet), from `signoff run` in the clean-clone CI run of commit 0548a9d on 20
 The test mode runs with ±6 mV of input offset at every corner, and at ss_cold and ss_hot also with
 ±20 mV of comparator offset against it. The modulator transient is 2600 cycles with a -6 dBFS
 complex tone at 150 kHz, and its spectrum at tt is in `doc/modulator_spectrum_tt.png` (a
-`signoff sim` run of the same deck, same figures).
+`make modulator` run of the same deck, same figures).
 
 The model rows (sndr_peak, image_rejection, dynamic_range, model_agreement), the logic's flow rows,
 the layout of integrator1 and the datasheet are not built yet and are listed in `signoff/pending`.
@@ -121,7 +121,7 @@ every bench at every corner and judges the figures against the limits. The last 
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failed item is listed in `signoff/pending`, which is printed after each run.
 
-Main job, the whole modulator at tt with its output spectrum (about 30 minutes of CPU time, written
+Main job, the whole modulator at tt with its output spectrum (25 minutes on a free core, written
 to `doc/modulator_spectrum_tt.png`, figures printed):
 
 ```
