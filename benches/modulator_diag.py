@@ -14,12 +14,12 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.decisions import check_decisions  # noqa: E402
+from measure.edges import read_wrdata  # noqa: E402
 from measure.spectrum import FS, MeasurementError  # noqa: E402
 
 SETTLE = 520
@@ -49,22 +49,12 @@ def prepare(method):
     print(f"wrote {FOLDER / 'modulator_diag.sp'} ({method}) and {FOLDER / 'diag.toml'}")
 
 
-def read_diag(path):
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasurementError(f"can't read {path}: {error}") from None
-    if data.shape[1] != 14:
-        raise MeasurementError(f"{path} has {data.shape[1]} columns, not the 14 of seven vectors")
-    return data[:, 0], data[:, 1::2]
-
-
 def post(folder, vdd):
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "modulator_post.py"), "--folder", str(folder),
                            "--vdd", str(vdd)], capture_output=True, text=True)
     print(done.stdout, end="")
-    time, values = read_diag(folder / "diag.txt")
-    clock, y2i, y2q, latch_i, latch_q, dout_i, dout_q = values.T
+    time, values = read_wrdata(folder / "diag.txt", 7)
+    clock, y2i, y2q, latch_i, latch_q, dout_i, dout_q = values
     for name, y2, latch, dout in (("i", y2i, latch_i, dout_i), ("q", y2q, latch_q, dout_q)):
         check = check_decisions(time, clock, y2, latch, dout, vdd, start_time=SETTLE / FS)
         print(f"decisions_{name} = {check.edges}")

@@ -34,28 +34,31 @@ def crossings(time, values, threshold, direction):
     return time[start] + share * (time[start + 1] - time[start])
 
 
-def read_edges(path):
-    """Time, clock and drive waveforms from ngspice's wrdata columns (a time and a value column each).
-
-    Returns (time, clock, [drives]) for the five vectors clock, d_i, d_i_b, d_q and d_q_b.
-    """
+def read_wrdata(path, vectors):
+    """Time and the waveforms of ngspice's wrdata columns (a time and a value column for each vector)."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasurementError(f"can't read {path}: {error}") from None
-    if data.shape[1] != 2 * VECTORS:
-        raise MeasurementError(f"{path} has {data.shape[1]} columns, not the {2 * VECTORS} of {VECTORS} vectors")
+    if data.shape[1] != 2 * vectors:
+        raise MeasurementError(f"{path} has {data.shape[1]} columns, not the {2 * vectors} of {vectors} vectors")
     if len(data) < 2:
         raise MeasurementError(f"{path} holds fewer than two timepoints")
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path} holds a value that is not a number")
     time = data[:, 0]
-    for column in range(2, 2 * VECTORS, 2):
+    for column in range(2, 2 * vectors, 2):
         if not np.array_equal(data[:, column], time):
             raise MeasurementError(f"{path}: the vectors are on different time grids")
     if np.any(np.diff(time) < 0):
         raise MeasurementError(f"{path}: time runs backwards")
-    return time, data[:, 1], [data[:, column + 1] for column in range(2, 2 * VECTORS, 2)]
+    return time, [data[:, column + 1] for column in range(0, 2 * vectors, 2)]
+
+
+def read_edges(path):
+    """Time, clock and drive waveforms for the five vectors clock, d_i, d_i_b, d_q and d_q_b."""
+    time, waveforms = read_wrdata(path, VECTORS)
+    return time, waveforms[0], waveforms[1:]
 
 
 def edge_delays(time, clock, drive, vdd, start_time, direction):
