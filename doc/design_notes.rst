@@ -238,7 +238,8 @@ Half-period retiming
 The delay line was removed, and the retiming flip-flop now takes the falling edge of the clock, so
 the DAC switches half a period after the comparator decides. The clock cell is a buffer whose clk
 and clk_b outputs follow the input within 8 to 18 ps at every corner, and the flip-flops' local
-clocks follow clk_b through one matched stage. In the quantizer bench the DAC drives switch 0.50 to
+clocks follow clk_b through one matched stage. In the quantizer bench (``signoff sim`` at each
+locked corner, 2026-12-20, schematic) the DAC drives switch 0.50 to
 0.51 Ts after the deciding edge at 50 % duty, and no 300 mV decision reached the DAC before the
 falling edge at any corner (the slave closes 123 to 302 ps before a 300 mV decision reaches the SR
 latch).
@@ -258,7 +259,8 @@ leaves about 3 % of the feedback in the test mode.
 Latch flips at the clock's rising breakpoint
 --------------------------------------------
 
-The first transients with the half-period retiming read 45.5 dB at tt, with the DAC edge spread at
+The first transients with the half-period retiming (``signoff sim`` of the diagnostic deck at tt,
+2026-12-20, schematic) read 45.5 dB at tt, with the DAC edge spread at
 1.6 ns (rms). A handful of DAC edges (2 on I and 3 on Q in the record) came right at the rising
 clock edge instead of half a period later. A rerun of that deck from 600 to 830 cycles, saving the
 quantizer's inner nodes, repeated the events at the same cycles: in the first step after the
@@ -272,7 +274,7 @@ timepoints, and the modulator deck now sets it.
 DAC edges on a slow clock ramp
 ------------------------------
 
-With the step limit alone the transient read 68.7 dB at tt, but the DAC edges still spread by
+With the step limit alone the transient (same kind of run, tt) read 68.7 dB, but the DAC edges still spread by
 29 ps (rms). Over a 1 ns clock ramp the simulator took steps of about 0.2 ns, and the clock buffer
 and flip-flop switched between them, so the same DAC edge came 510 or 718 ps after the clock edge
 depending on where the steps fell. A tighter truncation tolerance (trtol = 1) brought the spread to
@@ -288,7 +290,8 @@ with a sharp retiming edge (58.5 dB at tt). A copy of that design with both inte
 replaced by ideal amplifiers and the same sharp edge read 68.7 dB at tt, so the OTAs were suspected
 first. A DC sweep of the OTA in a unity-gain inverting stage showed its gain flat within 0.4 dB up
 to 0.7 V of differential output at tt and ff_hot and within 1.4 dB at ss_cold, so the suspicion was
-dynamic. With the half-period retiming, the step limit and sharp clock edges the transistor
+dynamic. These trials were ``signoff sim`` runs of copies of the project, schematic. With the
+half-period retiming, the step limit and sharp clock edges the transistor
 modulator with its own OTAs reads 72.4 dB at tt, within 4 dB of the ideal loop at that point, and
 the decisions match the sign of y2 at the clock edge in all but 4 and 1 of 2080 cycles, each within
 0.3 mV of zero. The gap of the earlier design is therefore not an OTA limit in the present one; its
