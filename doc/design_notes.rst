@@ -380,3 +380,21 @@ ff, 1.98 V, -40 °C with res and cap high, the run with +6 mV of input offset re
 bench (0.2 ns edges, ts/20 steps), the same case read the right sign in both runs (counts 332
 and 334, 1.01 %), so the miss is taken as the numerical latch flip described above. The crossing is
 not a locked corner and is not run in CI.
+
+Test-mode run time in CI
+------------------------
+
+With every transient run one at a time on its own core, the slow corners' six test-mode transients
+(±6 mV of input offset, alone and with each sign of ±20 mV comparator offset) took about 36 minutes
+a corner, longer than the modulator. The bench keeps the two comparator-offset cases that put the
+comparator's trip point on the far side of the ringing's offset shift, (+6, −20) and (−6, +20) mV,
+which were the worst in a six-run set at ss_hot (``signoff sim``, schematic, counts 338 to 342).
+The slow-corner test mode then took 30 to 32 minutes in CI.
+
+Main job stopped by the missing agreement row
+---------------------------------------------
+
+``make modulator`` on a clean clone ran the tt transient and then stopped before drawing the
+spectrum, because ``signoff sim`` exits non-zero while the modulator bench's model_agreement row
+has no value. The target now prints that verdict and still runs the post script, which fails on
+its own when the run wrote no bit streams.
