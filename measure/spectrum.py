@@ -1,4 +1,4 @@
-"""Complex output spectrum of the modulator: SNDR, tone side, offset and the shaped-noise estimate.
+"""Complex output spectrum of the modulator: SNDR, tone side, image rejection, offset and the shaped-noise estimate.
 
 The record is the complex bit stream d = d_i + j d_q (each +-1). Full scale is a complex tone of
 amplitude 1 (0 dBFS), so a -6 dBFS tone has amplitude 0.5 on each path.
@@ -132,3 +132,48 @@ def shaped_noise_estimate(record, tone_hz, zero_hz, fs=FS, band=BAND, span_hz=1e
     if noise <= 0 or signal <= 0:
         raise MeasurementError("the fit gives no noise or the record no signal")
     return 10 * np.log10(signal / noise), slope, floor
+
+
+@dataclasses.dataclass
+class ImageFigures:
+    rejection_db: float
+    tone_dbfs: float
+    image_dbfs: float
+    noise_dbfs: float
+    noise_limited: bool
+
+
+IMAGE_MARGIN_DB = 10.0
+NOISE_BINS = (5, 50)
+
+
+def image_rejection(record, tone_hz, fs=FS, margin_db=IMAGE_MARGIN_DB):
+    """The tone over its image at -tone_hz in a complex record.
+
+    The noise that falls in the image's bins is taken as their count times the mean power of the
+    bins 5 to 50 away on either side. The image counts only where it stands margin_db above that
+    noise. Otherwise noise_limited is set and the figure is the tone over margin_db above the
+    noise, the least rejection that the record can show.
+    """
+    spec = spectrum(record, fs)
+    tone = _tone_bins(spec, tone_hz)
+    image = _tone_bins(spec, -tone_hz)
+    if tone & image:
+        raise MeasurementError(f"a tone at {tone_hz:g} Hz can't be told from its image")
+    centre = spec.index(-tone_hz)
+    low, high = NOISE_BINS
+    around = {(centre + sign * step) % spec.n for step in range(low, high + 1) for sign in (-1, 1)} - tone
+    signal = sum(spec.power[k] for k in tone)
+    mirror = sum(spec.power[k] for k in image)
+    noise = float(np.mean([spec.power[k] for k in around])) * len(image)
+    if signal <= 0 or noise <= 0:
+        raise MeasurementError("no tone, or no noise next to its image")
+    floor = noise * 10 ** (margin_db / 10)
+    limited = mirror < floor
+    return ImageFigures(
+        rejection_db=10 * np.log10(signal / max(mirror, floor)),
+        tone_dbfs=10 * np.log10(signal),
+        image_dbfs=10 * np.log10(max(mirror, 1e-30)),
+        noise_dbfs=10 * np.log10(noise),
+        noise_limited=bool(limited),
+    )

@@ -11,6 +11,18 @@ c = 0 without them. g is the local feedback of the second integrator's output in
 integrator of the same path (T network), which splits the NTF zeros to IF +- sqrt(g a2). The
 quantizer samples Y2 at each clock edge and the NRZ DAC applies the decision tau later. RC error
 scales a1, a2, g and wc alike; k1 and kd are capacitor ratios.
+
+Mismatch between the I and Q paths of the first integrator breaks the complex symmetry, so the
+path-resolved form writes that integrator per path, with Y1 = y1_i + j y1_q, X = x_i + j x_q and
+D = d_i + j d_q:
+
+    dy1_i/dt = a1 (gx_i x_i - gd_i d_i) - r_i wc y1_q - l_i y1_i - g y2_i
+    dy1_q/dt = a1 (gx_q x_q - gd_q d_q) + r_q wc y1_i - l_q y1_q - g y2_q
+    l = wc tan(phi)
+
+gx and gd scale the input and DAC gains, r the resonance, and the loss l leads the path's phase
+at the IF by phi. The second integrator keeps its complex form. With gx = gd = r = 1 and phi = 0
+on both paths this is the complex loop above.
 """
 
 import dataclasses
@@ -279,3 +291,94 @@ def map_ntf(zeros, poles, delay, a1_ts, samples=16):
         guess = least_squares(residual, guess, x_scale="jac", xtol=1e-14, ftol=1e-14).x
     loop = build(*guess)
     return loop, float(np.max(np.abs(response(loop) - target)))
+
+
+@dataclasses.dataclass(frozen=True)
+class IntegratorPath:
+    """One path of the first integrator against the loop: gx (input_gain), gd (dac_gain) and
+    r (resonance) as factors, and phi (phase), the lead at the IF in radians."""
+
+    input_gain: float = 1.0
+    dac_gain: float = 1.0
+    resonance: float = 1.0
+    phase: float = 0.0
+
+
+def path_matrices(loop, paths=(IntegratorPath(), IntegratorPath())):
+    """Real A (4x4) and the input columns for (x_i, x_q) and (d_i, d_q), state (y1_i, y1_q, w_i, w_q)."""
+    a1, a2, wc, g = loop.rates
+    c = 1.0 if loop.compensated else 0.0
+    k1, kd = loop.k1, loop.kd
+    path_i, path_q = paths
+    loss_i, loss_q = wc * np.tan(path_i.phase), wc * np.tan(path_q.phase)
+
+    # y2 = w + k1 y1 - kd d on each path
+    a = np.array([
+        [-loss_i - g * k1, -path_i.resonance * wc, -g, 0.0],
+        [path_q.resonance * wc, -loss_q - g * k1, 0.0, -g],
+        [a2, -(1 - c) * k1 * wc, 0.0, -wc],
+        [(1 - c) * k1 * wc, a2, wc, 0.0],
+    ])
+    b_x = np.array([[a1 * path_i.input_gain, 0.0], [0.0, a1 * path_q.input_gain], [0.0, 0.0], [0.0, 0.0]])
+    b_d = np.array([
+        [-a1 * path_i.dac_gain + g * kd, 0.0],
+        [0.0, -a1 * path_q.dac_gain + g * kd],
+        [0.0, wc * kd],
+        [-wc * kd, 0.0],
+    ])
+    return a, b_x, b_d
+
+
+def _hold(a, b, h):
+    """Exact update over h with every input held: s' = F s + G u."""
+    size, inputs = b.shape
+    m = np.zeros((size + inputs, size + inputs))
+    m[:size, :size], m[:size, size:] = a * h, b * h
+    e = expm(m)
+    return e[:size, :size], e[:size, size:]
+
+
+def simulate_paths(loop, paths, x_of_t, n, start_state=(0j, 0j), start_bit=1 + 1j):
+    """simulate() on the path-resolved loop, paths = (I, Q): the bits and the Y1 and Y2 samples
+    at each clock edge, complex as there."""
+    a, b_x, b_d = path_matrices(loop, paths)
+    tau = _delay(loop)
+    f1, g1 = _hold(a, np.hstack([b_x, b_d]), tau)
+    f2, g2 = _hold(a, np.hstack([b_x, b_d]), TS - tau)
+
+    # over a cycle: s' = F s + (input drive) + (old decision) + (new decision)
+    f = f2 @ f1
+    times = np.arange(n) * TS
+    x_early = np.asarray(x_of_t(times + tau / 2), complex)
+    x_late = np.asarray(x_of_t(times + tau + (TS - tau) / 2), complex)
+    drive = (np.column_stack([x_early.real, x_early.imag]) @ (f2 @ g1[:, :2]).T
+             + np.column_stack([x_late.real, x_late.imag]) @ g2[:, :2].T)
+    old_column, new_column = f2 @ g1[:, 2:], g2[:, 2:]
+    levels = (-1.0, 1.0)
+    feedback = {(old_i, old_q, new_i, new_q): tuple((old_column @ (old_i, old_q) + new_column @ (new_i, new_q)).tolist())
+                for old_i in levels for old_q in levels for new_i in levels for new_q in levels}
+
+    # scalar arithmetic, as in _integrate
+    (f00, f01, f02, f03), (f10, f11, f12, f13), (f20, f21, f22, f23), (f30, f31, f32, f33) = f.tolist()
+    k1, kd = loop.k1, loop.kd
+    s0, s1, s2, s3 = start_state[0].real, start_state[0].imag, start_state[1].real, start_state[1].imag
+    old_i, old_q = (1.0 if start_bit.real >= 0 else -1.0), (1.0 if start_bit.imag >= 0 else -1.0)
+    states, held, bits = [], [], []
+    for u0, u1, u2, u3 in drive.tolist():
+        states.append((s0, s1, s2, s3))
+        held.append((old_i, old_q))
+        new_i = 1.0 if s2 + k1 * s0 - kd * old_i >= 0 else -1.0
+        new_q = 1.0 if s3 + k1 * s1 - kd * old_q >= 0 else -1.0
+        bits.append((new_i, new_q))
+        v0, v1, v2, v3 = feedback[old_i, old_q, new_i, new_q]
+        s0, s1, s2, s3 = (f00 * s0 + f01 * s1 + f02 * s2 + f03 * s3 + u0 + v0,
+                          f10 * s0 + f11 * s1 + f12 * s2 + f13 * s3 + u1 + v1,
+                          f20 * s0 + f21 * s1 + f22 * s2 + f23 * s3 + u2 + v2,
+                          f30 * s0 + f31 * s1 + f32 * s2 + f33 * s3 + u3 + v3)
+        old_i, old_q = new_i, new_q
+
+    states, held, bits = np.array(states), np.array(held), np.array(bits)
+    y1 = states[:, 0] + 1j * states[:, 1]
+    w = states[:, 2] + 1j * states[:, 3]
+    y2 = w + k1 * y1 - kd * (held[:, 0] + 1j * held[:, 1])
+    return bits[:, 0] + 1j * bits[:, 1], y1, y2
