@@ -6,7 +6,7 @@ MAIN_OUT := build/main
 # one ngspice run a job and a core: every bench runs its own simulations one at a time
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all tables loop logic sim modulator modulator-diag crossed test pytest check pending clean
+.PHONY: all tables loop logic layout sim modulator modulator-diag crossed test pytest check pending clean
 
 all: logic
 
@@ -18,13 +18,22 @@ tables:
 loop:
 	$(PYTHON) model/loop.py
 
-sim: logic
+# first integrator, drawn by one magic script with the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/integrator1.gds
+
+build/layout/integrator1.gds: $(wildcard layout/*.tcl)
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/integrator1.tcl </dev/null
+	test -s $@
+
+sim: logic layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # main job: the whole modulator at typical, with its output spectrum. signoff sim exits non-zero
 # while a row of the bench is not built (model_agreement), so its verdict is printed and the
 # spectrum is still drawn; a run that wrote no bit streams fails in the post script.
-modulator: logic
+modulator: logic layout
 	signoff sim $(CONFIG) modulator --corner tt --out $(MAIN_OUT) || \
 		echo "signoff sim: some rows of the modulator bench are not met or not measured at tt (above); signoff/pending lists what is not built"
 	$(PYTHON) benches/modulator_post.py --folder $(MAIN_OUT)/spec/modulator/tt \
@@ -46,7 +55,7 @@ crossed: logic
 pytest:
 	$(PYTHON) -m pytest -q
 
-check: logic
+check: logic layout
 	@status=0; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		echo "signoff run $$config -j $(SIGNOFF_JOBS)"; signoff run $$config -j $(SIGNOFF_JOBS) || status=1; done; \

@@ -49,17 +49,41 @@ xtop_q t_q_p split_off_b t_q_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.1
 
 * integrating capacitors
 * 0.71 pf at 2.06 ff/um2
-xc1_ip y1_i_n vg_i_p sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56
-xc1_in y1_i_p vg_i_n sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56
-xc1_qp y1_q_n vg_q_p sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56
-xc1_qn y1_q_p vg_q_n sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56
+xc1_ip_1 vg_i_p y1_i_n sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ quarter of one 18.56 um square
+xc1_ip_2 vg_i_p y1_i_n sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ quarter of one 18.56 um square
+xc1_ip_3 vg_i_p y1_i_n sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ quarter of one 18.56 um square
+xc1_ip_4 vg_i_p y1_i_n sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ quarter of one 18.56 um square
+xc1_in_1 vg_i_n y1_i_p sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ quarter of one 18.56 um square
+xc1_in_2 vg_i_n y1_i_p sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ quarter of one 18.56 um square
+xc1_in_3 vg_i_n y1_i_p sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ quarter of one 18.56 um square
+xc1_in_4 vg_i_n y1_i_p sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ quarter of one 18.56 um square
+xc1_qp_1 vg_q_p y1_q_n sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ quarter of one 18.56 um square
+xc1_qp_2 vg_q_p y1_q_n sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ quarter of one 18.56 um square
+xc1_qp_3 vg_q_p y1_q_n sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ quarter of one 18.56 um square
+xc1_qp_4 vg_q_p y1_q_n sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ quarter of one 18.56 um square
+xc1_qn_1 vg_q_n y1_q_p sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ quarter of one 18.56 um square
+xc1_qn_2 vg_q_n y1_q_p sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ quarter of one 18.56 um square
+xc1_qn_3 vg_q_n y1_q_p sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ quarter of one 18.56 um square
+xc1_qn_4 vg_q_n y1_q_p sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ quarter of one 18.56 um square
 
 * output compensation
 * sets the loop crossover near 50 mhz, below the folding pole
-xcc_ip y1_i_p vss sky130_fd_pr__cap_mim_m3_1 w=31.15 l=31.15
-xcc_in y1_i_n vss sky130_fd_pr__cap_mim_m3_1 w=31.15 l=31.15
-xcc_qp y1_q_p vss sky130_fd_pr__cap_mim_m3_1 w=31.15 l=31.15
-xcc_qn y1_q_n vss sky130_fd_pr__cap_mim_m3_1 w=31.15 l=31.15
+xcc_ip_1 y1_i_p vss sky130_fd_pr__cap_mim_m3_1 w=9.2 l=26.02 $ quarter of one 31.15 um square
+xcc_ip_2 y1_i_p vss sky130_fd_pr__cap_mim_m3_1 w=9.2 l=26.02 $ quarter of one 31.15 um square
+xcc_ip_3 y1_i_p vss sky130_fd_pr__cap_mim_m3_1 w=9.2 l=26.02 $ quarter of one 31.15 um square
+xcc_ip_4 y1_i_p vss sky130_fd_pr__cap_mim_m3_1 w=9.2 l=26.02 $ quarter of one 31.15 um square
+xcc_in_1 y1_i_n vss sky130_fd_pr__cap_mim_m3_1 w=9.2 l=26.02 $ quarter of one 31.15 um square
+xcc_in_2 y1_i_n vss sky130_fd_pr__cap_mim_m3_1 w=9.2 l=26.02 $ quarter of one 31.15 um square
+xcc_in_3 y1_i_n vss sky130_fd_pr__cap_mim_m3_1 w=9.2 l=26.02 $ quarter of one 31.15 um square
+xcc_in_4 y1_i_n vss sky130_fd_pr__cap_mim_m3_1 w=9.2 l=26.02 $ quarter of one 31.15 um square
+xcc_qp_1 y1_q_p vss sky130_fd_pr__cap_mim_m3_1 w=9.2 l=26.02 $ quarter of one 31.15 um square
+xcc_qp_2 y1_q_p vss sky130_fd_pr__cap_mim_m3_1 w=9.2 l=26.02 $ quarter of one 31.15 um square
+xcc_qp_3 y1_q_p vss sky130_fd_pr__cap_mim_m3_1 w=9.2 l=26.02 $ quarter of one 31.15 um square
+xcc_qp_4 y1_q_p vss sky130_fd_pr__cap_mim_m3_1 w=9.2 l=26.02 $ quarter of one 31.15 um square
+xcc_qn_1 y1_q_n vss sky130_fd_pr__cap_mim_m3_1 w=9.2 l=26.02 $ quarter of one 31.15 um square
+xcc_qn_2 y1_q_n vss sky130_fd_pr__cap_mim_m3_1 w=9.2 l=26.02 $ quarter of one 31.15 um square
+xcc_qn_3 y1_q_n vss sky130_fd_pr__cap_mim_m3_1 w=9.2 l=26.02 $ quarter of one 31.15 um square
+xcc_qn_4 y1_q_n vss sky130_fd_pr__cap_mim_m3_1 w=9.2 l=26.02 $ quarter of one 31.15 um square
 
 * reset switches across c1
 * lvt devices, because both ends sit at vdd/2 and must still conduct at 1.62 v, -40 c
@@ -71,10 +95,4 @@ xsn_qp y1_q_n reset vg_q_p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as
 xsp_qp y1_q_n reset_b vg_q_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsn_qn y1_q_p reset vg_q_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsp_qn y1_q_p reset_b vg_q_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* wire estimates
-cw_y1_i_p y1_i_p vss 5f
-cw_y1_i_n y1_i_n vss 5f
-cw_y1_q_p y1_q_p vss 5f
-cw_y1_q_n y1_q_n vss 5f
 .ends integrator1

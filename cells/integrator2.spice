@@ -68,9 +68,9 @@ xsp_qp rst_q_p reset_b vg2_q_p vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.2
 xsn_qn rst_q_n reset vg2_q_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsp_qn rst_q_n reset_b vg2_q_n vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* comparator inputs and wire estimates
-cw_y2_i_p y2_i_p vss 20f
-cw_y2_i_n y2_i_n vss 20f
-cw_y2_q_p y2_q_p vss 20f
-cw_y2_q_n y2_q_n vss 20f
+* comparator inputs and wire estimates, with 4 ff for the amplifier's own output wiring
+cw_y2_i_p y2_i_p vss 24f
+cw_y2_i_n y2_i_n vss 24f
+cw_y2_q_p y2_q_p vss 24f
+cw_y2_q_n y2_q_n vss 24f
 .ends integrator2

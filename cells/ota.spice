@@ -41,12 +41,6 @@ xm9 sinka ctrl vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 ad=4.35 as=6.525 pd=31.1
 * gm/id 14 at l 1 (gm/id table, tt): 2.0 ua/um, 60 ua, three times the cmfb diode
 xm10 sinkb ctrl vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 ad=4.35 as=6.525 pd=31.16 ps=46.74
 * as xm9
-
-* wire estimates
-cw_outp outp vss 4f
-cw_outn outn vss 4f
-cw_folda folda vss 2f
-cw_foldb foldb vss 2f
 .ends ota_core
 
 .subckt ota_cmfb outp outn vocm ctrl ibias vdd vss
@@ -76,9 +70,6 @@ xmm ctrl sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=44 l=1 ad=6.38 as=8.507 pd=
 * 1:1 copy of the sensed current
 xmn ctrl ctrl vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * gm/id 14 at l 1 (gm/id table, tt): 20 ua, a third of each output sink
-
-* wire estimates
-cw_ctrl ctrl vss 2f
 .ends ota_cmfb
 
 .subckt ota inp inn outp outn vocm ibias vdd vss
