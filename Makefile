@@ -23,7 +23,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/integrator1.gds
 
 build/layout/integrator1.gds: $(wildcard layout/*.tcl)
-	mkdir -p build/layout
+	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/integrator1.tcl </dev/null
 	test -s $@
 

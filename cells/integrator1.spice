@@ -7,6 +7,7 @@ xota_q vg_q_p vg_q_n y1_q_p y1_q_n vocm ibias_q vdd vss ota
 
 * input resistors
 * 461 kohm at w 0.35 (a1 ts 0.235 from the loop script): 995 ohm per um of length plus 964 ohm of heads, 162 um2 each for matching
+* the typical model has 317 ohm/sq, not 325, so every resistor here reads 2.3 % low at tt (450.6 kohm), an rc error within the loop's range
 xrin_ip vin_i_p vg_i_p vss sky130_fd_pr__res_high_po w=0.35 l=462.8
 xrin_in vin_i_n vg_i_n vss sky130_fd_pr__res_high_po w=0.35 l=462.8
 xrin_qp vin_q_p vg_q_p vss sky130_fd_pr__res_high_po w=0.35 l=462.8

@@ -6,6 +6,7 @@ xota_q vg2_q_p vg2_q_n y2_q_p y2_q_n vocm ibias_q vdd vss ota
 
 * integrating resistors
 * 675 kohm at w 0.35 (a2 ts 0.228): 995 ohm per um of length plus 964 ohm of heads
+* the typical model has 317 ohm/sq, not 325, so every resistor here reads 2.3 % low at tt, an rc error within the loop's range
 xr2_ip y1_i_p vg2_i_p vss sky130_fd_pr__res_high_po w=0.35 l=676.9
 xr2_in y1_i_n vg2_i_n vss sky130_fd_pr__res_high_po w=0.35 l=676.9
 xr2_qp y1_q_p vg2_q_p vss sky130_fd_pr__res_high_po w=0.35 l=676.9
