@@ -3,8 +3,9 @@
 Four AC sweeps of integrator1, loaded by integrator2 in its resistive reset and fed by the bias
 cell, drive in turn the I input, the Q input, the I DAC input and the Q DAC input, and record y1
 of both paths. From the transfer matrices at the IF follow each path's input gain, DAC gain,
-resonance and phase. The loop model then runs with these as errors between the paths, and the
-ratio of a -6 dBFS tone at +150 kHz to its image at -150 kHz in the complex output is the figure.
+resonance, phase and the capacitive part of its cross-coupling. The loop model then runs with
+these as errors between the paths, and the ratio of a -6 dBFS tone at +150 kHz to its image at
+-150 kHz in the complex output is the figure.
 Run by signoff as a command bench, once for each mismatch sample: it reads $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST and works in $SIGNOFF_DIR.
 """
@@ -128,13 +129,16 @@ def transfers(folder):
 
 @dataclasses.dataclass(frozen=True)
 class PathCoefficients:
-    """One path of integrator1 as a first-order integrator: gains and resonance in rad/s, and the
-    phase lead of its integration at the IF in radians."""
+    """One path of integrator1 as a first-order integrator: gains and resonance in rad/s, the
+    phase lead of its integration at the IF in radians, and the capacitance from the other path's
+    y1 into its virtual ground over its integrating capacitor (positive when it is connected like
+R_C1)."""
 
     input_gain: float
     dac_gain: float
     resonance: float
     phase: float
+    cross_capacitance: float = 0.0
 
     @property
     def loss(self):
@@ -142,22 +146,25 @@ class PathCoefficients:
 
 
 def first_order(path_i, path_q):
-    """A, B_x and B_d of the two paths: d/dt y1 = A y1 + B_x x + B_d d."""
+    """E, A, B_x and B_d of the two paths: E d/dt y1 = A y1 + B_x x + B_d d."""
+    e = np.array([[1.0, path_i.cross_capacitance], [-path_q.cross_capacitance, 1.0]])
     a = np.array([[-path_i.loss, -path_i.resonance], [path_q.resonance, -path_q.loss]])
-    return a, np.diag([path_i.input_gain, path_q.input_gain]), -np.diag([path_i.dac_gain, path_q.dac_gain])
+    return e, a, np.diag([path_i.input_gain, path_q.input_gain]), -np.diag([path_i.dac_gain, path_q.dac_gain])
 
 
 def extract(freqs, h_x, h_d):
     """Each path's coefficients at the IF, and the largest relative error of that first-order model
     over the sweep.
 
-    With A = [[-l_i, -r_i], [r_q, -l_q]], B_x = diag(ax_i, ax_q) and B_d = -diag(ad_i, ad_q):
+    With E = [[1, c_i], [-c_q, 1]], A = [[-l_i, -r_i], [r_q, -l_q]], B_x = diag(ax_i, ax_q) and
+    B_d = -diag(ad_i, ad_q):
 
-        M = H_x^-1 = B_x^-1 (j w - A)
+        M = H_x^-1 = B_x^-1 (j w E - A)
         B_x M H_d = B_d
 
     so at the IF ax = w / Im(M_pp), l = ax Re(M_pp), r_i = ax_i Re(M_iq), r_q = -ax_q Re(M_qi),
-    ad = -(B_x M H_d)_pp, and the phase lead is atan(l / w).
+    c_i = ax_i Im(M_iq) / w, c_q = -ax_q Im(M_qi) / w, ad = -(B_x M H_d)_pp, and the phase lead
+    is atan(l / w).
     """
     at = np.flatnonzero(np.isclose(freqs, IF_HZ, rtol=0, atol=1e-3))
     if at.size != 1:
@@ -173,16 +180,18 @@ def extract(freqs, h_x, h_d):
         raise BenchError("y1 does not integrate the input with the sign of the loop")
     loss = input_gain * m.diagonal().real
     resonance = np.array([input_gain[0] * m[0, 1].real, -input_gain[1] * m[1, 0].real])
+    cross_capacitance = np.array([input_gain[0] * m[0, 1].imag, -input_gain[1] * m[1, 0].imag]) / omega
     dac_gain = -(np.diag(input_gain) @ m @ h_d[at[0]]).diagonal().real
     if np.any(resonance <= 0) or np.any(dac_gain <= 0):
         raise BenchError("the cross-coupling or the DAC input acts with the wrong sign")
-    paths = [PathCoefficients(input_gain[k], dac_gain[k], resonance[k], float(np.arctan2(loss[k], omega))) for k in range(2)]
+    paths = [PathCoefficients(input_gain[k], dac_gain[k], resonance[k], float(np.arctan2(loss[k], omega)), cross_capacitance[k])
+             for k in range(2)]
 
     # first-order model against the whole sweep
-    a, b_x, b_d = first_order(*paths)
+    e, a, b_x, b_d = first_order(*paths)
     errors = []
     for f, measured, h in zip(freqs, inverse, h_d):
-        model = np.linalg.inv(b_x) @ (2j * np.pi * f * np.eye(2) - a)
+        model = np.linalg.inv(b_x) @ (2j * np.pi * f * e - a)
         errors.append(np.linalg.norm(measured - model) / np.linalg.norm(model))
         errors.append(np.linalg.norm(b_x @ measured @ h - b_d) / np.linalg.norm(b_d))
     return paths[0], paths[1], float(max(errors))
@@ -190,14 +199,16 @@ def extract(freqs, h_x, h_d):
 
 def model_paths(path_i, path_q):
     """The paths' errors for the loop model: each gain and resonance over the mean of both paths,
-    and each phase less their mean. What both paths share is the corner's, not the mismatch's."""
+    and each phase and cross capacitance less their mean. What both paths share is the corner's,
+    not the mismatch's."""
     pair = (path_i, path_q)
 
     def mean(name):
         return sum(getattr(path, name) for path in pair) / 2
 
     return tuple(IntegratorPath(input_gain=path.input_gain / mean("input_gain"), dac_gain=path.dac_gain / mean("dac_gain"),
-                                resonance=path.resonance / mean("resonance"), phase=path.phase - mean("phase"))
+                                resonance=path.resonance / mean("resonance"), phase=path.phase - mean("phase"),
+                                cross_capacitance=path.cross_capacitance - mean("cross_capacitance"))
                  for path in pair)
 
 
@@ -214,11 +225,13 @@ def show(path_i, path_q, fit_error):
         print(f"dac_gain_{name}_ts = {path.dac_gain * TS:.6f}")
         print(f"phase_{name}_deg = {np.degrees(path.phase) - 90:.5f}")
         print(f"resonance_{name}_khz = {path.resonance / (2e3 * np.pi):.4f}")
+        print(f"cross_capacitance_{name}_pct = {path.cross_capacitance * 100:.4f}")
     print(f"fit_error_pct = {fit_error * 100:.4f}")
     print(f"input_gain_error_pct = {(path_i.input_gain / path_q.input_gain - 1) * 100:.5f}")
     print(f"dac_gain_error_pct = {(path_i.dac_gain / path_q.dac_gain - 1) * 100:.5f}")
     print(f"resonance_error_pct = {(path_i.resonance / path_q.resonance - 1) * 100:.5f}")
     print(f"phase_error_deg = {np.degrees(path_i.phase - path_q.phase):.5f}")
+    print(f"cross_capacitance_error_pct = {(path_i.cross_capacitance - path_q.cross_capacitance) * 100:.5f}")
 
 
 def main():

@@ -16,13 +16,17 @@ Mismatch between the I and Q paths of the first integrator breaks the complex sy
 path-resolved form writes that integrator per path, with Y1 = y1_i + j y1_q, X = x_i + j x_q and
 D = d_i + j d_q:
 
-    dy1_i/dt = a1 (gx_i x_i - gd_i d_i) - r_i wc y1_q - l_i y1_i - g y2_i
-    dy1_q/dt = a1 (gx_q x_q - gd_q d_q) + r_q wc y1_i - l_q y1_q - g y2_q
+    dy1_i/dt + cx_i dy1_q/dt = a1 (gx_i x_i - gd_i d_i) - r_i wc y1_q - l_i y1_i - g y2_i
+    dy1_q/dt - cx_q dy1_i/dt = a1 (gx_q x_q - gd_q d_q) + r_q wc y1_i - l_q y1_q - g y2_q
     l = wc tan(phi)
 
 gx and gd scale the input and DAC gains, r the resonance, and the loss l leads the path's phase
-at the IF by phi. The second integrator keeps its complex form. With gx = gd = r = 1 and phi = 0
-on both paths this is the complex loop above.
+at the IF by phi. cx is the capacitance from the other path's y1 into this path's virtual ground
+over the integrating capacitor. It is positive when connected like R_C1, so that it adds j w cx
+to r wc in the cross-coupling. The two rows are solved for dy1_i/dt and dy1_q/dt. The second
+integrator keeps its complex form. With gx = gd = r = 1 and phi = cx = 0 on both paths this is
+the complex loop above. Equal cx on both paths divides the first integrator's rates by 1 - j cx
+and keeps the complex symmetry.
 """
 
 import dataclasses
@@ -296,12 +300,14 @@ def map_ntf(zeros, poles, delay, a1_ts, samples=16):
 @dataclasses.dataclass(frozen=True)
 class IntegratorPath:
     """One path of the first integrator against the loop: gx (input_gain), gd (dac_gain) and
-    r (resonance) as factors, and phi (phase), the lead at the IF in radians."""
+    r (resonance) as factors, phi (phase), the lead at the IF in radians, and cx
+    (cross_capacitance) as a ratio."""
 
     input_gain: float = 1.0
     dac_gain: float = 1.0
     resonance: float = 1.0
     phase: float = 0.0
+    cross_capacitance: float = 0.0
 
 
 def path_matrices(loop, paths=(IntegratorPath(), IntegratorPath())):
@@ -326,6 +332,11 @@ def path_matrices(loop, paths=(IntegratorPath(), IntegratorPath())):
         [0.0, wc * kd],
         [-wc * kd, 0.0],
     ])
+
+    # first integrator solved for dy1/dt, E = [[1, cx_i], [-cx_q, 1]]
+    cx_i, cx_q = path_i.cross_capacitance, path_q.cross_capacitance
+    e_inverse = np.array([[1.0, -cx_i], [cx_q, 1.0]]) / (1.0 + cx_i * cx_q)
+    a[:2], b_x[:2], b_d[:2] = e_inverse @ a[:2], e_inverse @ b_x[:2], e_inverse @ b_d[:2]
     return a, b_x, b_d
 
 

@@ -1,8 +1,10 @@
+import dataclasses
+
 import numpy as np
 import pytest
 
-from benches.model_mismatch import (IF_HZ, BenchError, PathCoefficients, extract, first_order, model_paths, read_sweep,
-                                    show, transfers)
+from benches.model_mismatch import (FIT_LIMIT, IF_HZ, BenchError, PathCoefficients, extract, first_order, model_paths,
+                                    read_sweep, show, transfers)
 from measure.spectrum import FS, MeasurementError, image_rejection
 from model.ctsd import TS, IntegratorPath, Loop, path_matrices, simulate, simulate_paths, tone
 
@@ -78,15 +80,50 @@ def quarter_turn():
 def test_equal_paths_commute_with_a_quarter_turn_and_unequal_do_not():
     # multiplying every complex quantity by j commutes with a complex loop, whatever its loss
     turn = quarter_turn()
-    same = IntegratorPath(input_gain=1.01, dac_gain=0.99, resonance=1.02, phase=0.01)
+    same = IntegratorPath(input_gain=1.01, dac_gain=0.99, resonance=1.02, phase=0.01, cross_capacitance=-0.02)
     a, b_x, b_d = path_matrices(Loop(), (same, same))
     input_turn = np.array([[0.0, -1.0], [1.0, 0.0]])
     assert a @ turn == pytest.approx(turn @ a, abs=1e-6)
     assert b_x @ input_turn == pytest.approx(turn @ b_x, abs=1e-6)
     assert b_d @ input_turn == pytest.approx(turn @ b_d, abs=1e-6)
-    for paths in ((IntegratorPath(resonance=1.01), IntegratorPath()), (IntegratorPath(), IntegratorPath(phase=0.01))):
+    for paths in ((IntegratorPath(resonance=1.01), IntegratorPath()), (IntegratorPath(), IntegratorPath(phase=0.01)),
+                  (IntegratorPath(cross_capacitance=0.01), IntegratorPath()), (IntegratorPath(), IntegratorPath(cross_capacitance=0.01))):
         a, _, _ = path_matrices(Loop(), paths)
         assert np.abs(a @ turn - turn @ a).max() > 1e3
+
+
+def complex_block(z):
+    """A complex factor acting on (real, imaginary) pairs."""
+    return np.array([[z.real, -z.imag], [z.imag, z.real]])
+
+
+def test_equal_cross_capacitance_divides_the_first_integrator_by_one_less_jc():
+    loop, c = Loop(), 0.03
+    a, b_x, b_d = path_matrices(loop, (IntegratorPath(cross_capacitance=c), IntegratorPath(cross_capacitance=c)))
+    a_complex, b_x_complex, b_d_complex = loop.matrices()
+    factor = 1 / (1 - 1j * c)
+    assert a[:2, :2] == pytest.approx(complex_block(a_complex[0, 0] * factor), rel=1e-12)
+    assert a[:2, 2:] == pytest.approx(complex_block(a_complex[0, 1] * factor), rel=1e-12)
+    assert b_x[:2] == pytest.approx(complex_block(b_x_complex[0] * factor), rel=1e-12)
+    assert b_d[:2] == pytest.approx(complex_block(b_d_complex[0] * factor), rel=1e-12)
+    plain, _, _ = path_matrices(loop)
+    assert a[2:] == pytest.approx(plain[2:], rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_cross_capacitance_acts_as_a_capacitor_beside_the_coupling_resistor(order):
+    # the first integrators alone (g = 0), each row the currents into one virtual ground over its
+    # integrating capacitor
+    c = [0.02, -0.01]
+    if order:
+        c.reverse()
+    loop = Loop().scaled(g=0.0)
+    a, b_x, _ = path_matrices(loop, (IntegratorPath(cross_capacitance=c[0], resonance=1.01), IntegratorPath(cross_capacitance=c[1])))
+    w = 2 * np.pi * 130e3
+    nodes = np.array([[1j * w, 1.01 * loop.wc + 1j * w * c[0]], [-(loop.wc + 1j * w * c[1]), 1j * w]])
+    expected = np.linalg.solve(nodes, loop.a1 * np.eye(2))
+    found = np.linalg.solve(1j * w * np.eye(2) - a[:2, :2], b_x[:2])
+    assert found == pytest.approx(expected, rel=1e-9)
 
 
 def test_phase_is_a_lead_at_the_if():
@@ -143,9 +180,9 @@ def coefficients(input_gain_ts, dac_gain_ts, resonance_hz, lead_deg):
 
 
 def responses(path_i, path_q, freqs):
-    a, b_x, b_d = first_order(path_i, path_q)
-    h_x = np.array([np.linalg.solve(2j * np.pi * f * np.eye(2) - a, b_x) for f in freqs])
-    h_d = np.array([np.linalg.solve(2j * np.pi * f * np.eye(2) - a, b_d) for f in freqs])
+    e, a, b_x, b_d = first_order(path_i, path_q)
+    h_x = np.array([np.linalg.solve(2j * np.pi * f * e - a, b_x) for f in freqs])
+    h_d = np.array([np.linalg.solve(2j * np.pi * f * e - a, b_d) for f in freqs])
     return h_x, h_d
 
 
@@ -190,8 +227,56 @@ def test_coefficients_of_a_known_pair_of_paths_in_either_order(tmp_path, order, 
     assert paths[0].phase + paths[1].phase == pytest.approx(0.0, abs=1e-12)
 
 
+def circuit_responses(paths, freqs):
+    """Transfers written as currents into each virtual ground over its integrating capacitor: the
+    input, the DAC, the loss, and the coupling resistor R_C1 with a capacitor beside it."""
+    path_i, path_q = paths
+    h_x, h_d = [], []
+    for f in freqs:
+        w = 2 * np.pi * f
+        nodes = np.array([[1j * w + path_i.loss, path_i.resonance + 1j * w * path_i.cross_capacitance],
+                          [-(path_q.resonance + 1j * w * path_q.cross_capacitance), 1j * w + path_q.loss]])
+        h_x.append(np.linalg.solve(nodes, np.diag([path_i.input_gain, path_q.input_gain])))
+        h_d.append(np.linalg.solve(nodes, -np.diag([path_i.dac_gain, path_q.dac_gain])))
+    return np.array(h_x), np.array(h_d)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_capacitive_cross_coupling_is_fitted_back_in_either_order(tmp_path, order, capsys):
+    # near the extracted layout's 1.4 % and 2.9 % of the integrating capacitor, from the opposite
+    # output to R_C1
+    pair = [dataclasses.replace(coefficients(0.2209, 0.2209, 94.05e3, 0.65), cross_capacitance=-0.0137),
+            dataclasses.replace(coefficients(0.2214, 0.2216, 94.38e3, 0.64), cross_capacitance=-0.0294)]
+    if order:
+        pair.reverse()
+    write_sweeps(tmp_path, FREQS, *circuit_responses(pair, FREQS))
+    path_i, path_q, fit_error = extract(*transfers(tmp_path))
+    for found, known in zip((path_i, path_q), pair):
+        assert found.cross_capacitance == pytest.approx(known.cross_capacitance, rel=1e-6)
+        assert found.input_gain == pytest.approx(known.input_gain, rel=1e-6)
+        assert found.dac_gain == pytest.approx(known.dac_gain, rel=1e-6)
+        assert found.resonance == pytest.approx(known.resonance, rel=1e-6)
+        assert found.phase == pytest.approx(known.phase, abs=1e-7)
+    assert fit_error < 1e-6
+
+    # left out, the same coupling breaks the first-order fit
+    e, a, b_x, _ = first_order(dataclasses.replace(path_i, cross_capacitance=0.0), dataclasses.replace(path_q, cross_capacitance=0.0))
+    h_x, _ = circuit_responses(pair, [150e3])
+    plain = np.linalg.inv(b_x) @ (2j * np.pi * 150e3 * e - a)
+    assert np.linalg.norm(np.linalg.inv(h_x[0]) - plain) / np.linalg.norm(plain) > FIT_LIMIT
+
+    show(path_i, path_q, fit_error)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["cross_capacitance_i_pct"]) == pytest.approx(-2.94 if order else -1.37, abs=1e-3)
+    assert float(printed["cross_capacitance_error_pct"]) == pytest.approx(-1.57 if order else 1.57, abs=1e-3)
+
+    paths = model_paths(path_i, path_q)
+    assert paths[0].cross_capacitance == pytest.approx(-0.00785 if order else 0.00785, rel=1e-6)
+    assert paths[0].cross_capacitance + paths[1].cross_capacitance == pytest.approx(0.0, abs=1e-12)
+
+
 def test_equal_paths_give_no_model_error():
-    same = coefficients(0.235, 0.235, 100e3, 0.9)
+    same = dataclasses.replace(coefficients(0.235, 0.235, 100e3, 0.9), cross_capacitance=-0.02)
     assert model_paths(same, same) == (IntegratorPath(), IntegratorPath())
 
 
