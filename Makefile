@@ -18,13 +18,16 @@ tables:
 loop:
 	$(PYTHON) model/loop.py
 
-# first integrator, drawn by one magic script with the kit's device generators
+# first integrator, drawn by one magic script with the kit's device generators, and its netlist
+# for simulation
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/integrator1.gds
+layout: build/layout/integrator1_extracted.spice
 
-build/layout/integrator1.gds: $(wildcard layout/*.tcl)
+build/layout/integrator1_extracted.spice: $(wildcard layout/*.tcl)
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/integrator1.tcl </dev/null
+	test -s build/layout/integrator1.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl </dev/null
 	test -s $@
 
 sim: logic layout

@@ -12,6 +12,9 @@ namespace eval top {
     variable track_half 0.3
     variable margin 3.0
     variable gap 6.0
+    variable ports {vin_i_p vin_i_n vin_q_p vin_q_n dac_i_p dac_i_n dac_q_p dac_q_n vg_i_p vg_i_n vg_q_p vg_q_n
+        y1_i_p y1_i_n y1_q_p y1_q_n y2_i_p y2_i_n y2_q_p y2_q_n reset reset_b split_off split_off_b
+        vocm ibias_i ibias_q vdd vss}
 }
 
 proc top::um {value} {
@@ -64,10 +67,12 @@ proc top::place {cell name pins x y {orient ""}} {
     return [list $moved [expr {$x + $urx - $llx}] [expr {$y + $ury - $lly}]]
 }
 
+# ports numbered in the schematic's order, which the extracted netlist keeps
 proc top::pin {name layer x0 y0 x1 y1} {
+    variable ports
     box [top::um $x0]i [top::um $y0]i [top::um $x1]i [top::um $y1]i
-    label $name FreeSans 0 0 0 0 center $layer
-    port make
+    label $name FreeSans 100 0 0 0 center $layer
+    port make [expr {[lsearch -exact $ports $name] + 1}]
 }
 
 # one metal3 track a net across the channel, from the block's left edge, where the port is

@@ -332,7 +332,7 @@ proc ::ota_layout::label_port {net layer x0 y0 x1 y1} {
     set b [mirror_x $x1]
     if {$a > $b} {lassign [list $a $b] b a}
     box ${a}i ${y0}i ${b}i ${y1}i
-    label $net FreeSans 0 0 0 0 center $layer
+    label $net FreeSans 100 0 0 0 center $layer
     port make
 }
 

@@ -29,7 +29,7 @@ proc passives::new_cell {name} {
 
 proc passives::label_pin {name layer x0 y0 x1 y1 index} {
     box ${x0}i ${y0}i ${x1}i ${y1}i
-    label $name FreeSans 0 0 0 0 center $layer
+    label $name FreeSans 100 0 0 0 center $layer
     port make $index
 }
 
