@@ -40,19 +40,19 @@ modulator: logic layout
 	signoff sim $(CONFIG) modulator --corner tt --out $(MAIN_OUT) || \
 		echo "signoff sim: some rows of the modulator bench are not met or not measured at tt (above); signoff/pending lists what is not built"
 	$(PYTHON) benches/modulator_post.py --folder $(MAIN_OUT)/spec/modulator/tt \
-		--plot doc/modulator_spectrum_tt.png --title "modulator at tt, schematic, -6 dBFS at 150 kHz, 2080 samples (make modulator)"
+		--plot doc/modulator_spectrum_tt.png --title "modulator at tt, integrator1 extracted, -6 dBFS at 150 kHz, 2080 samples (make modulator)"
 
 # one corner of the modulator transient with its decisions checked against y2, outside CI:
 # DIAG_METHOD gear, trap or maxstep (0.1 ns step limit) tells the circuit from the integration
 DIAG_METHOD ?= gear
 DIAG_CORNER ?= tt
-modulator-diag: logic
+modulator-diag: logic layout
 	$(PYTHON) benches/modulator_diag.py prepare --method $(DIAG_METHOD)
 	signoff sim build/diag/diag.toml modulator_diag --corner $(DIAG_CORNER) --out build/diag/$(DIAG_METHOD)_$(DIAG_CORNER)
 
 # each block's shortest bench at the crossed corners, outside CI; CROSSED_FLAGS may hold
 # --bench NAME and --corner NAME to run fewer
-crossed: logic
+crossed: logic layout
 	$(PYTHON) benches/crossed.py $(CROSSED_FLAGS)
 
 pytest:

@@ -398,3 +398,78 @@ Main job stopped by the missing agreement row
 spectrum, because ``signoff sim`` exits non-zero while the modulator bench's model_agreement row
 has no value. The target now prints that verdict and still runs the post script, which fails on
 its own when the run wrote no bit streams.
+
+Layout of the first integrator
+------------------------------
+
+The notes below come from drawing integrator1 (``make layout``) and from ``signoff sim`` runs at tt
+on its extracted netlist, unless a note names another run.
+
+Stale cells in the layout build
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A second drawing of the amplifier into the same ``build/layout`` gave 1798 metal3 spacing errors
+and ports shorted to the substrate. Magic's ``load`` had read the cell left there by the first run,
+and the new wiring was painted over the old. ``make layout`` now empties ``build/layout`` first,
+and every drawing procedure clears the cell it loads.
+
+Supply labels placed by swapped corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first top level failed LVS with the wells and the substrate of one amplifier unmatched. The
+vdd and vss labels had been given a box whose corners were passed in the wrong order, so they sat
+in the middle of the block on no metal of theirs. The labels now sit on the top ends of the metal4
+spines.
+
+Crosstalk in the routing channel
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first channel ran one metal3 track a net at a 1.6 µm pitch, over up to 280 µm. The extraction
+put 35 fF between vg_i_n and vg_q_p and 48 fF between y1_i_n and y1_q_p, and the mismatch bench
+stopped: integrator1 departed from its first-order path model by 2.5 % over 50 to 200 kHz, in
+imaginary off-diagonal terms that grow with frequency (a capacitance between the paths). A grounded
+track now runs between every two nets of the channel, tied to the vss spines at both ends, which
+brought those couplings to 25 and 38 fF. What remains comes from the capacitor and resistor arrays,
+where units of the I and Q paths sit side by side. The path model then gained the capacitive part
+of each path's cross-coupling, fitted at the IF, and the bench's fit holds within 0.44 to 0.54 %
+(30 samples) against its 1 % bound.
+
+Parallel fingers in the extracted netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic writes every finger of a drawn transistor as its own device: the extracted integrator1 had
+130 transistors where the schematic has 76. In a 150- and 450-cycle cut of the modulator deck
+(ngspice on one thread, outside signoff) the extracted block cost 0.62 s of CPU a clock cycle
+against 0.49 s for the schematic, and the full tt transient took 43 minutes against 29 in CI
+before. The netlist that the benches simulate is now Magic's own extraction of the GDS with
+``ext2spice merge aggressive``, which writes the parallel fingers of each device as one instance
+with M (72 transistors), with every coupling capacitance kept. signoff matches it against the
+schematic and compares its capacitance with its own extraction. The fingers of a device then share
+one mismatch draw, as the schematic's single device does.
+
+MIM plates and the integrating capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extraction puts about 45 fF beside each C1 (0.70 pF), between the same two nets: the kit's
+Magic rules count the metal4 over the whole capacitor against its metal3 bottom plate (84 aF/µm²),
+on top of the MIM device, whose model already holds the capacitance across the insulator. With the
+wiring, C1 reads 6 % high, and the resonance of integrator1 in the test-mode bench is 94.1 kHz at tt
+against 99.9 kHz on the schematic. The drawn units were not shrunk to make up for it, because most
+of that capacitance is counted twice. The loop holds its SQNR over RC products from 0.73 to 1.33
+and the test mode measures the resonance it gets.
+
+Shunt resistors of the T networks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 67.4 µm shunts between the T networks' midpoints are single segments, i and q side by side, and
+not interleaved. Two segments of the right resistance would carry a second pair of heads, and the
+lengths that LVS adds would then fall 1.45 % short of the schematic's, over its 1 % tolerance.
+
+Sheet resistance of res_high_po
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The resistor lengths were computed with 325 Ω/sq, and the kit's typical model has 317 Ω/sq, so
+every resistor reads 2.3 % low at tt (R_in 450.6 kΩ for the 461 kΩ in the loop's table). This was
+found in the resistor-array check (ngspice at tt, one device against its series segments). The
+error is an RC error within the loop's range, the same in both integrators and both paths, and it
+is in every transistor run, so the lengths were kept.

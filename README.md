@@ -49,7 +49,7 @@ coefficients at the nominal delay of 0.513 Ts and scales them for the integrator
 
 | coefficient | value | element (nominal) |
 |---|---|---|
-| a1·Ts | 0.235 | R_in = R_dac = 461 kΩ, C1 = 0.71 pF |
+| a1·Ts | 0.235 | R_in = R_dac = 461 kΩ (450.6 kΩ in the kit's typical model), C1 = 0.71 pF |
 | a2·Ts | 0.228 | R2 = 675 kΩ, C2 = 0.5 pF |
 | k1 | 0.752 | Ck1 = 376 fF |
 | kd | 0.086 | Cd = 43 fF |
@@ -94,6 +94,25 @@ the layout of integrator1 and the datasheet are not built yet and are listed in 
 The ideal loop alone (`make loop`, model) gives a worst peak SQNR of 68.1 dB over RC 0.73 to 1.33
 and excess delay 0.45 to 0.57 Ts.
 
+## Layout
+
+The first integrator, which sets the matching of the I and Q paths, is drawn and every bench
+simulates its extracted netlist (capacitance only). `layout/integrator1.tcl` draws it with Magic and
+the kit's device generators, from the amplifier and switch cells in `layout/ota.tcl` and the
+resistor and capacitor arrays in `layout/passives.tcl`, and `layout/extract.tcl` writes the netlist.
+
+![integrator1 layout](doc/integrator1_layout.png)
+
+| part | arrangement |
+|---|---|
+| amplifiers | the I and Q amplifiers side by side, mirrored about the block's axis; input pair, folding sources and cascodes interdigitated ABBA |
+| capacitors | C1 of the four half-paths in a 4 × 4 common-centroid array of 9.2 µm units with a ring of dummies, the compensation capacitors in a second array of four units each |
+| resistors | straight res_high_po segments of 224 to 250 µm joined in metal, each kind's I and Q resistors interleaved ab..ba with a dummy at both ends |
+| routing | one metal3 track a net in a channel between the rows, a grounded track between every two nets, vss and vdd spines on both sides |
+
+The block is 309.9 × 623.2 µm (0.193 mm²). The picture is drawn by `layout/plot.py` from the GDS of
+`make layout`.
+
 ## Run time
 
 The same CI run took 38.6 minutes of wall time on eight cores, with `signoff run -j 8` and each
@@ -115,8 +134,9 @@ minutes by themselves.
 
 ## Use
 
-The project needs ngspice (45), Icarus Verilog, GNU make, Python 3 with the packages in
-`requirements.txt`, the SKY130 PDK under `PDK_ROOT`, and the sign-off command `signoff`, which runs
+The project needs ngspice (45), Icarus Verilog, Magic, netgen and KLayout, GNU make, Python 3 with
+the packages in `requirements.txt`, the SKY130 PDK under `PDK_ROOT`, and the sign-off command
+`signoff`, which runs
 every bench at every corner and judges the figures against the limits. The last line of
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failed item is listed in `signoff/pending`, which is printed after each run.
@@ -135,7 +155,8 @@ command that CI runs):
 python3 -m pip install -r requirements.txt && make test
 ```
 
-Other targets: `make loop` (ideal loop over the RC and delay grid), `make tables` (gm/ID and delay
+Other targets: `make layout` (draws integrator1 into `build/layout/integrator1.gds` and extracts
+the netlist that the benches simulate), `make loop` (ideal loop over the RC and delay grid), `make tables` (gm/ID and delay
 tables from ngspice sweeps), `make sim BENCH=quantizer CORNER=ff_hot` (one bench at one corner),
 `make modulator-diag DIAG_METHOD=gear DIAG_CORNER=tt` (the transient with its decisions checked
 against the loop filter's output, with Gear's method or a 0.1 ns step limit), `make crossed` (each
