@@ -55,7 +55,6 @@ proc top::place {cell name pins x y {orient ""}} {
     } else {
         getcell $cell $orient
     }
-    select cell [lindex [cellname list childinst integrator1] end]
     identify $name
     set moved [dict create]
     dict for {pin point} $pins {
@@ -64,7 +63,7 @@ proc top::place {cell name pins x y {orient ""}} {
         set gy [expr {$orient eq "v" ? $y + $ury - $py : $y + $py - $lly}]
         dict set moved $pin [list $gx $gy]
     }
-    return [list $moved [expr {$x + $urx - $llx}] [expr {$y + $ury - $lly}]]
+    return $moved
 }
 
 # ports numbered in the schematic's order, which the extracted netlist keeps
@@ -76,8 +75,8 @@ proc top::pin {name layer x0 y0 x1 y1} {
 }
 
 # one metal3 track a net across the channel, from the block's left edge, where the port is
-# labelled, to its last pin, with a grounded track on either side. upper pins come down in metal2, lower pins come up in metal4 from
-# a via stack below the tracks.
+# labelled, to its last pin, with a grounded track on either side. upper pins come down in
+# metal2, lower pins come up in metal4 from a via stack below the tracks.
 proc top::route {nets internal upper lower bottom top left shield} {
     variable stack_zone
     variable track_pitch
@@ -202,11 +201,11 @@ proc integrator1 {} {
     set channel_bottom $res_height
     set channel_top [expr {$channel_bottom + $stack_zone + 1.0 + (2 * 31 + 1) * $track_pitch + $margin}]
 
-    lassign [top::place integrator1_resistors resistors $resistor_pins $res_x 0] res_pins
-    lassign [top::place integrator1_switches switches $switch_pins $sw_x [expr {$channel_bottom - $sw_height}] v] sw_pins
-    lassign [top::place integrator1_ota ota_i $ota_pins $left $channel_top] ota_i_pins
-    lassign [top::place integrator1_capacitors capacitors $capacitor_pins $cap_x $channel_top] cap_pins
-    lassign [top::place integrator1_ota ota_q $ota_pins $ota_q_x $channel_top h] ota_q_pins
+    set res_pins [top::place integrator1_resistors resistors $resistor_pins $res_x 0]
+    set sw_pins [top::place integrator1_switches switches $switch_pins $sw_x [expr {$channel_bottom - $sw_height}] v]
+    set ota_i_pins [top::place integrator1_ota ota_i $ota_pins $left $channel_top]
+    set cap_pins [top::place integrator1_capacitors capacitors $capacitor_pins $cap_x $channel_top]
+    set ota_q_pins [top::place integrator1_ota ota_q $ota_pins $ota_q_x $channel_top h]
 
     # channel
     set upper [top::collect {} $ota_i_pins $ota_nets_i]
