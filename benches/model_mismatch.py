@@ -23,6 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.test_mode import BenchError, ngspice  # noqa: E402
+from measure.edges import read_wrdata  # noqa: E402
 from measure.spectrum import MeasurementError, image_rejection  # noqa: E402
 from model.ctsd import TS, IntegratorPath, Loop, simulate_paths, tone  # noqa: E402
 
@@ -97,21 +98,14 @@ def sweep_lines():
 
 
 def read_sweep(path):
-    """Frequencies and the complex y1_i and y1_q of one sweep, from wrdata's columns
-    (frequency, real, imaginary for each vector)."""
+    """Frequencies and the complex y1_i and y1_q of one sweep."""
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"can't read {path}: {error}") from None
-    if data.shape[1] != 6:
-        raise BenchError(f"{path} has {data.shape[1]} columns, not the 6 of two complex vectors")
-    if len(data) < 3:
-        raise BenchError(f"{path} holds {len(data)} frequencies")
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path} holds a value that is not a number")
-    if not np.array_equal(data[:, 0], data[:, 3]):
-        raise BenchError(f"{path}: the two vectors are on different frequencies")
-    return data[:, 0], np.column_stack([data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5]])
+        freqs, (y_i, y_q) = read_wrdata(path, 2, values=2)
+    except MeasurementError as error:
+        raise BenchError(str(error)) from None
+    if len(freqs) < 3:
+        raise BenchError(f"{path} holds {len(freqs)} frequencies")
+    return freqs, np.column_stack([y_i, y_q])
 
 
 def transfers(folder):

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.edges import dac_edge_spread, read_edges  # noqa: E402
+from measure.edges import dac_edge_spread, read_edges, read_wrdata  # noqa: E402
 from measure.spectrum import FS, MeasurementError, complex_record, spectrum, tone_figures  # noqa: E402
 
 TONE_HZ = 150e3
@@ -20,22 +20,13 @@ RECORD = 2080
 
 def read_bits(path, vdd):
     """Samples of dout_i and dout_q on the clock grid, as 0/1, from ngspice's wrdata columns."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasurementError(f"can't read {path}: {error}") from None
-    if data.shape[1] != 4:
-        raise MeasurementError(f"{path} has {data.shape[1]} columns, not the 4 of two vectors")
-    if not np.allclose(data[:, 0], data[:, 2]):
-        raise MeasurementError(f"{path}: the two vectors are on different time grids")
-    if len(data) < SETTLE + RECORD:
-        raise MeasurementError(f"{path} holds {len(data)} samples, fewer than {SETTLE + RECORD}")
-    steps = np.diff(data[:, 0]) * FS
+    time, waveforms = read_wrdata(path, 2)
+    if len(time) < SETTLE + RECORD:
+        raise MeasurementError(f"{path} holds {len(time)} samples, fewer than {SETTLE + RECORD}")
+    steps = np.diff(time) * FS
     if not np.allclose(steps, 1.0, atol=1e-3):
         raise MeasurementError(f"{path}: samples are not one clock period apart")
-    levels = data[:, [1, 3]]
-    if not np.all(np.isfinite(levels)):
-        raise MeasurementError(f"{path} holds a value that is not a number")
+    levels = np.column_stack(waveforms)
     undecided = np.abs(levels - vdd / 2) < 0.3 * vdd
     if np.any(undecided[SETTLE:SETTLE + RECORD]):
         raise MeasurementError(f"{path}: {int(undecided.sum())} samples lie between the logic levels")

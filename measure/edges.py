@@ -34,25 +34,30 @@ def crossings(time, values, threshold, direction):
     return time[start] + share * (time[start + 1] - time[start])
 
 
-def read_wrdata(path, vectors):
-    """Time and the waveforms of ngspice's wrdata columns (a time and a value column for each vector)."""
+def read_wrdata(path, vectors, values=1):
+    """The scale and the vectors of ngspice's wrdata columns: for each vector a scale column (time
+    or frequency) and one value column, or two (real and imaginary) with values=2, which come back
+    complex."""
+    width = 1 + values
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasurementError(f"can't read {path}: {error}") from None
-    if data.shape[1] != 2 * vectors:
-        raise MeasurementError(f"{path} has {data.shape[1]} columns, not the {2 * vectors} of {vectors} vectors")
+    if data.shape[1] != width * vectors:
+        raise MeasurementError(f"{path} has {data.shape[1]} columns, not the {width * vectors} of {vectors} vectors")
     if len(data) < 2:
-        raise MeasurementError(f"{path} holds fewer than two timepoints")
+        raise MeasurementError(f"{path} holds fewer than two points")
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path} holds a value that is not a number")
-    time = data[:, 0]
-    for column in range(2, 2 * vectors, 2):
-        if not np.array_equal(data[:, column], time):
-            raise MeasurementError(f"{path}: the vectors are on different time grids")
-    if np.any(np.diff(time) < 0):
-        raise MeasurementError(f"{path}: time runs backwards")
-    return time, [data[:, column + 1] for column in range(0, 2 * vectors, 2)]
+    scale = data[:, 0]
+    for column in range(width, width * vectors, width):
+        if not np.array_equal(data[:, column], scale):
+            raise MeasurementError(f"{path}: the vectors are on different grids")
+    if np.any(np.diff(scale) < 0):
+        raise MeasurementError(f"{path}: the scale runs backwards")
+    if values == 2:
+        return scale, [data[:, column + 1] + 1j * data[:, column + 2] for column in range(0, width * vectors, width)]
+    return scale, [data[:, column + 1] for column in range(0, width * vectors, width)]
 
 
 def read_edges(path):
