@@ -58,10 +58,17 @@ crossed: logic layout
 pytest:
 	$(PYTHON) -m pytest -q
 
+# the configurations run side by side, each into its own log, printed in turn when all have ended
 check: logic layout
-	@status=0; for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue;; esac; \
-		echo "signoff run $$config -j $(SIGNOFF_JOBS)"; signoff run $$config -j $(SIGNOFF_JOBS) || status=1; done; \
+	@mkdir -p build/check; configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
+	for config in $$configs; do \
+		name=$$(basename $$config .toml); rm -f build/check/$$name.status; \
+		( signoff run $$config -j $(SIGNOFF_JOBS) > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
+	done; wait; status=0; \
+	for config in $$configs; do \
+		name=$$(basename $$config .toml); echo "signoff run $$config -j $(SIGNOFF_JOBS)"; cat build/check/$$name.log; \
+		test "$$(cat build/check/$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 pending:

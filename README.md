@@ -58,41 +58,51 @@ coefficients at the nominal delay of 0.513 Ts and scales them for the integrator
 
 ## Results
 
-All figures are from the transistor schematic with estimated junction and wire loads (nothing is
-drawn yet), from `signoff run` in the clean-clone CI run of commit 0548a9d on 2026-12-21
-(`.ci/run` with an empty HOME), whose cells and benches are those of this commit.
+The first integrator is simulated from the extracted netlist of its layout (capacitance only), and
+every other block from its transistor schematic with estimated junction and wire loads. The
+figures are from `signoff run` in the clean-clone CI run of commit 610e13b on 2026-12-21 (`.ci/run`
+with an empty HOME), whose cells, layout and benches are those of this commit.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| ota_ugf | ≥ 20 MHz | 126.9 | 90.1 | 96.7 | 169.9 | 176.3 | ota_gain |
-| ota_dc_gain | ≥ 55 dB | 58.14 | 57.00 | 57.78 | 58.23 | 58.82 | ota_gain |
-| ota_pm_differential | ≥ 50° | 80.1 | 79.6 | 81.3 | 79.2 | 80.7 | ota_loops |
-| ota_pm_common_mode | ≥ 50° | 88.6 | 90.5 | 91.8 | 86.2 | 87.2 | ota_loops |
+| integrator1_dc_gain | ≥ 55 dB | 58.30 | 59.59 | 57.75 | 58.12 | 56.39 | integrator1_gain (integrator1.toml) |
+| ota_ugf | ≥ 20 MHz | 107.3 | 77.2 | 82.9 | 141.5 | 146.7 | ota_gain |
+| ota_dc_gain | ≥ 55 dB | 58.05 | 56.87 | 57.66 | 58.16 | 58.76 | ota_gain |
+| ota_pm_differential | ≥ 50° | 80.1 | 79.7 | 81.3 | 79.3 | 80.8 | ota_loops (schematic copy) |
+| ota_pm_common_mode | ≥ 50° | 88.6 | 90.5 | 91.8 | 86.2 | 87.2 | ota_loops (schematic copy) |
 | bias_startup | ≤ 10 µs | 0 | 0.13 | 0 | 0 | 0 | bias_startup |
 | excess_loop_delay_late | ≤ 0.52 Ts | 0.507 | 0.511 | 0.509 | 0.505 | 0.504 | quantizer |
 | excess_loop_delay_early | ≥ 0.50 Ts | 0.506 | 0.510 | 0.508 | 0.505 | 0.504 | quantizer |
 | quantizer_hold | 0 edges | 0 | 0 | 0 | 0 | 0 | quantizer |
 | quantizer_decisions | all right | yes | yes | yes | yes | yes | quantizer |
-| test_mode_if_error | ≤ 4 % | 0.84 | 1.34 | 1.34 | 0.21 | 1.09 | test_mode |
+| test_mode_if_error | ≤ 4 % | 0.71 | 0.49 | 0.43 | 0.02 | 0.49 | test_mode |
 | test_mode_sign | 0 wrong | 0 | 0 | 0 | 0 | 0 | test_mode |
-| modulator_sndr_typical | ≥ 60 dB | 72.4 | | | | | modulator |
-| modulator_stable | ≥ 50 dB | 72.4 | 71.9 | 65.9 | 67.1 | 68.2 | modulator |
-| modulator_tone_side | ≥ 40 dB | 58.0 | 48.3 | 48.4 | 48.2 | 56.9 | modulator |
-| dac_edge_spread | ≤ 10 ps | 1.16 | 1.07 | 1.03 | 1.60 | 0.56 | modulator |
-| swing_first_integrator | ≤ 0.7 V | 0.35 | 0.26 | 0.25 | 0.60 | 0.50 | modulator |
-| swing_second_integrator | ≤ 0.8 V | 0.39 | 0.34 | 0.33 | 0.61 | 0.55 | modulator |
-| power | ≤ 6.5 mW | 3.59 | | | | | modulator |
+| modulator_sndr_typical | ≥ 60 dB | 75.0 | | | | | modulator |
+| modulator_stable | ≥ 50 dB | 75.0 | 69.0 | 71.9 | 66.7 | 75.3 | modulator |
+| modulator_tone_side | ≥ 40 dB | 52.1 | 53.4 | 48.9 | 53.1 | 50.3 | modulator |
+| dac_edge_spread | ≤ 10 ps | 1.19 | 1.12 | 1.06 | 1.24 | 0.50 | modulator |
+| swing_first_integrator | ≤ 0.7 V | 0.33 | 0.25 | 0.24 | 0.55 | 0.48 | modulator |
+| swing_second_integrator | ≤ 0.8 V | 0.36 | 0.32 | 0.32 | 0.58 | 0.53 | modulator |
+| power | ≤ 6.5 mW | 3.61 | | | | | modulator |
+| image_rejection | ≥ 40 dB | 51.6 (worst of 30 mismatch samples, 67.3 best) | | | | | model_mismatch (model with the extracted integrator's I/Q errors) |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | | | logic_bench (Icarus) |
+
+ota_loops opens the amplifier's loops in a hand copy of the first integrator's schematic network,
+because the extracted block has no point where they can be opened; this is listed in
+`signoff/pending`. The resonance of the drawn integrator1 in the test-mode bench is 94.2 kHz at tt
+(124.98 kHz at ff_cold, 71.3 kHz at ss_hot), about 6 % below the schematic's because the extraction
+adds metal4-to-metal3 overlap capacitance beside each C1 (see the design notes).
 
 The test mode runs with ±6 mV of input offset at every corner, and at ss_cold and ss_hot also with
 ±20 mV of comparator offset against it. The modulator transient is 2600 cycles with a -6 dBFS
-complex tone at 150 kHz, and its spectrum at tt is in `doc/modulator_spectrum_tt.png` (a
-`make modulator` run of the same deck, same figures).
+complex tone at 150 kHz. Its spectrum at tt is in `doc/modulator_spectrum_tt.png`, from a
+`signoff sim` run of the same deck at tt on an extraction of the same layout whose elements were
+written in another order (73.4 dB SNDR, 54.5 dB tone side, 1.07 ps). The two tt figures differ by
+1.6 dB; how far a 2080-sample figure moves between such runs was not measured further.
 
-The model rows (sndr_peak, image_rejection, dynamic_range, model_agreement), the logic's flow rows,
-the layout of integrator1 and the datasheet are not built yet and are listed in `signoff/pending`.
-The ideal loop alone (`make loop`, model) gives a worst peak SQNR of 68.1 dB over RC 0.73 to 1.33
-and excess delay 0.45 to 0.57 Ts.
+The model rows (sndr_peak, dynamic_range, model_agreement), the logic's flow rows and the datasheet
+are not built yet and are listed in `signoff/pending`. The ideal loop alone (`make loop`, model)
+gives a worst peak SQNR of 68.1 dB over RC 0.73 to 1.33 and excess delay 0.45 to 0.57 Ts.
 
 ## Layout
 
@@ -115,22 +125,29 @@ The block is 309.9 × 623.2 µm (0.193 mm²). The picture is drawn by `layout/pl
 
 ## Run time
 
-The same CI run took 38.6 minutes of wall time on eight cores, with `signoff run -j 8` and each
-bench running one ngspice process at a time, and 247 minutes of CPU in all. The clean-clone CI run
-of the next commit, 0813ecd, which changed only the pending list and this file, gave the same
-figures, ended SIGNOFF OPEN and took 34.3 minutes (219 minutes of CPU). Each run of a bench in the
-first of these took the following minutes on a core of its own (wall time of its run folder):
+The CI run above took 44.6 minutes of wall time (2678 s) on eight cores, with `signoff run -j 8`
+and each bench running one ngspice process at a time. Each run of a bench took the following
+minutes on a core of its own (wall time of its run folder):
 
-| bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | sum |
-|---|---|---|---|---|---|---|
-| modulator | 28.8 | 32.7 | 29.8 | 27.2 | 27.6 | 146.1 |
-| test_mode | 12.7 | 31.6 | 30.0 | 10.8 | 9.8 | 94.9 |
-| quantizer | 2.1 | 2.2 | 1.7 | 1.8 | 1.3 | 9.0 |
-| ota_gain, ota_loops, bias_startup | under 0.1 each | | | | | 0.4 |
+| bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| modulator | 34.4 | 35.6 | 33.6 | 32.8 | 32.4 |
+| test_mode | 12.5 | 40.3 | 39.0 | 10.7 | 10.6 |
+| quantizer | 1.7 | 1.8 | 2.3 | 1.9 | 2.0 |
+| model_mismatch | 0.12 a sample, 30 samples | | | | |
+| ota_gain, ota_loops, bias_startup | under 0.1 each | | | | |
 
-The modulator transient takes about 0.65 s of CPU a clock cycle. The 30 minutes that CI aims at
-are not met, because the slowest modulator and slow-corner test-mode runs each take about 30
-minutes by themselves.
+These add up to about 297 core-minutes (sum of the run folders' wall times, each run on one core;
+CPU time itself was not recorded).
+
+signoff starts the runs in the order of the specification's rows, so the five test-mode runs and
+three of the modulator runs take the eight cores first, and the ff modulator runs start when the
+ff test-mode runs end, after about 11 minutes. They end the run. In the earlier CI runs, with the
+schematic of integrator1, the modulator took 27 to 33 minutes and the slow test mode 30 to 32. In a
+450-cycle cut of the modulator deck run alone on one thread outside signoff, the extracted netlist
+took 229 s against 254 s for the schematic, so the longer runs in CI are not the extracted block's
+own cost; their cause was not found. `make check` now runs the two configurations side by side,
+which takes integrator1's half minute off the total.
 
 ## Use
 
