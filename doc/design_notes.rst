@@ -473,3 +473,17 @@ every resistor reads 2.3 % low at tt (R_in 450.6 kΩ for the 461 kΩ in the loop
 found in the resistor-array check (ngspice at tt, one device against its series segments). The
 error is an RC error within the loop's range, the same in both integrators and both paths, and it
 is in every transistor run, so the lengths were kept.
+
+Extraction order and the modulator's figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two clean-clone CI runs with the same layout and cells (commits 610e13b and 6a58600) gave
+modulator SNDRs of 75.0, 69.0, 71.9, 66.7 and 75.3 dB and of 72.1, 66.9, 63.8, 66.1 and 75.3 dB at
+tt, ss_cold, ss_hot, ff_cold and ff_hot. Magic's ``ext2spice`` writes the extracted elements in an
+order that changes from run to run, even from one GDS (two extractions of the same file differ
+from the first capacitor on). The order changes the simulator's rounding, and with it the 1-bit
+loop's path and the figure of a 2080-sample record. The extraction script now sorts the elements
+and numbers them afresh, so that one GDS gives one netlist and CI one set of figures. The spread
+itself, 8 dB at ss_hot, is much wider than the 1.1 to 2.8 dB that the design review estimated for
+the ideal loop. Every run stayed above the 50 dB of modulator_stable and the 60 dB of
+modulator_sndr_typical.

@@ -21,6 +21,34 @@ if {[catch {
     ext2spice hierarchy off
     ext2spice subcircuit top on
     ext2spice -o integrator1_extracted.spice
+
+    # magic writes the elements in an order that changes from run to run, and the order moves the
+    # simulator's rounding, which a 1-bit loop's spectrum shows: sort them and number them afresh
+    set file [open integrator1_extracted.spice]
+    set lines [split [string trimright [read $file] "\n"] "\n"]
+    close $file
+    set head {}
+    set elements {}
+    set tail {}
+    foreach line $lines {
+        if {[regexp {^[XCR]} $line] && $tail eq {}} {
+            lappend elements [list [string index $line 0] [join [lrange [split $line] 1 end]]]
+        } elseif {$elements eq {} && $tail eq {}} {
+            lappend head $line
+        } else {
+            lappend tail $line
+        }
+    }
+    set file [open integrator1_extracted.spice w]
+    puts $file [join $head "\n"]
+    set count [dict create X 0 C 0 R 0]
+    foreach element [lsort -index 1 [lsort -index 0 $elements]] {
+        lassign $element kind rest
+        puts $file "$kind[dict get $count $kind] $rest"
+        dict incr count $kind
+    }
+    puts $file [join $tail "\n"]
+    close $file
 } problem]} {
     puts stderr "extraction failed: $problem"
     exit 1
