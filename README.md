@@ -60,7 +60,7 @@ coefficients at the nominal delay of 0.513 Ts and scales them for the integrator
 
 The first integrator is simulated from the extracted netlist of its layout (capacitance only), and
 every other block from its transistor schematic with estimated junction and wire loads. The
-figures are from `signoff run` in the clean-clone CI run of commit 610e13b on 2026-12-21 (`.ci/run`
+figures are from `signoff run` in the clean-clone CI run of commit 2fa3e6a on 2026-12-21 (`.ci/run`
 with an empty HOME), whose cells, layout and benches are those of this commit.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
@@ -77,28 +77,28 @@ with an empty HOME), whose cells, layout and benches are those of this commit.
 | quantizer_decisions | all right | yes | yes | yes | yes | yes | quantizer |
 | test_mode_if_error | ≤ 4 % | 0.71 | 0.49 | 0.43 | 0.02 | 0.49 | test_mode |
 | test_mode_sign | 0 wrong | 0 | 0 | 0 | 0 | 0 | test_mode |
-| modulator_sndr_typical | ≥ 60 dB | 75.0 | | | | | modulator |
-| modulator_stable | ≥ 50 dB | 75.0 | 69.0 | 71.9 | 66.7 | 75.3 | modulator |
-| modulator_tone_side | ≥ 40 dB | 52.1 | 53.4 | 48.9 | 53.1 | 50.3 | modulator |
-| dac_edge_spread | ≤ 10 ps | 1.19 | 1.12 | 1.06 | 1.24 | 0.50 | modulator |
-| swing_first_integrator | ≤ 0.7 V | 0.33 | 0.25 | 0.24 | 0.55 | 0.48 | modulator |
-| swing_second_integrator | ≤ 0.8 V | 0.36 | 0.32 | 0.32 | 0.58 | 0.53 | modulator |
+| modulator_sndr_typical | ≥ 60 dB | 73.5 | | | | | modulator |
+| modulator_stable | ≥ 50 dB | 73.5 | 66.4 | 67.3 | 67.7 | 74.8 | modulator |
+| modulator_tone_side | ≥ 40 dB | 53.2 | 49.1 | 48.4 | 47.7 | 52.5 | modulator |
+| dac_edge_spread | ≤ 10 ps | 1.12 | 1.02 | 1.08 | 1.54 | 0.49 | modulator |
+| swing_first_integrator | ≤ 0.7 V | 0.33 | 0.26 | 0.25 | 0.55 | 0.46 | modulator |
+| swing_second_integrator | ≤ 0.8 V | 0.36 | 0.32 | 0.31 | 0.59 | 0.51 | modulator |
 | power | ≤ 6.5 mW | 3.61 | | | | | modulator |
-| image_rejection | ≥ 40 dB | 51.6 (worst of 30 mismatch samples, 67.3 best) | | | | | model_mismatch (model with the extracted integrator's I/Q errors) |
+| image_rejection | ≥ 40 dB | 50.4 (worst of 30 mismatch samples, 68.2 best) | | | | | model_mismatch (model with the extracted integrator's I/Q errors) |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | | | logic_bench (Icarus) |
 
 ota_loops opens the amplifier's loops in a hand copy of the first integrator's schematic network,
 because the extracted block has no point where they can be opened; this is listed in
 `signoff/pending`. The resonance of the drawn integrator1 in the test-mode bench is 94.2 kHz at tt
-(124.98 kHz at ff_cold, 71.3 kHz at ss_hot), about 6 % below the schematic's because the extraction
+(125.0 kHz at ff_cold, 71.3 kHz at ss_hot), about 6 % below the schematic's because the extraction
 adds metal4-to-metal3 overlap capacitance beside each C1 (see the design notes).
 
 The test mode runs with ±6 mV of input offset at every corner, and at ss_cold and ss_hot also with
 ±20 mV of comparator offset against it. The modulator transient is 2600 cycles with a -6 dBFS
-complex tone at 150 kHz. Its spectrum at tt is in `doc/modulator_spectrum_tt.png`, from a
-`signoff sim` run of the same deck at tt on an extraction of the same layout whose elements were
-written in another order (73.4 dB SNDR, 54.5 dB tone side, 1.07 ps). The two tt figures differ by
-1.6 dB; how far a 2080-sample figure moves between such runs was not measured further.
+complex tone at 150 kHz, and its spectrum at tt, from the same CI run's bit streams, is in
+`doc/modulator_spectrum_tt.png`. A 2080-sample figure of the transistor loop moves by up to 8 dB
+(ss_hot) with nothing but the order of the netlist's elements, as the design notes record, so the
+extraction is sorted and a given layout always gives the same figures.
 
 The model rows (sndr_peak, dynamic_range, model_agreement), the logic's flow rows and the datasheet
 are not built yet and are listed in `signoff/pending`. The ideal loop alone (`make loop`, model)
@@ -125,29 +125,26 @@ The block is 309.9 × 623.2 µm (0.193 mm²). The picture is drawn by `layout/pl
 
 ## Run time
 
-The CI run above took 44.6 minutes of wall time (2678 s) on eight cores, with `signoff run -j 8`
+The CI run above took 39.8 minutes of wall time (2389 s) on eight cores, with `signoff run -j 8`
 and each bench running one ngspice process at a time. Each run of a bench took the following
 minutes on a core of its own (wall time of its run folder):
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| modulator | 34.4 | 35.6 | 33.6 | 32.8 | 32.4 |
-| test_mode | 12.5 | 40.3 | 39.0 | 10.7 | 10.6 |
-| quantizer | 1.7 | 1.8 | 2.3 | 1.9 | 2.0 |
-| model_mismatch | 0.12 a sample, 30 samples | | | | |
+| modulator | 26.5 | 31.5 | 27.8 | 29.0 | 27.5 |
+| test_mode | 11.7 | 35.1 | 34.3 | 10.1 | 10.1 |
+| quantizer | 1.5 | 2.2 | 1.3 | 1.2 | 1.2 |
+| model_mismatch | about 0.12 a sample, 30 samples | | | | |
 | ota_gain, ota_loops, bias_startup | under 0.1 each | | | | |
 
-These add up to about 297 core-minutes (sum of the run folders' wall times, each run on one core;
-CPU time itself was not recorded).
-
-signoff starts the runs in the order of the specification's rows, so the five test-mode runs and
-three of the modulator runs take the eight cores first, and the ff modulator runs start when the
-ff test-mode runs end, after about 11 minutes. They end the run. In the earlier CI runs, with the
-schematic of integrator1, the modulator took 27 to 33 minutes and the slow test mode 30 to 32. In a
-450-cycle cut of the modulator deck run alone on one thread outside signoff, the extracted netlist
-took 229 s against 254 s for the schematic, so the longer runs in CI are not the extracted block's
-own cost; their cause was not found. `make check` now runs the two configurations side by side,
-which takes integrator1's half minute off the total.
+These add up to about 255 core-minutes (sum of the run folders' wall times, each run on one core;
+CPU time itself was not recorded). signoff starts the runs in the order of the specification's
+rows, so the five test-mode runs and three of the modulator runs take the eight cores first, and
+the ff modulator runs start when the ff test-mode runs end, about 10 minutes in. They end the run.
+The two CI runs before it, of the same cells and layout with the unsorted extraction, took 44.6 and
+37.3 minutes. In a 450-cycle cut of the modulator deck run alone on one thread outside signoff,
+the extracted netlist took 229 s against 254 s for the schematic. `make check` runs the two
+configurations side by side.
 
 ## Use
 
