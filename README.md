@@ -155,8 +155,8 @@ every bench at every corner and judges the figures against the limits. The last 
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failed item is listed in `signoff/pending`, which is printed after each run.
 
-Main job, the whole modulator at tt with its output spectrum (about 30 minutes with the layout and its extraction, written
-to `doc/modulator_spectrum_tt.png`, figures printed):
+Main job, the whole modulator at tt with its output spectrum (about 30 minutes with the layout and
+its extraction, written to `doc/modulator_spectrum_tt.png`, figures printed):
 
 ```
 python3 -m pip install -r requirements.txt && make modulator
