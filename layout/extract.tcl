@@ -35,9 +35,14 @@ if {[catch {
             lappend elements [list [string index $line 0] [join [lrange [split $line] 1 end]]]
         } elseif {$elements eq {} && $tail eq {}} {
             lappend head $line
+        } elseif {[regexp {^[XCR+]} $line]} {
+            error "unexpected element or continuation line in the extracted netlist: $line"
         } else {
             lappend tail $line
         }
+    }
+    if {$elements eq {}} {
+        error "no element in the extracted netlist"
     }
     set file [open integrator1_extracted.spice w]
     puts $file [join $head "\n"]
