@@ -96,3 +96,29 @@ def dac_edge_spread(time, clock, drives, vdd, start_time, min_edges=MIN_EDGES):
                     f"fewer than {min_edges}")
             errors.append(delays - delays.mean())
     return float(np.sqrt(np.mean(np.concatenate(errors) ** 2)))
+
+
+def loop_delay(time, clock, dac, vdd, start_time, min_edges=4):
+    """Excess loop delay in seconds: from each rising clock edge (the decision) to the next zero
+    crossing of the DAC's differential output, the mean of the rising and the falling outputs' means.
+
+    Returns the delay and the rising and falling means. Every output edge must follow a rising clock
+    edge within one period.
+    """
+    clock_edges = crossings(time, clock, vdd / 2, "rise")
+    period = np.median(np.diff(clock_edges)) if clock_edges.size > 1 else None
+    means = []
+    for direction in ("rise", "fall"):
+        edges = crossings(time, dac, 0.0, direction)
+        edges = edges[edges > start_time]
+        if edges.size < min_edges:
+            raise MeasurementError(f"the DAC output has {edges.size} {direction} edges after {start_time * 1e6:.2f} us, "
+                                   f"fewer than {min_edges}")
+        launch = np.searchsorted(clock_edges, edges, side="left") - 1
+        if np.any(launch < 0):
+            raise MeasurementError("a DAC edge has no rising clock edge before it")
+        delays = edges - clock_edges[launch]
+        if period is None or np.any(delays > period):
+            raise MeasurementError("a DAC edge lies more than a clock period after its rising clock edge")
+        means.append(float(delays.mean()))
+    return (means[0] + means[1]) / 2, means[0], means[1]

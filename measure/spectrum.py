@@ -109,23 +109,44 @@ def tone_figures(record, tone_hz, fs=FS, band=BAND):
     )
 
 
-def shaped_noise_estimate(record, tone_hz, zero_hz, fs=FS, band=BAND, span_hz=1e6):
+FIT_ROUNDS = 6
+
+
+def shaped_noise_estimate(record, tone_hz, zeros_hz, fs=FS, band=BAND, span_hz=1e6):
     """In-band noise from a fit of the second-order shaped-noise law plus a flat floor.
 
-    Within span_hz of the noise zeros (tone bins and their mirror left out) the bins are fitted
-    by P(f) = A |2 sin(pi (f - f_z) / fs)|**4 + F by least squares, and the fitted law is summed
-    over the band. The floor F keeps excess in-band noise (folded or thermal) in the figure,
-    which the shaped law alone would miss. Returns (signal over fitted noise in dB, A, F).
+    zeros_hz holds the two NTF zeros, or one frequency for a double zero. Within span_hz of their
+    mean (tone bins and their mirror left out) the bins are fitted by
+    P(f) = A |2 sin(pi (f - f1) / fs) 2 sin(pi (f - f2) / fs)|**2 + F, and the fitted law is
+    summed over the band. Each bin of a periodogram scatters in proportion to its own mean, so the
+    fit is weighted by the inverse of the law from the previous round. Unweighted, the large bins
+    far from the zeros set the floor and its scatter swamps the band. The floor F keeps excess
+    in-band noise (folded or thermal) in the figure, which the shaped law alone would miss.
+    Returns (signal over fitted noise in dB, A, F).
     """
+    zeros = np.atleast_1d(np.asarray(zeros_hz, float))
+    if zeros.size == 1:
+        zeros = np.repeat(zeros, 2)
+    if zeros.size != 2 or not np.all(np.isfinite(zeros)):
+        raise MeasurementError("the shaped-noise law needs one or two finite zero frequencies")
     spec = spectrum(record, fs)
     tone = _tone_bins(spec, tone_hz) | _tone_bins(spec, -tone_hz)
-    near = [k for k in np.flatnonzero(np.abs(spec.freqs - zero_hz) <= span_hz) if k not in tone]
+    near = np.array([k for k in np.flatnonzero(np.abs(spec.freqs - zeros.mean()) <= span_hz) if k not in tone])
     if len(near) < 16:
         raise MeasurementError("too few bins near the noise zeros for the fit")
-    shape = np.abs(2 * np.sin(np.pi * (spec.freqs - zero_hz) / fs)) ** 4
+    shape = np.ones_like(spec.freqs)
+    for zero in zeros:
+        shape *= np.abs(2 * np.sin(np.pi * (spec.freqs - zero) / fs)) ** 2
     basis = np.column_stack([shape[near], np.ones(len(near))])
-    (slope, floor), *_ = np.linalg.lstsq(basis, spec.power[near], rcond=None)
-    slope, floor = max(slope, 0.0), max(floor, 0.0)
+    weight = np.ones(len(near))
+    slope, floor = 0.0, 0.0
+    for _ in range(FIT_ROUNDS):
+        (slope, floor), *_ = np.linalg.lstsq(basis * weight[:, None], spec.power[near] * weight, rcond=None)
+        slope, floor = max(slope, 0.0), max(floor, 0.0)
+        fitted = slope * shape[near] + floor
+        if not np.all(fitted > 0):
+            raise MeasurementError("the fitted law vanishes near the zeros")
+        weight = 1 / fitted
     band_bins = _band_bins(spec, band)
     noise = float(np.sum(slope * shape[band_bins] + floor))
     signal = sum(spec.power[k] for k in _tone_bins(spec, tone_hz))
@@ -177,3 +198,36 @@ def image_rejection(record, tone_hz, fs=FS, margin_db=IMAGE_MARGIN_DB):
         noise_dbfs=10 * np.log10(noise),
         noise_limited=bool(limited),
     )
+
+
+@dataclasses.dataclass
+class LevelFigures:
+    peak_sndr_db: float
+    peak_level_dbfs: float
+    floor_dbfs: float
+    dr_db: float
+
+
+FLOOR_MARGIN_DB = 20.0
+
+
+def level_figures(levels_dbfs, sndr_db, margin_db=FLOOR_MARGIN_DB):
+    """Peak SNDR and dynamic range from SNDR against input level.
+
+    The dynamic range runs from the level at which SNDR would be 0 dB up to the level of the peak.
+    That floor is the median of level - SNDR over the points that lie at least margin_db below the
+    peak in both level and SNDR and above 0 dB, where SNDR follows the level dB for dB.
+    """
+    levels, sndr = np.asarray(levels_dbfs, float), np.asarray(sndr_db, float)
+    if levels.shape != sndr.shape or levels.ndim != 1 or levels.size < 3:
+        raise MeasurementError("the levels and the SNDR figures differ in length, or there are fewer than three")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(sndr))):
+        raise MeasurementError("a level or an SNDR figure is not a number")
+    if np.unique(levels).size != levels.size:
+        raise MeasurementError("a level appears twice")
+    best = int(np.argmax(sndr))
+    low = (levels <= levels[best] - margin_db) & (sndr <= sndr[best] - margin_db) & (sndr > 0)
+    if np.count_nonzero(low) < 2:
+        raise MeasurementError(f"fewer than two levels lie {margin_db:g} dB below the peak with an SNDR above 0 dB")
+    floor = float(np.median(levels[low] - sndr[low]))
+    return LevelFigures(float(sndr[best]), float(levels[best]), floor, float(levels[best] - floor))

@@ -53,6 +53,14 @@ class Loop:
     compensated: bool = True
     rc: float = 1.0
     delay: float = 0.513 * TS
+    dac_gain: float = 1.0
+    wc2: float | None = None
+    loss1: float = 0.0
+    loss2: float = 0.0
+    cross1: float = 0.0
+    compensation: float | None = None
+    lag1: float = 0.0
+    lag2: float = 0.0
 
     def scaled(self, **changes):
         return dataclasses.replace(self, **changes)
@@ -61,14 +69,63 @@ class Loop:
     def rates(self):
         return self.a1 / self.rc, self.a2 / self.rc, self.wc / self.rc, self.g / self.rc
 
+    @property
+    def c(self):
+        if self.compensation is not None:
+            return self.compensation
+        return 1.0 if self.compensated else 0.0
+
+    @property
+    def second_rates(self):
+        """wc2, loss1 and loss2 after the RC scaling."""
+        wc2 = self.wc if self.wc2 is None else self.wc2
+        return wc2 / self.rc, self.loss1 / self.rc, self.loss2 / self.rc
+
+    @property
+    def lagged(self):
+        if (self.lag1 > 0) != (self.lag2 > 0):
+            raise ValueError("give both OTAs a lag, or neither")
+        return self.lag1 > 0
+
     def matrices(self):
-        """Complex A (2x2) and the input columns for X and D."""
+        """Complex A (2x2) and the input columns for X and D, with ideal OTAs."""
         a1, a2, wc, g = self.rates
-        c = 1.0 if self.compensated else 0.0
-        a = np.array([[1j * wc - g * self.k1, -g], [a2 + 1j * (1 - c) * self.k1 * wc, 1j * wc]], complex)
+        wc2, loss1, loss2 = self.second_rates
+        k1, kd, c = self.k1, self.kd, self.c
+        a = np.array([[1j * wc - loss1 - g * k1, -g],
+                      [a2 + 1j * (1 - c) * k1 * wc2 - loss2 * k1, 1j * wc2 - loss2]], complex)
         b_x = np.array([a1, 0], complex)
-        b_d = np.array([-a1 + g * self.kd, -1j * wc * self.kd], complex)
+        b_d = np.array([-a1 * self.dac_gain + g * kd, -(1j * wc2 - loss2) * kd], complex)
+        a[0], b_x[0], b_d[0] = (row / (1 - 1j * self.cross1) for row in (a[0], b_x[0], b_d[0]))
         return a, b_x, b_d
+
+    def state_space(self):
+        """A, the columns for X and D, and the quantizer's view y = C s + e d of the held decision d.
+
+        With ideal OTAs the states are (Y1, W). Each OTA's output otherwise follows its integrated
+        charge with its own time constant, and the states are (V1, Y1, W, Y2):
+
+            dV1/dt = a1 X - a1 gd D + j wc Y1 - l1 V1 - g Y2 + j cx dY1/dt
+            dY1/dt = (V1 - Y1) / lag1
+            dW/dt  = a2 Y1 + j wc2 Y2 - j c k1 wc2 Y1 - l2 V2,    V2 = W + k1 Y1 - kd D
+            dY2/dt = (V2 - Y2) / lag2
+        """
+        if not self.lagged:
+            a, b_x, b_d = self.matrices()
+            return a, b_x, b_d, np.array([self.k1, 1.0], complex), -self.kd
+        a1, a2, wc, g = self.rates
+        wc2, loss1, loss2 = self.second_rates
+        k1, kd, c, cx = self.k1, self.kd, self.c, self.cross1
+        follow1, follow2 = 1 / self.lag1, 1 / self.lag2
+        a = np.array([
+            [-loss1 + 1j * cx * follow1, 1j * wc - 1j * cx * follow1, 0.0, -g],
+            [follow1, -follow1, 0.0, 0.0],
+            [0.0, a2 - 1j * c * k1 * wc2 - loss2 * k1, -loss2, 1j * wc2],
+            [0.0, k1 * follow2, follow2, -follow2],
+        ], complex)
+        b_x = np.array([a1, 0, 0, 0], complex)
+        b_d = np.array([-a1 * self.dac_gain, 0, loss2 * kd, -kd * follow2], complex)
+        return a, b_x, b_d, np.array([0, 0, 0, 1.0], complex), 0.0
 
     def output(self, state, d):
         return state[1] + self.k1 * state[0] - self.kd * d
@@ -76,10 +133,11 @@ class Loop:
 
 def _step(a, b_x, b_d, h):
     """Exact update over h with X and D held: s' = F s + G_x x + G_d d."""
-    m = np.zeros((4, 4), complex)
-    m[:2, :2], m[:2, 2], m[:2, 3] = a * h, b_x * h, b_d * h
+    size = len(b_x)
+    m = np.zeros((size + 2, size + 2), complex)
+    m[:size, :size], m[:size, size], m[:size, size + 1] = a * h, b_x * h, b_d * h
     e = expm(m)
-    return e[:2, :2], e[:2, 2], e[:2, 3]
+    return e[:size, :size], e[:size, size], e[:size, size + 1]
 
 
 def _delay(loop):
@@ -393,3 +451,102 @@ def simulate_paths(loop, paths, x_of_t, n, start_state=(0j, 0j), start_bit=1 + 1
     w = states[:, 2] + 1j * states[:, 3]
     y2 = w + k1 * y1 - kd * (held[:, 0] + 1j * held[:, 1])
     return bits[:, 0] + 1j * bits[:, 1], y1, y2
+
+
+def run(loop, x_of_t, n, noise=None, start_state=None, start_bit=1 + 1j):
+    """The bits of n clock cycles of the loop in its state-space form, ideal or lagged OTAs alike.
+
+    The input is held at its value in the middle of each part of a cycle, before and after the
+    DAC edge, and noise, an (n, 2) complex array of input-referred samples for those two parts,
+    is added to it.
+    """
+    tau = _delay(loop)
+    times = np.arange(n) * TS
+    x_early = np.asarray(x_of_t(times + tau / 2), complex)
+    x_late = np.asarray(x_of_t(times + tau + (TS - tau) / 2), complex)
+    if noise is not None:
+        x_early, x_late = x_early + noise[:, 0], x_late + noise[:, 1]
+    size = len(loop.state_space()[1])
+    start = np.zeros((1, size), complex) if start_state is None else np.asarray(start_state, complex).reshape(1, size)
+    return run_batch(loop, x_early[None], x_late[None], start, np.array([start_bit]))[0]
+
+
+def run_batch(loop, x_early, x_late, start_states, start_bits):
+    """run() on several records at once: x_early and x_late are (records, n) inputs already held,
+    start_states (records, states) and start_bits (records,)."""
+    a, b_x, b_d, c_out, e_out = loop.state_space()
+    tau = _delay(loop)
+    f1, gx1, gd1 = _step(a, b_x, b_d, tau)
+    f2, gx2, gd2 = _step(a, b_x, b_d, TS - tau)
+
+    # over a cycle: s' = F s + (input drive) + (old decision) + (new decision)
+    f_transposed = (f2 @ f1).T
+    early_column, late_column = f2 @ gx1, gx2
+    old_column, new_column = f2 @ gd1, gd2
+
+    def decide(values):
+        return np.where(values.real >= 0, 1.0, -1.0) + 1j * np.where(values.imag >= 0, 1.0, -1.0)
+
+    states = np.array(start_states, complex)
+    old = decide(np.asarray(start_bits, complex))
+    records, n = x_early.shape
+    bits = np.empty((records, n), complex)
+    for k in range(n):
+        new = decide(states @ c_out + e_out * old)
+        bits[:, k] = new
+        states = (states @ f_transposed + np.outer(x_early[:, k], early_column) + np.outer(x_late[:, k], late_column)
+                  + np.outer(old, old_column) + np.outer(new, new_column))
+        old = new
+    return bits
+
+
+def noise_sequence(white, flicker, n, seed, low_hz=None):
+    """Input-referred noise for run(): independent I and Q sequences with the one-sided PSD
+    white + flicker / f (V^2/Hz, differential), at the two holds of each cycle.
+
+    A seeded Gaussian sequence at two samples a cycle is shaped in frequency. The PSD is cut to
+    zero below low_hz (default: the record's first bin) and at DC.
+    """
+    rng = np.random.default_rng(seed)
+    rate = 2 * FS
+    count = 2 * n
+    freqs = np.fft.rfftfreq(count, 1 / rate)
+    low = freqs[1] if low_hz is None else low_hz
+    psd = np.zeros_like(freqs)
+    above = freqs >= low
+    psd[above] = white + flicker / freqs[above]
+
+    # a unit Gaussian sequence at this rate has a one-sided PSD of 2 / rate
+    paths = []
+    for _ in range(2):
+        spectrum = np.fft.rfft(rng.standard_normal(count)) * np.sqrt(psd * rate / 2)
+        paths.append(np.fft.irfft(spectrum, count))
+    return (paths[0] + 1j * paths[1]).reshape(n, 2)
+
+
+def sndr_curve(loop, levels_dbfs, record, seed, white=0.0, flicker=0.0, tone_hz=150e3, settle=520, starts=1):
+    """In-band SNDR of the loop for a complex tone at each level, from one seed, which sets the
+    noise sequence and the starting state of each run. With several starts a level's SNDR is its
+    mean signal over its mean noise, because near overload a record's figure depends on where the
+    loop starts as much as on its length."""
+    from measure.spectrum import tone_figures
+
+    rng = np.random.default_rng(seed)
+    size = len(loop.state_space()[1])
+    n = settle + record
+    tau = _delay(loop)
+    times = np.arange(n) * TS
+    amplitudes = np.repeat(10 ** (np.asarray(levels_dbfs, float) / 20), starts)
+    x_early = np.outer(amplitudes, np.exp(2j * np.pi * tone_hz * (times + tau / 2)))
+    x_late = np.outer(amplitudes, np.exp(2j * np.pi * tone_hz * (times + tau + (TS - tau) / 2)))
+    if white > 0 or flicker > 0:
+        for row in range(len(amplitudes)):
+            noise = noise_sequence(white, flicker, n, int(rng.integers(2**31)))
+            x_early[row] += noise[:, 0]
+            x_late[row] += noise[:, 1]
+    states = 0.1 * (rng.standard_normal((len(amplitudes), size)) + 1j * rng.standard_normal((len(amplitudes), size)))
+    bits = run_batch(loop, x_early, x_late, states, np.full(len(amplitudes), 1 + 1j))
+    figures = [tone_figures(row[settle:], tone_hz) for row in bits]
+    signal = np.array([10 ** (figure.signal_dbfs / 10) for figure in figures]).reshape(-1, starts).mean(axis=1)
+    noise = np.array([10 ** (figure.noise_dbfs / 10) for figure in figures]).reshape(-1, starts).mean(axis=1)
+    return 10 * np.log10(signal / noise)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.edges import crossings, dac_edge_spread, edge_delays, read_edges
+from measure.edges import crossings, dac_edge_spread, edge_delays, loop_delay, read_edges
 from measure.spectrum import MeasurementError
 from tests.edge_waveforms import TS, VDD, clock_falls, drive_edges, waveforms, write_edges
 
@@ -115,3 +115,39 @@ def test_missing_garbled_or_short_file_fails(tmp_path, bits):
     write_edges(tmp_path / "nan.txt", time, clock, waves)
     with pytest.raises(MeasurementError):
         read_edges(tmp_path / "nan.txt")
+
+
+def _dac_steps(rise_delay, fall_delay, cycles=12, period=76.92e-9, vdd=1.8):
+    time = np.linspace(0, cycles * period, cycles * 2000 + 1)
+    clock = np.where((time % period) < period / 2, vdd, 0.0)
+    dac = np.full_like(time, -0.5)
+    for k in range(1, cycles):
+        delay = rise_delay if k % 2 else fall_delay
+        level = 0.5 if k % 2 else -0.5
+        dac[time >= k * period + delay] = level
+    return time, clock, dac
+
+
+def test_loop_delay_takes_the_mean_of_both_directions():
+    time, clock, dac = _dac_steps(40e-9, 38e-9)
+    delay, rise, fall = loop_delay(time, clock, dac, 1.8, 0.1e-6)
+    assert rise == pytest.approx(40e-9, abs=0.1e-9)
+    assert fall == pytest.approx(38e-9, abs=0.1e-9)
+    assert delay == pytest.approx(39e-9, abs=0.1e-9)
+    delay_swapped, rise, fall = loop_delay(*_dac_steps(38e-9, 40e-9)[:3], 1.8, 0.1e-6)
+    assert (rise, fall) == (pytest.approx(38e-9, abs=0.1e-9), pytest.approx(40e-9, abs=0.1e-9))
+    assert delay_swapped == pytest.approx(delay, abs=0.1e-9)
+
+
+def test_loop_delay_counts_from_the_rising_clock_edge():
+    time, clock, dac = _dac_steps(10e-9, 10e-9)
+    delay, _, _ = loop_delay(time, 1.8 - clock, dac, 1.8, 0.1e-6)
+    assert delay == pytest.approx(10e-9 + 76.92e-9 / 2, abs=0.1e-9)
+
+
+def test_loop_delay_without_edges_fails():
+    time, clock, dac = _dac_steps(40e-9, 38e-9)
+    with pytest.raises(MeasurementError):
+        loop_delay(time, clock, np.full_like(time, -0.5), 1.8, 0.1e-6)
+    with pytest.raises(MeasurementError):
+        loop_delay(time, np.zeros_like(time), dac, 1.8, 0.1e-6)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.spectrum import FS, MeasurementError, complex_record, shaped_noise_estimate, spectrum, tone_figures
+from measure.spectrum import FS, MeasurementError, complex_record, level_figures, shaped_noise_estimate, spectrum, tone_figures
 
 N = 2080
 TONE = 150e3
@@ -105,3 +105,72 @@ def test_shaped_noise_fit_keeps_a_flat_floor():
     assert floor > 10 * max(floor_small, 1e-30)
     assert snr_floor < snr_shaped - 5
     assert snr_floor == pytest.approx(true_floor, abs=3.0)
+
+
+def _level_curve():
+    levels = np.arange(-90.0, 1.0, 3.0)
+    sndr = np.where(levels <= -6, levels + 80.0, 74.0 - 8 * (levels + 6))
+    return levels, sndr
+
+
+def test_level_figures_of_a_known_curve():
+    levels, sndr = _level_curve()
+    figures = level_figures(levels, sndr)
+    assert figures.peak_sndr_db == pytest.approx(74.0)
+    assert figures.peak_level_dbfs == pytest.approx(-6.0)
+    assert figures.floor_dbfs == pytest.approx(-80.0)
+    assert figures.dr_db == pytest.approx(74.0)
+
+
+def test_level_figures_take_the_peak_in_either_order():
+    levels, sndr = _level_curve()
+    forward = level_figures(levels, sndr)
+    backward = level_figures(levels[::-1], sndr[::-1])
+    assert backward == forward
+    sndr[-4] = 74.5
+    assert level_figures(levels, sndr).peak_level_dbfs == pytest.approx(-9.0)
+    assert level_figures(levels[::-1], sndr[::-1]).peak_level_dbfs == pytest.approx(-9.0)
+
+
+def test_level_figures_fail_without_a_floor_or_on_bad_input():
+    levels, sndr = _level_curve()
+    with pytest.raises(MeasurementError):
+        level_figures(levels[-8:], sndr[-8:])
+    sndr[3] = np.nan
+    with pytest.raises(MeasurementError):
+        level_figures(levels, sndr)
+    with pytest.raises(MeasurementError):
+        level_figures(levels, sndr[:-1])
+
+
+def _split_law(freqs, zeros):
+    law = np.ones_like(freqs)
+    for zero in zeros:
+        law *= np.abs(2 * np.sin(np.pi * (freqs - zero) / FS)) ** 2
+    return law
+
+
+def test_shaped_noise_fit_with_split_zeros_reads_back_the_band_noise():
+    n = 2080
+    freqs = np.fft.fftfreq(n, 1 / FS)
+    zeros = (42e3, 158e3)
+    law = _split_law(freqs, zeros)
+    band = (freqs >= -1e-9) & (freqs <= 200e3 + 1e-9)
+    estimates = []
+    for seed in range(16):
+        rng = np.random.default_rng(seed)
+        shaped = np.fft.ifft(np.sqrt(law * 1e3) * (rng.normal(size=n) + 1j * rng.normal(size=n))) * np.sqrt(n) * 1e-3
+        estimates.append(shaped_noise_estimate(tone(0.5, TONE, n) + shaped, TONE, zeros)[0])
+    # each bin of the complex Gaussian sequence holds 2e-3 law / n on average
+    expected = 10 * np.log10(0.25 / np.sum(law[band] * 2e-3 / n))
+    assert np.mean(estimates) == pytest.approx(expected, abs=1.0)
+    assert np.std(estimates) / 4 < 0.5
+    # a double zero at the mean of the split ones under-reads the noise near the band edges
+    assert shaped_noise_estimate(tone(0.5, TONE, n) + shaped, TONE, 100e3)[0] != pytest.approx(estimates[-1], abs=0.5)
+
+
+def test_shaped_noise_fit_needs_finite_zeros():
+    with pytest.raises(MeasurementError):
+        shaped_noise_estimate(tone(0.5, TONE), TONE, (np.nan, 158e3))
+    with pytest.raises(MeasurementError):
+        shaped_noise_estimate(tone(0.5, TONE), TONE, (42e3, 100e3, 158e3))
