@@ -80,14 +80,17 @@ xint1 vin_i_p vin_i_n vin_q_p vin_q_n dac_i_p dac_i_n dac_q_p dac_q_n vg_i_p vg_
 xint2 y1_i_p y1_i_n y1_q_p y1_q_n dac_i_p dac_i_n dac_q_p dac_q_n y2_i_p y2_i_n y2_q_p y2_q_n
 + reset2 reset2_b vocm ibias3 ibias4 vdd 0 integrator2
 .control
-save v(y1_i_p) v(y1_i_n) v(y1_q_p) v(y1_q_n)
-{sweeps}
+{control}
 .endc
 """
 
 
+def ac_body(control):
+    return AC_BODY.replace("{control}", control)
+
+
 def sweep_lines():
-    lines = []
+    lines = ["save v(y1_i_p) v(y1_i_n) v(y1_q_p) v(y1_q_n)"]
     for drive, (positive, negative) in DRIVES.items():
         lines += [f"alter @{positive}[acmag] = 0.5", f"alter @{negative}[acmag] = 0.5",
                   f"ac lin {SWEEP_POINTS} {SWEEP_START:g} {SWEEP_STOP:g}",
@@ -231,7 +234,7 @@ def show(path_i, path_q, fit_error):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        ngspice(folder, "paths", AC_BODY.replace("{sweeps}", sweep_lines()))
+        ngspice(folder, "paths", ac_body(sweep_lines()))
         path_i, path_q, fit_error = extract(*transfers(folder))
         show(path_i, path_q, fit_error)
         if fit_error > FIT_LIMIT:
