@@ -6,7 +6,7 @@ MAIN_OUT := build/main
 # one ngspice run a job and a core: every bench runs its own simulations one at a time
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all tables loop logic layout sim modulator modulator-diag crossed test pytest check pending clean
+.PHONY: all tables loop logic logic-flow layout sim modulator modulator-diag crossed plots test pytest check pending clean
 
 all: logic
 
@@ -34,11 +34,11 @@ sim: logic layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # main job: the whole modulator at typical, with its output spectrum. signoff sim exits non-zero
-# while a row of the bench is not built (model_agreement), so its verdict is printed and the
-# spectrum is still drawn; a run that wrote no bit streams fails in the post script.
+# when a row of the bench is missed at tt, so its verdict is printed and the spectrum is still
+# drawn; a run that wrote no bit streams fails in the post script.
 modulator: logic layout
 	signoff sim $(CONFIG) modulator --corner tt --out $(MAIN_OUT) || \
-		echo "signoff sim: some rows of the modulator bench are not met or not measured at tt (above); signoff/pending lists what is not built"
+		echo "signoff sim: some rows of the modulator bench are missed or not measured at tt (above)"
 	$(PYTHON) benches/modulator_post.py --folder $(MAIN_OUT)/spec/modulator/tt \
 		--plot doc/modulator_spectrum_tt.png --title "modulator at tt, integrator1 extracted, -6 dBFS at 150 kHz, 2080 samples (make modulator)"
 
@@ -54,6 +54,19 @@ modulator-diag: logic layout
 # --bench NAME and --corner NAME to run fewer
 crossed: logic layout
 	$(PYTHON) benches/crossed.py $(CROSSED_FLAGS)
+
+# test logic through the kit's OpenROAD flow, into build/flow
+logic-flow:
+	bash flow/run.sh
+
+# datasheet curves from the model and from signoff's run folders: PLOT_SPEC is a spec folder of
+# signoff run (test-mode logs) and LEVEL_CSV the model bench's SNDR table at the worst corner
+PLOT_SPEC ?= build/signoff/quadrature_modulator/spec
+PLOT_CORNER ?= ss_hot
+plots:
+	$(PYTHON) doc/plots.py ntf-stf
+	$(PYTHON) doc/plots.py sndr-level $(PLOT_SPEC)/model/$(PLOT_CORNER)/sndr_vs_level.csv
+	$(PYTHON) doc/plots.py test-mode $(PLOT_SPEC)
 
 pytest:
 	$(PYTHON) -m pytest -q

@@ -57,6 +57,23 @@ def plot(record, path, title):
     figure.savefig(path)
 
 
+def transient_figures(folder, vdd):
+    """The figures of the bit streams and drive edges in folder, as name: value."""
+    bits_i, bits_q = read_bits(folder / "bits.txt", vdd)
+    record = complex_record(bits_i, bits_q)
+    figures = tone_figures(record, TONE_HZ)
+    time, clock, drives = read_edges(folder / "edges.txt")
+    edge_spread = dac_edge_spread(time, clock, drives, vdd, SETTLE / FS)
+    return record, {
+        "sndr_db": f"{figures.sndr_db:.2f}",
+        "tone_side_db": f"{figures.tone_side_db:.2f}",
+        "signal_dbfs": f"{figures.signal_dbfs:.2f}",
+        "offset_i": f"{figures.offset.real:.4f}",
+        "offset_q": f"{figures.offset.imag:.4f}",
+        "dac_edge_spread_ps": f"{edge_spread * 1e12:.2f}",
+    }
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -64,26 +81,16 @@ def main():
     parser.add_argument("--plot", help="write the output spectrum to this PNG")
     parser.add_argument("--title", default="modulator output spectrum")
     args = parser.parse_args()
-    folder = Path(args.folder)
     try:
-        bits_i, bits_q = read_bits(folder / "bits.txt", args.vdd)
-        record = complex_record(bits_i, bits_q)
-        figures = tone_figures(record, TONE_HZ)
-        time, clock, drives = read_edges(folder / "edges.txt")
-        edge_spread = dac_edge_spread(time, clock, drives, args.vdd, SETTLE / FS)
+        record, figures = transient_figures(Path(args.folder), args.vdd)
     except MeasurementError as error:
         print(f"error: {error}")
         return 1
-    print(f"sndr_db = {figures.sndr_db:.2f}")
-    print(f"tone_side_db = {figures.tone_side_db:.2f}")
-    print(f"signal_dbfs = {figures.signal_dbfs:.2f}")
-    print(f"offset_i = {figures.offset.real:.4f}")
-    print(f"offset_q = {figures.offset.imag:.4f}")
-    print(f"dac_edge_spread_ps = {edge_spread * 1e12:.2f}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
     if args.plot:
         plot(record, args.plot, args.title)
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())
