@@ -487,3 +487,80 @@ and numbers them afresh, so that one GDS gives one netlist and CI one set of fig
 itself, 8 dB at ss_hot, is much wider than the 1.1 to 2.8 dB that the design review estimated for
 the ideal loop. Every run stayed above the 50 dB of modulator_stable and the 60 dB of
 modulator_sndr_typical.
+
+The loop model at each corner
+-----------------------------
+
+The notes below come from the model bench and the modulator bench, run with ``signoff sim`` at
+each corner on the extracted first integrator, and from offline runs of the estimator on the bit
+streams of the CI run of commit 2fa3e6a.
+
+Noise referred to one input
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice refers all the noise at y1_i to the I input alone. Through the cross-coupling, y1_i also
+carries the Q path's noise, and below the IF the Q input reaches y1_i more strongly than the I
+input does (4.84 against 0.42 at 100 Hz). The raw input noise read 10.5 dB high in band at tt
+(−70.2 against −80.7 dBFS) and did not follow white plus 1/f. Each path's input noise is now its
+output noise over the sum of the power gains from both inputs, taken from AC sweeps of the same
+deck, and the bench checks that the two paths agree within 2 %.
+
+Thermal noise over its allocation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first integrator's thermal noise in band is −80.8 dBFS at tt and −78.9 dBFS at ss_hot, over
+the −82 dBFS allocation. The split-zero T networks, left out of that allocation, add about 17 % of
+the white noise, because each network's own impedance is about 1.03 MΩ and not its effective
+31.4 MΩ. Flicker noise is −94.6 to −96.1 dBFS, far inside its allocation. The peak SNDR on the
+model still meets its row at every corner with this noise, so no cell was changed.
+
+Residual split-zero feedback in the first sweep
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first integrator was fitted to its own responses with the second in reset. The shunt switch
+leaves about 3 % of the split-zero feedback on, so the feedback derived from the running loop
+filter's sweep carried that error, and its fit departed by 5.7 % at ss_hot. The first integrator
+is now fitted again to the running loop filter's y1 with the measured responses of the second
+integrator. The fit is judged by its rms relative error over 5 kHz to 6.5 MHz, because the
+running loop filter resonates at the split zeros, where a pole moved by a small fraction of its
+frequency gives a large error at one point. It is 1.1 to 1.4 % at the five corners.
+
+Amplifier lag inside the resonance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the OTA's lag written as a factor outside the integrator, the fit gave the first integrator
+a negative loss (−4.7 krad/s at tt). The cross-coupling resistor is driven from the OTA's output,
+so the lag is inside the resonance and tilts it. The fitted form and the model's states now both
+take the OTA output as following the integrated charge, and the loss comes out positive
+(9 to 15 krad/s at the five corners). The resistors' own substrate capacitance appears as a cross
+capacitance of −2.8 to −3.1 % of C1.
+
+Shaped-noise estimator on the split-zero loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The estimator first fitted a double zero at the IF by unweighted least squares. On 2080-sample
+records of this loop its figure scattered by 12 dB (one standard deviation) over 16 model runs,
+because the large bins far from the zeros set the fitted floor and their scatter swamped the band.
+The law now has the two zeros of the corner's NTF and each bin is weighted by the inverse of the
+previous round's fit. Over 16 model runs one record scatters by 0.3 to 0.7 dB, and on the bit
+streams of the CI run of 2fa3e6a the transistor and model figures agreed within 0.3 dB at every
+corner.
+
+Peak SNDR near overload
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The peak lies at −2 dBFS, one step below overload. Its value moved by 0.45 to 0.48 dB between two
+seeds even with records of 260,000 samples, because near overload a record's figure depends on
+where the loop starts as much as on its length. Each level is now the mean signal over the mean
+noise of eight records from different starting states, and the seeds agree within 0.5 dB with
+65,000 samples a record.
+
+The planted fault of the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first planted fault for the model wired R_S1 with the rotation of R_C2, the slip recorded
+above. The model bench found the compensation at −1.00 and the peak SNDR fell only from 73.6 to
+73.0 dB at tt, because with this loop's k1 and split zeros the compensation moves the NTF little
+(the NTF and STF plot shows both cases). The planted fault is now the direct DAC capacitor Cd
+wired to its own side's virtual ground, which adds the decision where it should subtract it. The
+peak SNDR then falls to 59.0 dB at tt and 56.6 dB at ff_hot.

@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before design work started, by working concrete cases through it and
 recomputing its budgets. A second reading of the plan against the specification added four more
 cases (R1 to R4). Each row gives the failing case, its severity, the fix taken, and the test or run
-of this project that covers it. A row whose covering part is not built yet says so, and the part
-is listed in ``signoff/pending``.
+of this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +24,7 @@ is listed in ``signoff/pending``.
        k1/(a2·Ts) near 3), with a direct DAC capacitor Cd into the second virtual ground for the
        delay. ff_cold is the design corner for SQNR and swing.
      - ``make loop`` (worst ideal peak SQNR and swing over the grid); row sndr_peak on the model
-       (not built yet)
+       bench
    * - 2
      - The first integrator swung 1.1 to 2.6 V differential and the second up to 6 V, against
        ±0.6 V planned. Clipped at the OTA's range the -6 dBFS SQNR at tt fell from 67 to 50 dB.
@@ -48,7 +47,7 @@ is listed in ``signoff/pending``.
      - high
      - Flips are ignored for 10 cycles after the slip, the count runs from the next I flip to the
        fourth after it, and a timeout counter runs from the slip.
-     - test_mode bench at every corner; the logic's own Icarus bench (not built yet)
+     - test_mode bench at every corner; the logic's own Icarus bench (logic_bench)
    * - 5
      - A 150 kHz tone in 2048 samples falls on bin 23.63, and Hann leakage capped the measured
        SNDR at 35 to 43 dB whatever the circuit did.
@@ -61,8 +60,10 @@ is listed in ``signoff/pending``.
        scatters by 1 to 3 dB and a 3 dB agreement row would fail often with a perfect model.
      - high
      - Both sides use a fit of the shaped-noise law within ±1 MHz of the IF, integrated over the
-       band, and the model's figure is the mean of 16 runs.
-     - estimator in ``measure/spectrum.py`` with its test; row model_agreement (not built yet)
+       band, and the model's figure is the mean of 16 runs. The law has the corner's two split
+       zeros and each bin is weighted by the previous round's fit (design notes).
+     - estimator in ``measure/spectrum.py`` with its tests (16 records of known noise); row
+       model_agreement of the modulator bench
    * - 7
      - The 2.5 mS OTA put its unity-gain frequency near 265 MHz, the in-place loop crossed at 140
        to 160 MHz, and a folding pole at 90 MHz left 18 to 33° of phase margin.
@@ -90,7 +91,6 @@ is listed in ``signoff/pending``.
      - The estimator fits the shaped law plus a flat floor, so an in-band floor is kept in the
        figure.
      - ``tests/test_spectrum.py`` (a record with a known in-band floor); row model_agreement
-       (not built yet)
    * - R2
      - Splitting the NTF zeros to IF ± 58 kHz needs R·C1 = 23.5 µs, so about 33 MΩ of
        res_high_po per path. Its distributed capacitance passes almost no current at 100 kHz, so
@@ -99,7 +99,8 @@ is listed in ``signoff/pending``.
      - Zero splitting, if it is needed, uses a T network per path (for example 1 MΩ, 1 MΩ and
        about 64 kΩ between the differential midpoints), with its noise, loading and area in the
        budgets and in the first integrator's layout.
-     - not built: the loop has no split zeros yet (listed in ``signoff/pending``)
+     - the T networks in integrator1 and its layout; their loading in the model bench's fit and
+       their noise in its .noise analysis (design notes)
    * - R3
      - With quiet inputs and a few millivolts of OTA offset (multiplied by about 15 at the first
        integrator's output) the ringing no longer encloses zero. The next Q flip then goes the
@@ -169,8 +170,7 @@ half-period retiming was reviewed before it was built.
      - high
      - The NTF zeros are split to IF ± 58 kHz by a T network per path from the second
        integrator's output into the first integrator, and the DAC-edge budget is 10 ps rms.
-     - ``make loop`` (worst ideal peak SQNR over the grid); row sndr_peak on the model (not built
-       yet)
+     - ``make loop`` (worst ideal peak SQNR over the grid); row sndr_peak on the model bench
    * - 15
      - The loop script took swings at the clock edges, while with the DAC switching mid-cycle the
        integrators peak between samples (0.60 V at the edges against 0.70 V at the peak).
