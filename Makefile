@@ -62,11 +62,12 @@ logic-flow:
 # datasheet curves from the model and from signoff's run folders: PLOT_SPEC is a spec folder of
 # signoff run (test-mode logs) and LEVEL_CSV the model bench's SNDR table at the worst corner
 PLOT_SPEC ?= build/signoff/quadrature_modulator/spec
-PLOT_CORNER ?= ss_hot
+PLOT_CORNER ?= ff_cold
 plots:
 	$(PYTHON) doc/plots.py ntf-stf
-	$(PYTHON) doc/plots.py sndr-level $(PLOT_SPEC)/model/$(PLOT_CORNER)/sndr_vs_level.csv
-	$(PYTHON) doc/plots.py test-mode $(PLOT_SPEC)
+	$(PYTHON) doc/plots.py sndr-level $(PLOT_SPEC)/model/$(PLOT_CORNER)/sndr_vs_level.csv \
+		--title "model at $(PLOT_CORNER), each corner's block parameters ($(PLOT_SPEC))"
+	$(PYTHON) doc/plots.py test-mode $(PLOT_SPEC) --title "test mode, transistors with integrator1 extracted ($(PLOT_SPEC))"
 
 pytest:
 	$(PYTHON) -m pytest -q

@@ -100,9 +100,22 @@ complex tone at 150 kHz, and its spectrum at tt, from the same CI run's bit stre
 (ss_hot) with nothing but the order of the netlist's elements, as the design notes record, so the
 extraction is sorted and a given layout always gives the same figures.
 
-The model rows (sndr_peak, dynamic_range, model_agreement), the logic's flow rows and the datasheet
-are not built yet and are listed in `signoff/pending`. The ideal loop alone (`make loop`, model)
-gives a worst peak SQNR of 68.1 dB over RC 0.73 to 1.33 and excess delay 0.45 to 0.57 Ts.
+The model rows and the logic's flow rows came after that run. Runs of `signoff sim` at each corner
+on this commit gave these figures (model with each corner's block parameters, the first
+integrator extracted):
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
+|---|---|---|---|---|---|---|---|
+| sndr_peak | ≥ 64 dB | 73.46 | 70.95 | 69.26 | 67.69 | 71.72 | model |
+| dynamic_range (stretch) | ≥ 72 dB | 77.22 | 76.69 | 72.22 | 75.21 | 73.06 | model |
+| model_agreement | ≤ 3 dB | 0.24 | 0.05 | 0.40 | 0.13 | 0.05 | modulator (model against extracted) |
+| flow_setup_slow, flow_hold_slow | ≥ 0 ns | 32.00, 0.559 | | | | | logic_flow |
+| flow_setup_fast, flow_hold_fast | ≥ 0 ns | 34.29, 0.156 | | | | | logic_flow |
+| flow_routed | 0 | 0 | | | | | logic_flow |
+
+The model's noise is an estimate from .noise. The datasheet, `doc/datasheet.rst`, gives every row
+at every corner with its source and run, the pins and their requirements, the test mode, the
+model's block parameters at each corner and the main curves.
 
 ## Layout
 
@@ -148,7 +161,8 @@ configurations side by side.
 
 ## Use
 
-The project needs ngspice (45), Icarus Verilog, Magic, netgen and KLayout, GNU make, Python 3 with
+The project needs ngspice (45), Icarus Verilog, Magic, netgen and KLayout, the OpenROAD flow
+scripts under `FLOW_HOME` with their OpenROAD and Yosys, GNU make, Python 3 with
 the packages in `requirements.txt`, the SKY130 PDK under `PDK_ROOT`, and the sign-off command
 `signoff`, which runs
 every bench at every corner and judges the figures against the limits. The last line of
@@ -169,7 +183,8 @@ command that CI runs):
 python3 -m pip install -r requirements.txt && make test
 ```
 
-Other targets: `make layout` (draws integrator1 into `build/layout/integrator1.gds` and extracts
+Other targets: `make plots` (the datasheet's curves from the model and from a whole `signoff run`),
+`make logic-flow` (the test logic through the kit's OpenROAD flow into `build/flow`), `make layout` (draws integrator1 into `build/layout/integrator1.gds` and extracts
 the netlist that the benches simulate), `make loop` (ideal loop over the RC and delay grid), `make tables` (gm/ID and delay
 tables from ngspice sweeps), `make sim BENCH=quantizer CORNER=ff_hot` (one bench at one corner),
 `make modulator-diag DIAG_METHOD=gear DIAG_CORNER=tt` (the transient with its decisions checked
