@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from benches.loop_filter import Responses, closed, first_integrator, fit, second_integrator
+from benches.loop_filter import Responses, closed, complex_response, first_integrator, fit, second_integrator
+from benches.loop_filter import responses as responses_from
 from benches.test_mode import BenchError
 from measure.spectrum import tone_figures
 from model.ctsd import FS, TS, Loop, noise_sequence, run, simulate, tone
@@ -96,3 +97,30 @@ def test_noise_sequence_has_its_psd_in_band():
     high = np.abs(np.fft.fft(flicker))[2000:2100].mean()
     assert low > 10 * high
     assert not np.array_equal(noise_sequence(white, 0.0, 64, seed=1), noise_sequence(white, 0.0, 64, seed=2))
+
+
+def test_complex_response_of_the_two_paths():
+    plus = np.array([2.0 + 1.0j, 0.5 - 0.25j])
+    minus = np.array([0.1 + 0.3j, -0.2 + 0.05j])
+    m11 = (plus + np.conj(minus)) / 2
+    m21 = -1j * (plus - np.conj(minus)) / 2
+    matrix = np.empty((2, 2, 2), complex)
+    matrix[:, 0, 0], matrix[:, 1, 1], matrix[:, 1, 0], matrix[:, 0, 1] = m11, m11, m21, -m21
+    got_plus, got_minus = complex_response(matrix)
+    assert np.allclose(got_plus, plus) and np.allclose(got_minus, minus)
+    # the other sense of rotation swaps the two halves of the spectrum
+    matrix[:, 1, 0], matrix[:, 0, 1] = -m21, m21
+    got_plus, got_minus = complex_response(matrix)
+    assert np.allclose(got_plus, np.conj(minus)) and np.allclose(got_minus, np.conj(plus))
+
+
+def test_missing_or_garbled_sweeps_fail(tmp_path):
+    with pytest.raises(BenchError):
+        responses_from(tmp_path)
+    for prefix, vectors in (("alone", 2), ("loop", 4)):
+        for drive in ("vin_i", "vin_q", "dac_i", "dac_q"):
+            rows = [[f] + [value for _ in range(vectors) for value in (f, 0.5, 0.1)][1:] for f in np.geomspace(1e3, 1e6, 20)]
+            np.savetxt(tmp_path / f"{prefix}_{drive}.txt", rows)
+    (tmp_path / "ota.txt").write_text("1e3 2.0 nan\n")
+    with pytest.raises(BenchError):
+        responses_from(tmp_path)
