@@ -24,10 +24,10 @@ from measure.edges import loop_delay, read_wrdata  # noqa: E402
 from measure.spectrum import MeasurementError, level_figures  # noqa: E402
 from model.ctsd import TS, sndr_curve  # noqa: E402
 
-# levels in 3 dB steps from the noise floor and 1 dB steps near overload; 65000 samples hold 750
-# periods of the 150 kHz tone
-LEVELS_DBFS = np.concatenate([np.arange(-90.0, -12.0, 3.0), np.arange(-12.0, 0.5, 1.0)])
-RECORD = 65000
+# levels in 3 dB steps from just below the noise floor (about -79 dBFS) and 1 dB steps near
+# overload; 32500 samples hold 375 periods of the 150 kHz tone
+LEVELS_DBFS = np.concatenate([np.arange(-81.0, -12.0, 3.0), np.arange(-12.0, 0.5, 1.0)])
+RECORD = 32500
 SEEDS = (1, 2)
 # records from different starting states at each level and seed, doubled at most twice
 STARTS = 8
@@ -70,7 +70,7 @@ xrdac_n outn mid 0 sky130_fd_pr__res_high_po w=0.35 l=462.8
 
 .control
 save v(clk_in) v(outp) v(outn)
-tran 50p 0.9231u
+tran 0.5n 0.9231u
 let dac = v(outp) - v(outn)
 wrdata delay.txt v(clk_in) dac
 .endc

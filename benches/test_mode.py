@@ -104,6 +104,7 @@ wrdata resonance.txt magnitude
 
 TRAN_BODY = """
 .include "{root}/cells/modulator.spice"
+.option klu
 {logic}
 .param ts={{1/13e6}}
 vsupply supply 0 {{vdd}}
