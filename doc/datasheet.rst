@@ -228,7 +228,7 @@ if_negative must be low. dout_i and dout_q carry no conversion while test_en is 
 
 The test-mode bench compares the estimate with the resonance of integrator1 from an AC analysis of
 the same circuit. Each corner is run with ±6 mV of input offset, and the slow corners also with
-±20 mV of comparator offset against it. The counts of the CI run of commit 2fa3e6a (integrator1
+±20 mV of comparator offset against it. The counts of the CI run of commit d62ee42 (integrator1
 extracted) are below, and every run gave done with if_negative low.
 
 .. list-table::
@@ -244,33 +244,33 @@ extracted) are below, and every run gave done with if_negative low.
    * - tt
      - 94.20
      - 278, 276
-     - 93.53, 94.20
+     - 93.525, 94.203
      - 0.71
-     - 24.7 to 25.5
+     - 24.8 to 25.6
    * - ss_cold
      - 77.76
      - 336, 334, 334, 336
-     - 77.38, 77.84
+     - 77.381, 77.844
      - 0.49
-     - 29.0 to 30.7
+     - 29.1 to 30.8
    * - ss_hot
      - 71.34
      - 364, 364, 366, 364
-     - 71.43, 71.04
-     - 0.43
-     - 31.5 to 33.4
+     - 71.038, 71.429
+     - 0.42
+     - 31.6 to 33.4
    * - ff_cold
      - 124.98
      - 208, 208
-     - 125.00
-     - 0.02
-     - 19.2 to 19.7
+     - 125.000
+     - 0.01
+     - 19.3 to 19.8
    * - ff_hot
      - 114.59
      - 228, 228
-     - 114.04
+     - 114.035
      - 0.49
-     - 20.7 to 21.4
+     - 20.8 to 21.4
 
 The drawn first integrator resonates about 6 % below its schematic, because the extraction adds
 metal4-to-metal3 overlap capacitance beside each C1.
@@ -282,10 +282,9 @@ Each figure names its source. "Extracted" means the first integrator simulated f
 layout (capacitance only) with every other block from its transistor schematic. "Schematic" means
 every block from its schematic, with junction areas and estimated wire loads. "Model" means the
 Python loop model with parameters from block simulations at the same corner. Devices are silent
-in a transient, so every noise figure is an estimate from .noise. "CI 2fa3e6a" is
-``signoff run`` in the clean-clone CI run of commit 2fa3e6a, whose cells and layout are those of
-this release. "signoff sim" is ``signoff sim signoff/quadrature_modulator.toml BENCH --corner
-CORNER`` on this release, one bench at one corner. The model's parameters come from simulations of
+in a transient, so every noise figure is an estimate from .noise. "CI d62ee42" is
+``signoff run`` in the clean-clone CI run of commit d62ee42, whose cells, layout and benches are
+those of this release. The model's parameters come from simulations of
 the extracted first integrator and the other blocks' schematics at the same corner. An empty cell
 is a corner at which the row is not judged. The modulator transient is 2600 cycles with a −6 dBFS complex tone at
 150 kHz through 1 kΩ per input, of which the last 2080 samples are taken.
@@ -311,7 +310,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 141.5
      - 146.7
      - extracted
-     - CI 2fa3e6a
+     - CI d62ee42
    * - ota_dc_gain (dB)
      - ≥ 55
      - 58.05
@@ -320,7 +319,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 58.16
      - 58.76
      - extracted
-     - CI 2fa3e6a
+     - CI d62ee42
    * - integrator1_dc_gain (dB)
      - ≥ 55
      - 58.30
@@ -329,7 +328,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 58.12
      - 56.39
      - extracted
-     - CI 2fa3e6a
+     - CI d62ee42
    * - ota_pm_differential (°)
      - ≥ 50
      - 80.1
@@ -338,7 +337,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 79.3
      - 80.8
      - schematic (copy of integrator1's network)
-     - CI 2fa3e6a
+     - CI d62ee42
    * - ota_pm_common_mode (°)
      - ≥ 50
      - 88.6
@@ -347,7 +346,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 86.2
      - 87.2
      - schematic (copy of integrator1's network)
-     - CI 2fa3e6a
+     - CI d62ee42
    * - bias_startup (µs)
      - ≤ 10
      - 0
@@ -356,7 +355,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 0
      - 0
      - schematic
-     - CI 2fa3e6a
+     - CI d62ee42
    * - test_mode_if_error (%)
      - ≤ 4
      - 0.71
@@ -365,7 +364,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 0.02
      - 0.49
      - extracted
-     - CI 2fa3e6a
+     - CI d62ee42
    * - test_mode_sign (wrong runs)
      - 0
      - 0
@@ -374,7 +373,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 0
      - 0
      - extracted
-     - CI 2fa3e6a
+     - CI d62ee42
    * - excess_loop_delay_late (Ts)
      - ≤ 0.52
      - 0.507
@@ -383,7 +382,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 0.505
      - 0.504
      - schematic
-     - CI 2fa3e6a
+     - CI d62ee42
    * - excess_loop_delay_early (Ts)
      - ≥ 0.50
      - 0.506
@@ -392,7 +391,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 0.505
      - 0.504
      - schematic
-     - CI 2fa3e6a
+     - CI d62ee42
    * - quantizer_hold (edges)
      - 0
      - 0
@@ -401,7 +400,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 0
      - 0
      - schematic
-     - CI 2fa3e6a
+     - CI d62ee42
    * - quantizer_decisions
      - all right
      - yes
@@ -410,7 +409,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - yes
      - yes
      - schematic
-     - CI 2fa3e6a
+     - CI d62ee42
    * - modulator_sndr_typical (dB)
      - ≥ 60
      - 73.5
@@ -419,7 +418,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      -
      -
      - extracted
-     - CI 2fa3e6a
+     - CI d62ee42
    * - modulator_stable (dB)
      - ≥ 50
      - 73.5
@@ -428,7 +427,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 67.7
      - 74.8
      - extracted
-     - CI 2fa3e6a
+     - CI d62ee42
    * - modulator_tone_side (dB)
      - ≥ 40
      - 53.2
@@ -437,7 +436,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 47.7
      - 52.5
      - extracted
-     - CI 2fa3e6a
+     - CI d62ee42
    * - dac_edge_spread (ps rms)
      - ≤ 10
      - 1.12
@@ -446,7 +445,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 1.54
      - 0.49
      - extracted
-     - CI 2fa3e6a
+     - CI d62ee42
    * - swing_first_integrator (V)
      - ≤ 0.7
      - 0.33
@@ -455,7 +454,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 0.55
      - 0.46
      - extracted
-     - CI 2fa3e6a
+     - CI d62ee42
    * - swing_second_integrator (V)
      - ≤ 0.8
      - 0.36
@@ -464,7 +463,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 0.59
      - 0.51
      - extracted
-     - CI 2fa3e6a
+     - CI d62ee42
    * - power (mW)
      - ≤ 6.5
      - 3.61
@@ -473,34 +472,34 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      -
      -
      - extracted
-     - CI 2fa3e6a
+     - CI d62ee42
    * - sndr_peak (dB)
      - ≥ 64
-     - 73.46
-     - 70.95
-     - 69.26
-     - 67.69
-     - 71.72
+     - 73.42
+     - 71.21
+     - 69.15
+     - 68.12
+     - 71.59
      - model
-     - signoff sim
+     - CI d62ee42
    * - dynamic_range (dB), stretch
      - ≥ 72
-     - 77.22
-     - 76.69
-     - 72.22
-     - 75.21
-     - 73.06
+     - 77.23
+     - 76.77
+     - 72.09
+     - 75.16
+     - 73.07
      - model
-     - signoff sim
+     - CI d62ee42
    * - model_agreement (dB)
      - ≤ 3
-     - 0.24
-     - 0.05
-     - 0.40
+     - 0.19
+     - 0.02
+     - 0.35
      - 0.13
-     - 0.05
+     - 0.06
      - model against extracted
-     - signoff sim
+     - CI d62ee42
    * - image_rejection (dB)
      - ≥ 40
      - 50.4 (worst of 30 mismatch samples, 68.2 best)
@@ -509,7 +508,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      -
      -
      - model with the I/Q errors of extracted integrator1
-     - CI 2fa3e6a
+     - CI d62ee42
 
 The stretch row dynamic_range gates nothing. Power is drawn from vdd, vrefp and vrefn together.
 
@@ -537,7 +536,7 @@ against the allocations of the noise budget.
      - −82.56
      - −79.87
      - extracted, .noise
-     - signoff sim
+     - CI d62ee42
    * - flicker noise in band (dBFS)
      - ≤ −78
      - −95.50
@@ -546,7 +545,7 @@ against the allocations of the noise budget.
      - −96.10
      - −94.70
      - extracted, .noise
-     - signoff sim
+     - CI d62ee42
    * - white input noise (nV/√Hz)
      -
      - 204.0
@@ -555,11 +554,11 @@ against the allocations of the noise budget.
      - 166.6
      - 227.0
      - extracted, .noise
-     - signoff sim
+     - CI d62ee42
 
 The model bench fits the loop model to AC sweeps of both integrators in place, and takes the
 excess loop delay from a transient of the clock, a quantizer and its DAC. Its parameters at each
-corner (model bench, signoff sim) are below. The nominal loop has a1·Ts = 0.235, a2·Ts = 0.228,
+corner (model bench, CI d62ee42) are below. The nominal loop has a1·Ts = 0.235, a2·Ts = 0.228,
 k1 = 0.752, kd = 0.086, g·Ts = 0.00345 and c = 1 at a 100 kHz resonance.
 
 .. list-table::
@@ -670,8 +669,8 @@ k1 = 0.752, kd = 0.086, g·Ts = 0.00345 and c = 1 at a 100 kHz resonance.
      - 3.604
    * - excess loop delay (Ts)
      - 0.5082
-     - 0.5124
-     - 0.5120
+     - 0.5123
+     - 0.5119
      - 0.5059
      - 0.5064
    * - fit error, rms (%)
@@ -696,39 +695,39 @@ The test logic is judged once, with the flow's own slow and fast corners and a 5
      - 0
      - 0
      - Icarus
-     - CI 2fa3e6a
+     - CI d62ee42
    * - logic_reset (unknown outputs)
      - 0
      - 0
      - Icarus
-     - CI 2fa3e6a
+     - CI d62ee42
    * - flow_setup_slow (ns)
      - ≥ 0
      - 32.00
      - OpenROAD flow
-     - signoff sim
+     - CI d62ee42
    * - flow_hold_slow (ns)
      - ≥ 0
      - 0.559
      - OpenROAD flow
-     - signoff sim
+     - CI d62ee42
    * - flow_setup_fast (ns)
      - ≥ 0
      - 34.29
      - OpenROAD flow
-     - signoff sim
+     - CI d62ee42
    * - flow_hold_fast (ns)
      - ≥ 0
      - 0.156
      - OpenROAD flow
-     - signoff sim
+     - CI d62ee42
    * - flow_routed (violations)
      - 0
      - 0
      - OpenROAD flow
-     - signoff sim
+     - CI d62ee42
 
-The drawn first integrator is 309.9 × 623.2 µm and passes DRC and LVS (CI 2fa3e6a).
+The drawn first integrator is 309.9 × 623.2 µm and passes DRC and LVS (CI d62ee42).
 
 Curves
 ------
@@ -741,16 +740,16 @@ Curves
 .. figure:: sndr_vs_level.png
 
    In-band SNDR against input level on the model at ff_cold, the corner with the lowest peak, at
-   two seeds with the peak of each marked (model, signoff sim).
+   two seeds with the peak of each marked (model, CI d62ee42).
 
 .. figure:: test_mode_count.png
 
    Test-mode count against the RC product of each corner, with the ideal 2·fs/f_res and the
-   error of each estimate (extracted, CI 2fa3e6a).
+   error of each estimate (extracted, CI d62ee42).
 
 .. figure:: modulator_spectrum_tt.png
 
-   Output spectrum at tt with a −6 dBFS tone at 150 kHz, 2080 samples (extracted, CI 2fa3e6a).
+   Output spectrum at tt with a −6 dBFS tone at 150 kHz, 2080 samples (extracted, CI d62ee42).
 
 .. figure:: integrator1_layout.png
 

@@ -553,7 +553,7 @@ The peak lies at −2 dBFS, one step below overload. Its value moved by 0.45 to 
 seeds even with records of 260,000 samples, because near overload a record's figure depends on
 where the loop starts as much as on its length. Each level is now the mean signal over the mean
 noise of eight records from different starting states, and the seeds agree within 0.5 dB with
-32,500 samples a record (0.06 to 0.28 dB in the CI run of a4ee565, with 65,000).
+32,500 samples a record (0.05 to 0.31 dB in the CI run of d62ee42).
 
 The planted fault of the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -563,4 +563,4 @@ above. The model bench found the compensation at −1.00 and the peak SNDR fell 
 73.0 dB at tt, because with this loop's k1 and split zeros the compensation moves the NTF little
 (the NTF and STF plot shows both cases). The planted fault is now the direct DAC capacitor Cd
 wired to its own side's virtual ground, which adds the decision where it should subtract it. The
-peak SNDR then falls to 59.0 dB at tt and 56.6 dB at ff_hot.
+peak SNDR then falls to 53.9 to 58.9 dB over the five corners (CI run of d62ee42).

@@ -59,9 +59,11 @@ coefficients at the nominal delay of 0.513 Ts and scales them for the integrator
 ## Results
 
 The first integrator is simulated from the extracted netlist of its layout (capacitance only), and
-every other block from its transistor schematic with estimated junction and wire loads. The
-figures are from `signoff run` in the clean-clone CI run of commit 2fa3e6a on 2026-12-21 (`.ci/run`
-with an empty HOME), whose cells, layout and benches are those of this commit.
+every other block from its transistor schematic with estimated junction and wire loads. The model
+rows come from the loop model with each corner's block parameters, which the model bench fits to
+simulations of those same netlists. The figures are from `signoff run` in the clean-clone CI run
+of commit d62ee42 on 2026-12-21 (`.ci/run` with an empty HOME), whose cells, layout and benches are
+those of this commit. Both configurations ended in SIGNOFF PASS.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
@@ -84,8 +86,14 @@ with an empty HOME), whose cells, layout and benches are those of this commit.
 | swing_first_integrator | ≤ 0.7 V | 0.33 | 0.26 | 0.25 | 0.55 | 0.46 | modulator |
 | swing_second_integrator | ≤ 0.8 V | 0.36 | 0.32 | 0.31 | 0.59 | 0.51 | modulator |
 | power | ≤ 6.5 mW | 3.61 | | | | | modulator |
+| model_agreement | ≤ 3 dB | 0.19 | 0.02 | 0.35 | 0.13 | 0.06 | modulator (model against extracted) |
+| sndr_peak | ≥ 64 dB | 73.42 | 71.21 | 69.15 | 68.12 | 71.59 | model |
+| dynamic_range (stretch) | ≥ 72 dB | 77.23 | 76.77 | 72.09 | 75.16 | 73.07 | model |
 | image_rejection | ≥ 40 dB | 50.4 (worst of 30 mismatch samples, 68.2 best) | | | | | model_mismatch (model with the extracted integrator's I/Q errors) |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | | | logic_bench (Icarus) |
+| flow_setup_slow, flow_hold_slow | ≥ 0 ns | 32.00, 0.559 | | | | | logic_flow (OpenROAD) |
+| flow_setup_fast, flow_hold_fast | ≥ 0 ns | 34.29, 0.156 | | | | | logic_flow (OpenROAD) |
+| flow_routed | 0 violations | 0 | | | | | logic_flow (OpenROAD) |
 
 ota_loops opens the amplifier's loops in a hand copy of the first integrator's schematic network,
 because the extracted block has no point where they can be opened; this is listed in
@@ -100,22 +108,16 @@ complex tone at 150 kHz, and its spectrum at tt, from the same CI run's bit stre
 (ss_hot) with nothing but the order of the netlist's elements, as the design notes record, so the
 extraction is sorted and a given layout always gives the same figures.
 
-The model rows and the logic's flow rows came after that run. Runs of `signoff sim` at each corner
-on this commit gave these figures (model with each corner's block parameters, the first
-integrator extracted):
+The model's noise is an estimate from .noise: the first integrator's thermal noise in band is
+−80.8 dBFS at tt and −78.9 dBFS at ss_hot, over the −82 dBFS allocation, and the peak SNDR still
+meets its row at every corner (see the design notes). The model_agreement row compares the
+shaped-noise SNR of the transistor record with the mean of 16 noiseless model runs over the same
+tone and record. The planted fault `cd_polarity` (Cd wired to its own side) took sndr_peak to
+53.9 to 58.9 dB in the same run.
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
-|---|---|---|---|---|---|---|---|
-| sndr_peak | ≥ 64 dB | 73.46 | 70.95 | 69.26 | 67.69 | 71.72 | model |
-| dynamic_range (stretch) | ≥ 72 dB | 77.22 | 76.69 | 72.22 | 75.21 | 73.06 | model |
-| model_agreement | ≤ 3 dB | 0.24 | 0.05 | 0.40 | 0.13 | 0.05 | modulator (model against extracted) |
-| flow_setup_slow, flow_hold_slow | ≥ 0 ns | 32.00, 0.559 | | | | | logic_flow |
-| flow_setup_fast, flow_hold_fast | ≥ 0 ns | 34.29, 0.156 | | | | | logic_flow |
-| flow_routed | 0 | 0 | | | | | logic_flow |
-
-The model's noise is an estimate from .noise. The datasheet, `doc/datasheet.rst`, gives every row
-at every corner with its source and run, the pins and their requirements, the test mode, the
-model's block parameters at each corner and the main curves.
+The datasheet, `doc/datasheet.rst`, gives every row at every corner with its source and run, the
+pins and their requirements, the test mode, the model's block parameters at each corner and the
+main curves.
 
 ## Layout
 
@@ -138,26 +140,33 @@ The block is 309.9 × 623.2 µm (0.193 mm²). The picture is drawn by `layout/pl
 
 ## Run time
 
-The CI run above took 39.8 minutes of wall time (2389 s) on eight cores, with `signoff run -j 8`
+The CI run above took 38.0 minutes of wall time (2279 s) on eight cores, with `signoff run -j 8`
 and each bench running one ngspice process at a time. Each run of a bench took the following
 minutes on a core of its own (wall time of its run folder):
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| modulator | 26.5 | 31.5 | 27.8 | 29.0 | 27.5 |
-| test_mode | 11.7 | 35.1 | 34.3 | 10.1 | 10.1 |
-| quantizer | 1.5 | 2.2 | 1.3 | 1.2 | 1.2 |
-| model_mismatch | about 0.12 a sample, 30 samples | | | | |
+| modulator | 27.8 | 30.4 | 27.7 | 29.0 | 26.3 |
+| test_mode | 8.7 | 25.8 | 25.5 | 7.1 | 7.1 |
+| quantizer | 1.5 | 2.0 | 1.7 | 1.5 | 1.4 |
+| model | 0.5 | 0.5 | 0.4 | 0.4 | 0.3 |
+| model_mismatch | about 0.1 a sample, 30 samples | | | | |
+| logic_flow | 4.0 (two threads) | | | | |
 | ota_gain, ota_loops, bias_startup | under 0.1 each | | | | |
 
-These add up to about 255 core-minutes (sum of the run folders' wall times, each run on one core;
-CPU time itself was not recorded). signoff starts the runs in the order of the specification's
-rows, so the five test-mode runs and three of the modulator runs take the eight cores first, and
-the ff modulator runs start when the ff test-mode runs end, about 10 minutes in. They end the run.
-The two CI runs before it, of the same cells and layout with the unsorted extraction, took 44.6 and
-37.3 minutes. In a 450-cycle cut of the modulator deck run alone on one thread outside signoff,
-the extracted netlist took 229 s against 254 s for the schematic. `make check` runs the two
-configurations side by side.
+These add up to about 233 core-minutes (sum of the run folders' wall times; CPU time itself was
+not recorded). The planted faults took 81 s after them, most of it the model bench at five corners
+with the `cd_polarity` patch. signoff starts the runs in the order of the specification's rows,
+so the five test-mode runs and three of the modulator runs take the eight cores first, and the ff
+modulator runs start when the ff test-mode runs end, 7 minutes in. They end the run.
+
+The CI run before it, of commit a4ee565, took 50.4 minutes on the same machine: its test-mode
+transients had no KLU solver (12.8 to 43.0 minutes a run), its model bench took about a minute a
+corner, and its modulator runs were 18 to 36 % slower than in the run above. The earlier runs of the same
+modulator took 37.3 to 44.6 minutes, so the machine's own speed moves the total by several minutes.
+In a 450-cycle cut of the modulator deck run alone on one thread outside signoff, the extracted
+netlist took 229 s against 254 s for the schematic. `make check` runs the two configurations side
+by side.
 
 ## Use
 
