@@ -9,8 +9,7 @@ through the cross-coupling, and below the IF it is mostly the Q input that reach
 path's own input noise is therefore the output noise over the sum of the power gains from both
 inputs. This holds when both paths have the same input noise, which is checked.
 
-Run by signoff as a command bench: it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in
-$SIGNOFF_DIR.
+The model bench runs the deck through $SIGNOFF_HEADER and $SIGNOFF_NETLIST in $SIGNOFF_DIR.
 """
 
 import math
@@ -224,24 +223,3 @@ def band_noise_dbfs(white, flicker, band=BAND, low_hz=LOW_HZ):
     flicker_power = flicker * math.log(high / max(low, low_hz))
     return 10 * math.log10(thermal), 10 * math.log10(flicker_power)
 
-
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        freqs, psd = input_noise(folder)
-        white, flicker, departure = fit(freqs, psd)
-        print(f"fit_error_pct = {departure * 100:.2f}")
-        white, flicker = fit_noise(freqs, psd)
-        thermal_dbfs, flicker_dbfs = band_noise_dbfs(white, flicker)
-    except (BenchError, MeasurementError) as error:
-        print(f"error: {error}")
-        return 1
-    print(f"white_nv_rthz = {math.sqrt(white) * 1e9:.2f}")
-    print(f"flicker_corner_khz = {flicker / white / 1e3:.3f}")
-    print(f"thermal_dbfs = {thermal_dbfs:.2f}")
-    print(f"flicker_dbfs = {flicker_dbfs:.2f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -127,9 +127,6 @@ class Loop:
         b_d = np.array([-a1 * self.dac_gain, 0, loss2 * kd, -kd * follow2], complex)
         return a, b_x, b_d, np.array([0, 0, 0, 1.0], complex), 0.0
 
-    def output(self, state, d):
-        return state[1] + self.k1 * state[0] - self.kd * d
-
 
 def _step(a, b_x, b_d, h):
     """Exact update over h with X and D held: s' = F s + G_x x + G_d d."""
