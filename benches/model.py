@@ -87,6 +87,14 @@ def excess_delay(folder, vdd):
         raise BenchError(str(error)) from None
 
 
+def corner_loop(folder, vdd):
+    """The loop model at this corner's block parameters: the fitted loop filter, with the excess
+    loop delay of the quantizer and DAC. Returns the fit and the rising and falling delays."""
+    delay, rise, fall = excess_delay(folder, vdd)
+    fitted = loop_filter.fit(loop_filter.run(folder, vdd), delay)
+    return fitted, rise, fall
+
+
 def level_sweep(loop, white, flicker, folder):
     """SNDR against level at two seeds, from more starting states at each level until the seeds
     agree on the peak and the dynamic range. Returns the figures of each seed."""
@@ -111,7 +119,7 @@ def level_sweep(loop, white, flicker, folder):
     return figures, starts, spread
 
 
-def show_loop(fitted, delay, rise, fall):
+def show_loop(fitted, rise, fall):
     loop = fitted.loop
     wc2, loss1, loss2 = loop.second_rates
     print(f"ota_dc_gain_db = {fitted.ota_dc_gain_db:.2f}")
@@ -130,7 +138,7 @@ def show_loop(fitted, delay, rise, fall):
     print(f"cross1_pct = {loop.cross1 * 100:.3f}")
     print(f"lag1_ns = {loop.lag1 * 1e9:.3f}")
     print(f"lag2_ns = {loop.lag2 * 1e9:.3f}")
-    print(f"eld_ts = {delay / TS:.4f}")
+    print(f"eld_ts = {loop.delay / TS:.4f}")
     print(f"eld_rise_fall_ps = {(rise - fall) * 1e12:.1f}")
     print(f"fit_error_pct = {fitted.error * 100:.2f}")
 
@@ -139,9 +147,8 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
-        delay, rise, fall = excess_delay(folder, vdd)
-        fitted = loop_filter.fit(loop_filter.run(folder, vdd), delay)
-        show_loop(fitted, delay, rise, fall)
+        fitted, rise, fall = corner_loop(folder, vdd)
+        show_loop(fitted, rise, fall)
         loop_filter.check(fitted)
 
         freqs, psd = integrator_noise.input_noise(folder)

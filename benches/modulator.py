@@ -22,7 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import loop_filter  # noqa: E402
-from benches.model import excess_delay  # noqa: E402
+from benches.model import corner_loop  # noqa: E402
 from benches.modulator_post import RECORD, SETTLE, TONE_HZ, transient_figures  # noqa: E402
 from benches.test_mode import BenchError, ngspice, value  # noqa: E402
 from measure.spectrum import MeasurementError, shaped_noise_estimate  # noqa: E402
@@ -65,8 +65,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
-        delay, _, _ = excess_delay(folder, vdd)
-        fitted = loop_filter.fit(loop_filter.run(folder, vdd), delay)
+        fitted, _, _ = corner_loop(folder, vdd)
         loop_filter.check(fitted)
         zeros_hz = np.sort(np.angle(ntf_zeros(fitted.loop)) / (2 * np.pi) * FS)
 

@@ -564,3 +564,15 @@ above. The model bench found the compensation at −1.00 and the peak SNDR fell 
 (the NTF and STF plot shows both cases). The planted fault is now the direct DAC capacitor Cd
 wired to its own side's virtual ground, which adds the decision where it should subtract it. The
 peak SNDR then falls to 53.9 to 58.9 dB over the five corners (CI run of d62ee42).
+
+CI time over its limit
+~~~~~~~~~~~~~~~~~~~~~~
+
+The first clean-clone CI run with the model, the flow and the new fault took 50.4 minutes (commit
+a4ee565), over the 45-minute limit. The test-mode transients were solved without KLU and took 12.8
+to 43.0 minutes a run, so the ff modulator runs could not start until 13 minutes in. The model
+bench's delay transient ran at a 50 ps step, and its level sweep used 65,000-sample records from
+−90 dBFS, which made the planted fault's reruns 2.8 minutes long. The test-mode transients now use
+KLU, with the same counts at every corner. The delay transient runs at a 0.5 ns step and gives the
+same delay to 0.1 ps. The sweep uses 32,500-sample records from −81 dBFS, and the seeds still agree
+within 0.5 dB. The next run took 38.0 minutes (commit d62ee42).

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.ctsd import FS, IF_HZ, Loop, ntf  # noqa: E402
+from model.ctsd import FS, IF_HZ, Loop, ntf, stf  # noqa: E402
 
 BAND_HZ = (0.0, 200e3)
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -25,21 +25,6 @@ DPI = 100
 
 class PlotError(RuntimeError):
     pass
-
-
-# loop model
-
-def input_response(loop, freqs_hz):
-    """H_x(j 2 pi f) = C (sI - A)^-1 b_x, the continuous-time path from X to the quantizer input."""
-    a, b_x, _, c_out, _ = loop.state_space()
-    identity = np.eye(len(b_x))
-    return np.array([c_out @ np.linalg.solve(2j * np.pi * f * identity - a, b_x) for f in np.atleast_1d(freqs_hz)])
-
-
-def stf(loop, freqs_hz):
-    """H_x(j 2 pi f) NTF(e^(j 2 pi f Ts)), since the input is filtered in continuous time before the sampler."""
-    freqs_hz = np.atleast_1d(np.asarray(freqs_hz, float))
-    return input_response(loop, freqs_hz) * ntf(loop, freqs_hz / FS)
 
 
 # model bench csv

@@ -259,6 +259,19 @@ def ntf(loop, f_norm):
     return 1 / (1 + loop_filter(loop, f_norm))
 
 
+def input_response(loop, freqs_hz):
+    """H_x(j 2 pi f) = C (sI - A)^-1 b_x, the continuous-time path from X to the quantizer input."""
+    a, b_x, _, c_out, _ = loop.state_space()
+    identity = np.eye(len(b_x))
+    return np.array([c_out @ np.linalg.solve(2j * np.pi * f * identity - a, b_x) for f in np.atleast_1d(freqs_hz)])
+
+
+def stf(loop, freqs_hz):
+    """H_x(j 2 pi f) NTF(e^(j 2 pi f Ts)), since the input is filtered in continuous time before the sampler."""
+    freqs_hz = np.atleast_1d(np.asarray(freqs_hz, float))
+    return input_response(loop, freqs_hz) * ntf(loop, freqs_hz / FS)
+
+
 def ntf_zeros(loop):
     """NTF zeros in z (the sampled loop filter's poles), the delay state's pole at the origin left out."""
     poles = np.linalg.eigvals(dt_system(loop)[0])

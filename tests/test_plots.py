@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.ctsd import FS, IF_HZ, Loop, ntf
+from model.ctsd import FS, IF_HZ, Loop, input_response, ntf, stf
 
 SPEC = importlib.util.spec_from_file_location("plots", Path(__file__).resolve().parents[1] / "doc" / "plots.py")
 plots = importlib.util.module_from_spec(SPEC)
@@ -18,22 +18,22 @@ def test_input_response_of_the_lowpass_prototype():
     freqs = np.array([-300e3, 20e3, 1e6])
     s = 2j * np.pi * freqs
     expected = loop.k1 * loop.a1 / s + loop.a1 * loop.a2 / s**2
-    assert np.allclose(plots.input_response(loop, freqs), expected, rtol=1e-9)
+    assert np.allclose(input_response(loop, freqs), expected, rtol=1e-9)
 
 
 def test_input_response_peaks_at_the_positive_if():
     loop = Loop(g=0.0)
-    above, below = np.abs(plots.input_response(loop, [IF_HZ + 5e3, -IF_HZ - 5e3]))
+    above, below = np.abs(input_response(loop, [IF_HZ + 5e3, -IF_HZ - 5e3]))
     assert above > 20 * below
 
 
 def test_stf_is_unity_in_band_and_the_ntf_times_the_input_response():
     loop = Loop()
     band = np.linspace(0, 200e3, 41)
-    gain = 20 * np.log10(np.abs(plots.stf(loop, band)))
+    gain = 20 * np.log10(np.abs(stf(loop, band)))
     assert np.all(np.abs(gain) < 0.5)
     freqs = np.array([-1e6, 600e3])
-    assert np.allclose(plots.stf(loop, freqs), plots.input_response(loop, freqs) * ntf(loop, freqs / FS))
+    assert np.allclose(stf(loop, freqs), input_response(loop, freqs) * ntf(loop, freqs / FS))
 
 
 # model bench csv
