@@ -283,8 +283,8 @@ layout (capacitance only) with every other block from its transistor schematic. 
 every block from its schematic, with junction areas and estimated wire loads. "Model" means the
 Python loop model with parameters from block simulations at the same corner. Devices are silent
 in a transient, so every noise figure is an estimate from .noise. "CI d62ee42" is
-``signoff run`` in the clean-clone CI run of commit d62ee42, whose cells, layout and benches are
-those of this release. The model's parameters come from simulations of
+``signoff run`` in the clean-clone CI run of commit d62ee42, whose cells and layout are those of
+this release and whose benches differ only in how their code is arranged. The model's parameters come from simulations of
 the extracted first integrator and the other blocks' schematics at the same corner. An empty cell
 is a corner at which the row is not judged. The modulator transient is 2600 cycles with a −6 dBFS complex tone at
 150 kHz through 1 kΩ per input, of which the last 2080 samples are taken.

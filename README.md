@@ -62,8 +62,9 @@ The first integrator is simulated from the extracted netlist of its layout (capa
 every other block from its transistor schematic with estimated junction and wire loads. The model
 rows come from the loop model with each corner's block parameters, which the model bench fits to
 simulations of those same netlists. The figures are from `signoff run` in the clean-clone CI run
-of commit d62ee42 on 2026-12-21 (`.ci/run` with an empty HOME), whose cells, layout and benches are
-those of this commit. Both configurations ended in SIGNOFF PASS.
+of commit d62ee42 on 2026-12-21 (`.ci/run` with an empty HOME). Its cells and layout are those of
+this commit, and its benches differ from this commit's only in how their code is arranged. Both
+configurations ended in SIGNOFF PASS.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
