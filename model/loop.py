@@ -3,12 +3,15 @@
 Second-order NTFs with their zeros split about the IF are mapped to CT coefficients at the nominal
 excess delay, simulated over the grid with and without R_S1, and scaled for the swing budgets at
 the true peak between clock edges. The candidate with the best worst-case ideal peak SQNR is
-printed with its NTF zeros, the element values for the cells and the resistors' thermal noise.
+printed with its NTF zeros. It is then run at the residual RC products that the trim leaves, once
+with Cd fixed and once with Cd on the trim code's two largest bits, and printed with the element
+values for the cells, the trim banks and the resistors' thermal noise.
 """
 
 import argparse
 import concurrent.futures
 import dataclasses
+import math
 import os
 import sys
 import time
@@ -40,9 +43,20 @@ RECORD = 4160
 RECORDS = 3
 UNBOUNDED = 50.0
 
-C1 = 0.71e-12
-C2 = 0.5e-12
-R_ARM = 1e6
+RESIDUAL_GRID = (0.95, 1.0, 1.05)
+UNTRIMMED_RANGE = (0.70, 1.36)
+UNTRIMMED_STEP = 0.01
+TRIM_UNITS = 45
+TRIM_FIXED = 33
+TRIM_BITS = 5
+POWER_UP_CODE = 12
+CD_OPTIONS = {"Cd fixed": None, "Cd on trim[4:3]": 0b11000}
+CD_COST_DB = 1.0
+
+# elements at the power-up code
+C1 = 0.986e-12
+C2 = 0.4e-12
+R_ARM = 720e3
 OHM_PER_UM = 995.0
 HEAD_OHM = 964.0
 WIDTH_UM = 0.35
@@ -91,6 +105,17 @@ def sweep(loop, pool):
     return list(pool.map(run_point, [loop] * len(points), *zip(*points)))
 
 
+def sweep_trimmed(loop, pool, codes):
+    """{option: {code: [GridPoint]}} over the residual RC and delay grid, with kd at each code."""
+    runs = [(option, code, rho, delay) for option in CD_OPTIONS for code in codes for rho in RESIDUAL_GRID for delay in DELAY_GRID]
+    loops = [loop.scaled(kd=trimmed_kd(loop.kd, code, CD_OPTIONS[option])) for option, code, _, _ in runs]
+    points = pool.map(run_point, loops, [run[2] for run in runs], [run[3] for run in runs])
+    grid = {option: {code: [] for code in codes} for option in CD_OPTIONS}
+    for (option, code, _, _), point in zip(runs, points):
+        grid[option][code].append(point)
+    return grid
+
+
 def worst(grid):
     return (min(point.peak_sqnr_db for point in grid), max(point.swing_y1 for point in grid),
             max(point.swing_y2 for point in grid))
@@ -129,9 +154,10 @@ def res_length(ohms):
     return (ohms - HEAD_OHM) / OHM_PER_UM
 
 
-def t_network(r_total, arm=R_ARM):
+def t_network(r_total, arm=1e6):
     """Shunt Rm between the p and n midpoints for two arms of arm each, with
-    R_T = 2 arm + arm^2 / (Rm / 2)."""
+    R_T = 2 arm + arm^2 / (Rm / 2). arm defaults to the 1 MΩ of the first T networks, which the loop
+    model's tests still use, so the element table and the noise estimate pass R_ARM."""
     if r_total <= 2 * arm:
         raise ValueError(f"R_T = {r_total:.3g} ohm needs no T network with {arm:.3g} ohm arms")
     return 2 * arm**2 / (r_total - 2 * arm)
@@ -151,8 +177,55 @@ def elements(loop):
     capacitors = [("C1", C1), ("C2", C2), ("Ck1 = k1 C2", loop.k1 * C2), ("Cd = kd C2", loop.kd * C2)]
     if loop.g > 0:
         r_total = 1 / (loop.g * C1)
-        rows += [("R_T,eff = 1 / (g C1)", r_total), ("Ra, each arm", R_ARM), ("Rm, midpoint to midpoint", t_network(r_total))]
+        rows += [("R_T,eff = 1 / (g C1)", r_total), ("Ra, each arm", R_ARM), ("Rm, midpoint to midpoint", t_network(r_total, R_ARM))]
     return rows, capacitors
+
+
+def trim_code(rc):
+    """Code that the trim sets for an untrimmed RC product, rounded and clamped as the test logic does."""
+    if not rc > 0:
+        raise ValueError(f"untrimmed RC product {rc} is not positive")
+    code = math.floor(TRIM_UNITS / rc - TRIM_FIXED + 0.5)
+    return min(max(code, 0), 2**TRIM_BITS - 1)
+
+
+def trim_scale(code):
+    """C1, C2 and Ck1 at a code over their values at the power-up code."""
+    if not 0 <= code < 2**TRIM_BITS:
+        raise ValueError(f"trim code {code} is outside 0 to {2**TRIM_BITS - 1}")
+    return (TRIM_FIXED + code) / TRIM_UNITS
+
+
+def trimmed_kd(kd, code, cd_bits=None):
+    """kd = Cd / C2 at a code for a loop whose kd is given at the power-up code. cd_bits is the mask
+    of trim bits that Cd's own bank takes (its fixed part is TRIM_FIXED units), None for a fixed Cd."""
+    cd_scale = 1.0 if cd_bits is None else (TRIM_FIXED + (code & cd_bits)) / TRIM_UNITS
+    return kd * cd_scale / trim_scale(code)
+
+
+def trim_codes(low=UNTRIMMED_RANGE[0], high=UNTRIMMED_RANGE[1], step=UNTRIMMED_STEP):
+    """{code: (lowest, highest untrimmed RC)} over a grid of RC products from low to high."""
+    spans = {}
+    for rc in np.round(np.arange(low, high + step / 2, step), 6):
+        code = trim_code(float(rc))
+        first, last = spans.get(code, (rc, rc))
+        spans[code] = (float(min(first, rc)), float(max(last, rc)))
+    return dict(sorted(spans.items(), reverse=True))
+
+
+def keeps_cd_fixed(fixed_db, bits_db, cost_db=CD_COST_DB):
+    """True when a fixed Cd loses at most cost_db of worst peak SQNR against Cd on trim bits."""
+    cost = bits_db - fixed_db
+    if np.isnan(cost):
+        raise ValueError(f"no decision from worst SQNR {fixed_db} dB (fixed) and {bits_db} dB (on bits)")
+    return bool(cost <= cost_db)
+
+
+def trim_bank(capacitance, bits=2**TRIM_BITS - 1):
+    """Unit, fixed part and the capacitor of each bit, trim[0] first, of a bank whose unit is
+    capacitance / TRIM_UNITS. A bit outside the mask bits gets 0."""
+    unit = capacitance / TRIM_UNITS
+    return unit, TRIM_FIXED * unit, [unit * 2**k if bits >> k & 1 else 0.0 for k in range(TRIM_BITS)]
 
 
 def t_network_noise(arm, shunt):
@@ -223,6 +296,38 @@ def show_elements(loop):
         print("  no split-zero feedback")
 
 
+def show_trimmed(loop, grid, spans):
+    names = list(CD_OPTIONS)
+    print(f"  {'':25s}" + "".join(f" {name:>16s}" for name in names))
+    print(f"  {'code':>4s} {'untrimmed RC':>13s} {'scale':>6s}" + "".join(f" {'kd':>9s} {'SQNR':>6s}" for _ in names))
+    for code, (low, high) in spans.items():
+        span = f"{low:.2f}" if low == high else f"{low:.2f} to {high:.2f}"
+        line = f"  {code:4d} {span:>13s} {trim_scale(code):6.3f}"
+        for name in names:
+            kd = trimmed_kd(loop.kd, code, CD_OPTIONS[name])
+            line += f" {kd:9.4f} {min(point.peak_sqnr_db for point in grid[name][code]):6.1f}"
+        print(line)
+
+
+def worst_trimmed(grid):
+    """Worst peak SQNR of one option's trimmed grid with its code and point, and the largest swings."""
+    code, point = min(((code, point) for code, points in grid.items() for point in points), key=lambda item: item[1].peak_sqnr_db)
+    _, y1, y2 = worst([point for points in grid.values() for point in points])
+    return point.peak_sqnr_db, code, point, y1, y2
+
+
+def show_bank(loop, cd_bits):
+    print(f"  {'capacitor':10s} {'unit':>6s} {'fixed':>7s}" + "".join(f" {f'trim[{k}]':>7s}" for k in range(TRIM_BITS)) + "  (fF)")
+    banks = [("C1", C1, None), ("C2", C2, None), ("Ck1", loop.k1 * C2, None)]
+    if cd_bits is not None:
+        banks.append(("Cd", loop.kd * C2, cd_bits))
+    for name, farads, bits in banks:
+        unit, fixed, steps = trim_bank(farads) if bits is None else trim_bank(farads, bits)
+        print(f"  {name:10s} {unit * 1e15:6.2f} {fixed * 1e15:7.1f}" + "".join(f" {step * 1e15:7.1f}" if step else f" {'-':>7s}" for step in steps))
+    if cd_bits is None:
+        print(f"  Cd fixed at {loop.kd * C2 * 1e15:.1f} fF")
+
+
 def show_noise(loop):
     figures = thermal_noise(loop)
     print(f"  {TEMPERATURE - 273.15:.0f} °C, 0 to {BAND_HZ / 1e3:.0f} kHz, full scale 1 V^2 (complex tone of 1.0 V differential peak per path)")
@@ -238,7 +343,7 @@ def show_noise(loop):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
     start = time.time()
 
@@ -273,8 +378,37 @@ def main():
     show_grid(grid)
     print("NTF zeros of the sampled loop at the nominal delay")
     show_zeros(loop)
+
+    # trimmed grid
+    spans = trim_codes()
+    print()
+    print(f"trimmed grid: residual RC {RESIDUAL_GRID}, delay {DELAY_GRID} Ts, untrimmed RC {UNTRIMMED_RANGE[0]:.2f} to "
+          f"{UNTRIMMED_RANGE[1]:.2f} in steps of {UNTRIMMED_STEP} (codes {min(spans)} to {max(spans)})")
+    print(f"  C1, C2 and Ck1 are {TRIM_FIXED} + code units of C/{TRIM_UNITS}, code {POWER_UP_CODE} gives C, and kd = Cd/C2 follows the code")
+    with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
+        trimmed = sweep_trimmed(loop, pool, list(spans))
+    show_trimmed(loop, trimmed, spans)
+    print("worst ideal peak SQNR over the trimmed grid")
+    figures = {}
+    for option, option_grid in trimmed.items():
+        sqnr, code, point, y1, y2 = worst_trimmed(option_grid)
+        figures[option] = sqnr
+        print(f"  {option:16s} {sqnr:5.1f} dB at code {code}, residual RC {point.rc:.2f}, delay {point.delay:.2f} Ts "
+              f"(Y1 max {y1:.3f} V, y2 max {y2:.3f} V)")
+    fixed_db, bits_db = figures.values()
+    cost = bits_db - fixed_db
+    if keeps_cd_fixed(fixed_db, bits_db):
+        cd_bits = None
+        print(f"decision: Cd stays fixed, at a cost of {cost:.1f} dB against Cd on the two largest bits (limit {CD_COST_DB:.0f} dB)")
+    else:
+        cd_bits = CD_OPTIONS["Cd on trim[4:3]"]
+        print(f"decision: Cd takes the two largest bits, because a fixed Cd costs {cost:.1f} dB (limit {CD_COST_DB:.0f} dB)")
+
+    print()
     print("elements per path")
     show_elements(loop)
+    print(f"trim banks per half-path, unit C/{TRIM_UNITS} of the value at code {POWER_UP_CODE}")
+    show_bank(loop, cd_bits)
     print("thermal noise, input-referred")
     show_noise(loop)
     print(f"run time {time.time() - start:.0f} s with {args.jobs} jobs")
