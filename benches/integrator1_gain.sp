@@ -33,22 +33,22 @@ rin_qn dac_n vin_q_n 300
 
 xint1 vin_i_p vin_i_n vin_q_p vin_q_n dac_i_p dac_i_n dac_q_p dac_q_n vg_i_p vg_i_n vg_q_p vg_q_n
 + y1_i_p y1_i_n y1_q_p y1_q_n y2_i_p y2_i_n y2_q_p y2_q_n reset reset_b split_off split_off_b
-+ vocm ibias_i ibias_q vdd vss integrator1
++ vss vss vdd vdd vss vdd vdd vss vss vdd vocm ibias_i ibias_q vdd vss integrator1
 
 * second integrator's input network on each y1: r2 and ck1 to its virtual ground, r_s1 to the other
-* path's virtual ground, both held at the common mode
-xr2_ip y1_i_p vocm vss sky130_fd_pr__res_high_po w=0.35 l=676.9
-xr2_in y1_i_n vocm vss sky130_fd_pr__res_high_po w=0.35 l=676.9
-xr2_qp y1_q_p vocm vss sky130_fd_pr__res_high_po w=0.35 l=676.9
-xr2_qn y1_q_n vocm vss sky130_fd_pr__res_high_po w=0.35 l=676.9
-xrs_ip y1_i_p vocm vss sky130_fd_pr__res_high_po w=0.35 l=4254.8
-xrs_in y1_i_n vocm vss sky130_fd_pr__res_high_po w=0.35 l=4254.8
-xrs_qp y1_q_p vocm vss sky130_fd_pr__res_high_po w=0.35 l=4254.8
-xrs_qn y1_q_n vocm vss sky130_fd_pr__res_high_po w=0.35 l=4254.8
-xck1_ip y1_i_p vocm sky130_fd_pr__cap_mim_m3_1 w=13.51 l=13.51
-xck1_in y1_i_n vocm sky130_fd_pr__cap_mim_m3_1 w=13.51 l=13.51
-xck1_qp y1_q_p vocm sky130_fd_pr__cap_mim_m3_1 w=13.51 l=13.51
-xck1_qn y1_q_n vocm sky130_fd_pr__cap_mim_m3_1 w=13.51 l=13.51
+* path's virtual ground, both held at the common mode. ck1 is its bank at the power-up code as one square.
+xr2_ip y1_i_p vocm vss sky130_fd_pr__res_high_po w=0.35 l=846.4
+xr2_in y1_i_n vocm vss sky130_fd_pr__res_high_po w=0.35 l=846.4
+xr2_qp y1_q_p vocm vss sky130_fd_pr__res_high_po w=0.35 l=846.4
+xr2_qn y1_q_n vocm vss sky130_fd_pr__res_high_po w=0.35 l=846.4
+xrs_ip y1_i_p vocm vss sky130_fd_pr__res_high_po w=0.35 l=5318.7
+xrs_in y1_i_n vocm vss sky130_fd_pr__res_high_po w=0.35 l=5318.7
+xrs_qp y1_q_p vocm vss sky130_fd_pr__res_high_po w=0.35 l=5318.7
+xrs_qn y1_q_n vocm vss sky130_fd_pr__res_high_po w=0.35 l=5318.7
+xck1_ip y1_i_p vocm sky130_fd_pr__cap_mim_m3_1 w=12.06 l=12.06
+xck1_in y1_i_n vocm sky130_fd_pr__cap_mim_m3_1 w=12.06 l=12.06
+xck1_qp y1_q_p vocm sky130_fd_pr__cap_mim_m3_1 w=12.06 l=12.06
+xck1_qn y1_q_n vocm sky130_fd_pr__cap_mim_m3_1 w=12.06 l=12.06
 
 .control
 save v(y1_i_p) v(y1_i_n) v(vg_i_p) v(vg_i_n)

@@ -43,9 +43,20 @@ vtest_bit_i test_bit_i_drive 0 0
 rtest_bit_i test_bit_i_drive test_bit_i 200
 vtest_bit_q test_bit_q_drive 0 0
 rtest_bit_q test_bit_q_drive test_bit_q 200
+* trim code at its power-up value, 12
+vtrim0 trim0_drive 0 0
+rtrim0 trim0_drive trim0 200
+vtrim1 trim1_drive 0 0
+rtrim1 trim1_drive trim1 200
+vtrim2 trim2_drive 0 {vdd}
+rtrim2 trim2_drive trim2 200
+vtrim3 trim3_drive 0 {vdd}
+rtrim3 trim3_drive trim3 200
+vtrim4 trim4_drive 0 0
+rtrim4 trim4_drive trim4 200
 
 xdut vin_i_p vin_i_n vin_q_p vin_q_n vrefp vrefn clk_in dout_i dout_q clk
-+ int1_reset int2_reset test_sel test_bit_i test_bit_q vcm vdd 0 modulator
++ int1_reset int2_reset test_sel test_bit_i test_bit_q trim0 trim1 trim2 trim3 trim4 vcm vdd 0 modulator
 
 .save v(dout_i) v(dout_q) i(vsupply) i(vrefp_source) i(vrefn_source)
 .save v(clk_in) v(xdut.d_i) v(xdut.d_i_b) v(xdut.d_q) v(xdut.d_q_b)

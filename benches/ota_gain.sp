@@ -30,8 +30,10 @@ rin_qn in_qn vin_q_n 300
 
 * first integrator loaded by the second
 xint1 vin_i_p vin_i_n vin_q_p vin_q_n dac_i_p dac_i_n dac_q_p dac_q_n vg_i_p vg_i_n vg_q_p vg_q_n
-+ y1_i_p y1_i_n y1_q_p y1_q_n y2_i_p y2_i_n y2_q_p y2_q_n reset reset_b reset reset_b vocm ibias1 ibias2 vdd vss integrator1
-xint2 y1_i_p y1_i_n y1_q_p y1_q_n dac_i_p dac_i_n dac_q_p dac_q_n y2_i_p y2_i_n y2_q_p y2_q_n reset reset_b vocm ibias3 ibias4 vdd vss integrator2
++ y1_i_p y1_i_n y1_q_p y1_q_n y2_i_p y2_i_n y2_q_p y2_q_n reset reset_b reset reset_b
++ vss vss vdd vdd vss vdd vdd vss vss vdd vocm ibias1 ibias2 vdd vss integrator1
+xint2 y1_i_p y1_i_n y1_q_p y1_q_n dac_i_p dac_i_n dac_q_p dac_q_n y2_i_p y2_i_n y2_q_p y2_q_n reset reset_b
++ vss vss vdd vdd vss vdd vdd vss vss vdd vocm ibias3 ibias4 vdd vss integrator2
 
 .control
 save v(y1_i_p) v(y1_i_n) v(vg_i_p) v(vg_i_n)

@@ -14,7 +14,7 @@ namespace eval top {
     variable gap 6.0
     variable ports {vin_i_p vin_i_n vin_q_p vin_q_n dac_i_p dac_i_n dac_q_p dac_q_n vg_i_p vg_i_n vg_q_p vg_q_n
         y1_i_p y1_i_n y1_q_p y1_q_n y2_i_p y2_i_n y2_q_p y2_q_n reset reset_b split_off split_off_b
-        vocm ibias_i ibias_q vdd vss}
+        trim0 trim1 trim2 trim3 trim4 trim0_b trim1_b trim2_b trim3_b trim4_b vocm ibias_i ibias_q vdd vss}
 }
 
 proc top::um {value} {
@@ -171,10 +171,12 @@ proc integrator1 {} {
 
     set ota_nets_i {inp vg_i_p inn vg_i_n outp y1_i_p outn y1_i_n vocm vocm ibias ibias_i}
     set ota_nets_q {inp vg_q_p inn vg_q_n outp y1_q_p outn y1_q_n vocm vocm ibias ibias_q}
+    set nets {vin_i_p vin_i_n vin_q_p vin_q_n dac_i_p dac_i_n dac_q_p dac_q_n y2_i_p y2_i_n y2_q_p y2_q_n
+              t_i_p t_i_n t_q_p t_q_n vg_i_p vg_i_n vg_q_p vg_q_n y1_i_p y1_i_n y1_q_p y1_q_n
+              vocm ibias_i ibias_q reset reset_b split_off split_off_b
+              trim0 trim1 trim2 trim3 trim4 trim0_b trim1_b trim2_b trim3_b trim4_b}
     set same {}
-    foreach net {vin_i_p vin_i_n vin_q_p vin_q_n dac_i_p dac_i_n dac_q_p dac_q_n y1_i_p y1_i_n y1_q_p y1_q_n
-                 y2_i_p y2_i_n y2_q_p y2_q_n vg_i_p vg_i_n vg_q_p vg_q_n t_i_p t_i_n t_q_p t_q_n
-                 reset reset_b split_off split_off_b} {
+    foreach net $nets {
         lappend same $net $net
     }
 
@@ -199,7 +201,7 @@ proc integrator1 {} {
 
     # rows: resistors and switches, channel, amplifiers and capacitors
     set channel_bottom $res_height
-    set channel_top [expr {$channel_bottom + $stack_zone + 1.0 + (2 * 31 + 1) * $track_pitch + $margin}]
+    set channel_top [expr {$channel_bottom + $stack_zone + 1.0 + (2 * [llength $nets] + 1) * $track_pitch + $margin}]
 
     set res_pins [top::place integrator1_resistors resistors $resistor_pins $res_x 0]
     set sw_pins [top::place integrator1_switches switches $switch_pins $sw_x [expr {$channel_bottom - $sw_height}] v]
@@ -213,9 +215,6 @@ proc integrator1 {} {
     set upper [top::collect $upper $cap_pins $same]
     set lower [top::collect {} $res_pins $same]
     set lower [top::collect $lower $sw_pins $same]
-    set nets {vin_i_p vin_i_n vin_q_p vin_q_n dac_i_p dac_i_n dac_q_p dac_q_n y2_i_p y2_i_n y2_q_p y2_q_n
-              t_i_p t_i_n t_q_p t_q_n vg_i_p vg_i_n vg_q_p vg_q_n y1_i_p y1_i_n y1_q_p y1_q_n
-              vocm ibias_i ibias_q reset reset_b split_off split_off_b}
     foreach net $nets {
         foreach side {upper lower} {
             if {![dict exists [set $side] $net]} {
@@ -252,6 +251,10 @@ proc integrator1 {} {
         set y [lindex [dict get $sw_pins $net] 1]
         top::rail_to $sw_right [lindex $spine 1] [expr {$y - 1.6}] [expr {$y + 1.6}] {*}$spine
     }
+    # lower vss rail of the capacitor cell, joined to the amplifiers'
+    set y [expr {$channel_top + 1.6}]
+    top::rect metal3 [expr {$left + $ota_width}] [expr {$y - 1.6}] $cap_x [expr {$y + 1.6}]
+    top::rect metal3 [expr {$cap_x + $cap_width}] [expr {$y - 1.6}] $ota_q_x [expr {$y + 1.6}]
     set y [lindex [dict get $res_pins vss] 1]
     top::rail_to $res_x [lindex $vss_left 0] [expr {$y - 1.7}] [expr {$y + 1.7}] {*}$vss_left
     set y [lindex [dict get $cap_pins vss] 1]

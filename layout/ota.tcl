@@ -427,6 +427,89 @@ proc ::ota_layout::draw_switch_cell {} {
     return $pins
 }
 
+# trim switches of the c1 banks: one group a half under its own column of the capacitor array, the
+# vocm switches on the left and the virtual-ground switches on the right. the controls and vocm
+# run on tracks below the devices, each bit's plate and the virtual ground on tracks above them.
+# the upper nets leave the cell at its top edge on one of their own risers, drawn up to the edge.
+# a device's body riser shares its x with its plate riser, the one going down and the other up.
+
+proc ::ota_layout::trim_group {half} {
+    set vg vg_[string index $half 0]_[string index $half 1]
+    set row {}
+    foreach bit {0 1 2 3 4} {
+        lappend row [mos xsoff_${half}_b$bit nfet_01v8_lvt 0.42 0.15 1 "trim${bit}_b centre" \
+            "b${bit}_$half left" {vocm right} {vss left}]
+    }
+    # single fingers, because the generator alternates the gate contacts of short fingers
+    foreach bit {0 1 2 3 4} w {0.75 1.5 3 6 12} {
+        lappend row [mos xson_${half}_b$bit nfet_01v8_lvt $w 0.15 1 "trim$bit centre" \
+            "b${bit}_$half left" "$vg right" {vss left}]
+    }
+    return $row
+}
+
+# columns are the x of each half's column in the array, in the order ip qp qn in, and the cell
+# is drawn in the array's own coordinates
+proc ::ota_layout::draw_trim_cell {columns width} {
+    variable pins
+    variable flip
+    variable tracks
+    variable landings
+    open_cell integrator1_trim
+    set flip 0
+    set pins [dict create]
+    set halves {ip qp qn in}
+    set n_bottom 2760
+    set group_left 2760
+    set group_right 2460
+    set height [row_height [trim_group ip]]
+
+    set table {}
+    set level 4.8
+    foreach net {vocm trim0 trim1 trim2 trim3 trim4 trim0_b trim1_b trim2_b trim3_b trim4_b} {
+        lappend table $net $level
+        set level [expr {$level + 0.8}]
+    }
+    set upper {}
+    foreach half $halves {
+        set level [expr {($n_bottom + $height) / 200.0 + 1.0}]
+        foreach net [list b0_$half b1_$half b2_$half b3_$half b4_$half vg_[string index $half 0]_[string index $half 1]] {
+            lappend table $net $level
+            lappend upper $net
+            set level [expr {$level + 0.8}]
+        }
+    }
+    set top [um $level]
+    begin_wiring $table 640 $top
+
+    foreach half $halves column $columns {
+        place_row [expr {$column - $group_left}] $n_bottom 100 [trim_group $half]
+    }
+
+    # port stubs beyond the first and the last group
+    set x [expr {[lindex $columns 0] - $group_left}]
+    foreach net {trim4 trim3 trim2 trim1 trim0 vocm} {
+        incr x -200
+        stub $net $x [expr {[dict get $tracks $net] + 40}]
+    }
+    set x [expr {[lindex $columns end] + $group_right}]
+    foreach net {trim0_b trim1_b trim2_b trim3_b trim4_b} {
+        incr x 200
+        stub $net $x [expr {[dict get $tracks $net] + 40}]
+    }
+
+    finish_wiring
+    foreach net $upper {
+        set level [dict get $tracks $net]
+        set x [tcl::mathfunc::max {*}[dict get $landings [list $net $level]]]
+        paint_rect metal3 [expr {$x - 40}] [expr {$level - 40}] [expr {$x + 40}] $top
+        dict set pins $net [list [expr {$x / 200.0}] [expr {$top / 200.0}]]
+    }
+    rail vss 0 $width 0 640
+    select clear
+    return $pins
+}
+
 # amplifier: input pair and tail at the lower left, sinks, cascodes and bias beside them,
 # the common-mode sensing at the lower right, pfets in one well above
 
@@ -581,4 +664,8 @@ proc draw_ota {} {
 
 proc draw_switches {} {
     return [::ota_layout::draw_switch_cell]
+}
+
+proc draw_trim_switches {columns width} {
+    return [::ota_layout::draw_trim_cell $columns $width]
 }

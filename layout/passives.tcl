@@ -81,12 +81,12 @@ proc draw_resistors {} {
     # centroid in the middle of its kind. each extra pair of heads costs 0.987 um of body, which
     # keeps the resistance of the schematic's single device.
     # the shunts stay single segments, because LVS adds segment lengths and two segments of the
-    # right resistance would come out 1.5 % short of the schematic's l.
+    # right resistance would come out 2 % short of the schematic's l.
     set kinds {
-        {230.91 1 {rin_ip rin_qp rin_in rin_qn rdac_ip rdac_qp rdac_in rdac_qn}}
-        {224.30 5 {rc_ip rc_qp rc_in rc_qn}}
-        {250.29 2 {rt_ip1 rt_qp1 rt_in1 rt_qn1 rt_ip2 rt_qp2 rt_in2 rt_qn2}}
-        {67.40 0 {rt_i rt_q}}
+        {165.96 1 {rin_ip rin_qp rin_in rin_qn rdac_ip rdac_qp rdac_in rdac_qn}}
+        {161.22 5 {rc_ip rc_qp rc_in rc_qn}}
+        {179.93 2 {rt_ip1 rt_qp1 rt_in1 rt_qn1 rt_ip2 rt_qp2 rt_in2 rt_qn2}}
+        {48.26 0 {rt_i rt_q}}
     }
 
     set pins {
@@ -251,105 +251,177 @@ proc draw_resistors {} {
     return $result
 }
 
+# one capacitor unit of the given size as a cell of its own
+proc passives::mim_cell {w l} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 mim_unit w $w l $l nx 1 ny 1
+    set cell [instance list celldef mim_unit]
+    select cell mim_unit
+    delete
+    return $cell
+}
+
+# a unit with the lower left corner of its box at (x, y), its bottom plate led left into the slot
+# low in metal3 and its top plate high in metal4
+proc passives::unit {cell height x y slot} {
+    box values $x $y $x $y
+    getcell $cell
+    passives::rect metal3 [expr {$slot - 40}] [expr {$y + 300}] [expr {$x + 20}] [expr {$y + 380}]
+    passives::rect metal4 [expr {$slot - 40}] [expr {$y + $height - 380}] [expr {$x + 160}] [expr {$y + $height - 300}]
+}
+
 proc draw_capacitors {} {
     set cell integrator1_capacitors
-    passives::new_cell $cell
 
-    # top and bottom plate nets of each capacitor
-    set plates {
-        c1_ip {vg_i_p y1_i_n}  c1_in {vg_i_n y1_i_p}
-        c1_qp {vg_q_p y1_q_n}  c1_qn {vg_q_n y1_q_p}
-        cc_ip {y1_i_p vss}     cc_in {y1_i_n vss}
-        cc_qp {y1_q_p vss}     cc_qn {y1_q_n vss}
+    # nets of each half: c1's top plates (the fixed part on the virtual ground, each bit on its own
+    # plate node), c1's bottom plate and the compensation capacitor's top plate
+    set halves {ip qp qn in}
+    set nets [dict create]
+    foreach half $halves {
+        lassign [split $half ""] path side
+        set other [expr {$side eq "p" ? "n" : "p"}]
+        dict set nets $half [dict create fixed vg_${path}_$side b0 b0_$half b1 b1_$half b2 b2_$half \
+            b3 b3_$half b4 b4_$half y1 y1_${path}_$other cc y1_${path}_$side]
     }
 
-    # latin square, rows from the bottom, so every capacitor has its centroid in the middle
-    set square {{0 1 2 3} {2 3 0 1} {1 0 3 2} {3 2 1 0}}
-    set c1_order {c1_ip c1_qp c1_in c1_qn}
-    set cc_order {cc_ip cc_qp cc_in cc_qn}
+    # c1 rows between the dummy rows, from the bottom: the fixed part in a latin square, bit 4 in
+    # the rows around it and bit 3 in the middle, so that every half's fixed part and bit 4, and
+    # every path's bit 3, have their centroid at the array's centre. each half has its three
+    # small bits in its own column below the array.
+    set array {
+        {b4 {ip qp qn in}}
+        {fixed {ip qp in qn}}
+        {fixed {in qn ip qp}}
+        {b3 {ip qp qn in}}
+        {fixed {qp ip qn in}}
+        {fixed {qn in qp ip}}
+        {b4 {in qn qp ip}}
+    }
+    set cc_square {{ip qp qn in} {in qn qp ip} {qp ip in qn} {qn in ip qp}}
 
-    set pins {vg_i_p vg_i_n vg_q_p vg_q_n y1_i_p y1_i_n y1_q_p y1_q_n}
-
-    # unit sizes in um, four units matching an 18.56 or a 31.15 um square within 0.05 %
-    set c1_side 9.20
+    # unit sides in um, as in the schematic, bit 4 in two squares of 8 units
+    set sides {fixed 8.91 b4 8.74 b3 8.82 b2 6.19 b1 4.32 b0 3.00}
+    set cc_side 9.20
     set cc_length 26.02
 
     set unit_width 2212
-    set c1_height [expr {round($c1_side * 200) + 80}]
+    set row_height 1920
     set cc_height [expr {round($cc_length * 200) + 80}]
-    set column_pitch 3912
     set row_gap 300
+    set column_pitch 5600
     set slot_pitch 180
     set bus_pitch 260
-    set stub_length 600
+    set pin_pitch 500
     set rail 800
 
-    set columns {}
-    for {set c 0} {$c < 5} {incr c} {
-        lappend columns [expr {$c * $column_pitch}]
+    # columns of dummies, the four halves and dummies, with the i path's pins on the left and the
+    # q path's on the right
+    set columns {2300}
+    for {set c 1} {$c < 5} {incr c} {
+        lappend columns [expr {[lindex $columns 0] + $c * $column_pitch}]
     }
     lappend columns [expr {[lindex $columns 4] + $unit_width + 400}]
-    set width [expr {[lindex $columns 5] + $unit_width}]
+    set width [expr {[lindex $columns 5] + $unit_width + 2300}]
 
-    set bus0 $stub_length
-    set dummy_y [expr {$bus0 + $bus_pitch * [llength $pins] + 400}]
-    set row_y {}
-    for {set r 0} {$r < 6} {incr r} {
-        lappend row_y [expr {$dummy_y + $r * ($c1_height + $row_gap)}]
+    set trim_pins [draw_trim_switches [lrange $columns 1 4] $width]
+    set trim_top 0
+    dict for {net point} $trim_pins {
+        set trim_top [expr {max($trim_top, round([lindex $point 1] * 200))}]
     }
-    set sheet_y [lindex $row_y 5]
+    passives::new_cell $cell
+    box values 0 0 0 0
+    getcell integrator1_trim
+
+    # metal1 buses from the bottom: the bit plates (bits 0 to 3 share levels, each half under its
+    # own column), the virtual grounds, then the outputs, so that every metal3 lead ends above the
+    # metal3 pads of the metal4 leads in its slot. a grounded bus runs between the i and q nets of
+    # each kind, and between the virtual grounds and the outputs.
+    set levels [dict create]
+    foreach bit {0 1 2 3} {
+        foreach half $halves {
+            dict set levels b${bit}_$half $bit
+        }
+    }
+    set level 4
+    set shields {}
+    foreach net {b4_ip b4_in - b4_qp b4_qn - vg_i_p vg_i_n - vg_q_p vg_q_n - y1_i_p y1_i_n - y1_q_p y1_q_n} {
+        if {$net eq "-"} {
+            lappend shields $level
+        } else {
+            dict set levels $net $level
+        }
+        incr level
+    }
+    set bus0 [expr {$trim_top + 300}]
+
+    # rows
+    set y [expr {$bus0 + $bus_pitch * $level + 400}]
+    set small_y {}
+    foreach bit {b0 b1 b2} {
+        lappend small_y $y
+        set y [expr {$y + round([dict get $sides $bit] * 200) + 80 + $row_gap}]
+    }
+    set dummy_y $y
+    set row_y {}
+    for {set r 0} {$r < 9} {incr r} {
+        lappend row_y [expr {$dummy_y + $r * ($row_height + $row_gap)}]
+    }
+    set sheet_y [lindex $row_y 8]
     set cc_y {}
     for {set q 0} {$q < 4} {incr q} {
-        lappend cc_y [expr {$sheet_y + $c1_height + $row_gap + $q * ($cc_height + $row_gap)}]
+        lappend cc_y [expr {$sheet_y + $row_height + $row_gap + $q * ($cc_height + $row_gap)}]
     }
     set rail_y [expr {[lindex $cc_y 3] + $cc_height + $row_gap}]
     set top [expr {$rail_y + $rail}]
 
-    # one unit cell of each size
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c1_unit w $c1_side l $c1_side nx 1 ny 1
-    set c1_cell [instance list celldef c1_unit]
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cc_unit w $c1_side l $cc_length nx 1 ny 1
-    set cc_cell [instance list celldef cc_unit]
-    select cell c1_unit
-    delete
-    select cell cc_unit
-    delete
+    set cells [dict create]
+    dict for {kind side} $sides {
+        dict set cells $kind [passives::mim_cell $side $side]
+    }
+    set cc_cell [passives::mim_cell $cc_side $cc_length]
 
-    # units, their plates led left into the routing slots of their column
-    # the slots keep 1.6 um from the plates, because capm.11 wants 1.34 um between a plate and
-    # any other metal3. lower units take the inner slots, so no lead crosses another wire.
+    # units and their leads. lower units take the inner slots, so no lead crosses another wire,
+    # and the slots keep 1.6 um from the plates, because capm.11 wants 1.34 um between a plate and
+    # any other metal3.
     set wires {}
+    foreach half $halves x [lrange $columns 1 4] {
+        foreach bit {b0 b1 b2} y $small_y slot_index {0 1 2} {
+            set height [expr {round([dict get $sides $bit] * 200) + 80}]
+            set slot [expr {$x - 320 - $slot_pitch * $slot_index}]
+            passives::unit [dict get $cells $bit] $height $x $y $slot
+            lappend wires [list metal3 [dict get $nets $half y1] $slot [expr {$y + 380}]]
+            lappend wires [list metal4 [dict get $nets $half $bit] $slot [expr {$y + $height - 300}]]
+        }
+    }
     for {set c 0} {$c < 6} {incr c} {
         set x [lindex $columns $c]
-        for {set r 0} {$r < 6} {incr r} {
+        for {set r 0} {$r < 9} {incr r} {
             set y [lindex $row_y $r]
-            box values $x $y $x $y
-            getcell $c1_cell
-            if {$c == 0 || $c == 5 || $r == 0 || $r == 5} {
-                # dummy, top plate tied to its own bottom plate
-                passives::rect metal4 [expr {$x + 1800}] [expr {$y + 860}] [expr {$x + 2160}] [expr {$y + 1060}]
+            if {$c == 0 || $c == 5 || $r == 0 || $r == 8} {
+                # dummy, top plate tied to the contact strip of its own bottom plate
+                box values $x $y $x $y
+                getcell [dict get $cells fixed]
+                set edge [expr {$x + round([dict get $sides fixed] * 200)}]
+                passives::rect metal4 [expr {$edge - 36}] [expr {$y + 860}] [expr {$edge + 324}] [expr {$y + 1060}]
                 continue
             }
-            set name [lindex $c1_order [lindex $square [expr {$r - 1}] [expr {$c - 1}]]]
-            lassign [dict get $plates $name] top_net bottom_net
-            set slot [expr {$x - 320 - $slot_pitch * ($r - 1)}]
-            passives::rect metal3 [expr {$slot - 40}] [expr {$y + 300}] [expr {$x + 20}] [expr {$y + 380}]
-            passives::rect metal4 [expr {$slot - 40}] [expr {$y + $c1_height - 380}] [expr {$x + 160}] [expr {$y + $c1_height - 300}]
-            lappend wires [list metal3 $bottom_net $slot [expr {$y + 380}]]
-            lappend wires [list metal4 $top_net $slot [expr {$y + $c1_height - 300}]]
+            lassign [lindex $array [expr {$r - 1}]] kind order
+            set half [lindex $order [expr {$c - 1}]]
+            set height [expr {round([dict get $sides $kind] * 200) + 80}]
+            set slot [expr {$x - 320 - $slot_pitch * ($r + 2)}]
+            passives::unit [dict get $cells $kind] $height $x $y $slot
+            lappend wires [list metal3 [dict get $nets $half y1] $slot [expr {$y + 380}]]
+            lappend wires [list metal4 [dict get $nets $half $kind] $slot [expr {$y + $height - 300}]]
         }
         if {$c == 0 || $c == 5} continue
         for {set q 0} {$q < 4} {incr q} {
             set y [lindex $cc_y $q]
             box values $x $y $x $y
             getcell $cc_cell
-            set name [lindex $cc_order [lindex $square $q [expr {$c - 1}]]]
-            set top_net [lindex [dict get $plates $name] 0]
-            set slot [expr {$x - 320 - $slot_pitch * ($q + 4)}]
+            set half [lindex $cc_square $q [expr {$c - 1}]]
+            set slot [expr {$x - 320 - $slot_pitch * ($q + 10)}]
             passives::rect metal4 [expr {$slot - 40}] [expr {$y + $cc_height - 380}] [expr {$x + 160}] [expr {$y + $cc_height - 300}]
-            lappend wires [list metal4 $top_net $slot [expr {$y + $cc_height - 300}]]
+            lappend wires [list metal4 [dict get $nets $half cc] $slot [expr {$y + $cc_height - 300}]]
         }
     }
 
@@ -358,28 +430,39 @@ proc draw_capacitors {} {
         set x [lindex $columns $c]
         passives::rect metal3 $x $dummy_y [expr {$x + $unit_width}] $sheet_y
     }
-    passives::rect metal3 0 $sheet_y $width $top
-    set strap [expr {$dummy_y + $c1_height / 2}]
-    passives::rect metal2 0 [expr {$strap - 60}] $width [expr {$strap + 60}]
+    passives::rect metal3 [lindex $columns 0] $sheet_y [expr {[lindex $columns 5] + $unit_width}] $top
+    set strap [expr {$dummy_y + $row_height / 2}]
+    passives::rect metal2 [lindex $columns 0] [expr {$strap - 60}] [expr {[lindex $columns 5] + $unit_width}] [expr {$strap + 60}]
     foreach x $columns {
         passives::via2 [expr {$x + 1990}] $strap
     }
     passives::tap_strip 0 [expr {$rail_y + $rail / 2 - 60}] $width [expr {$rail_y + $rail / 2 + 60}]
     passives::rect metal1 0 $rail_y $width $top
     passives::rect metal2 0 $rail_y $width $top
+    passives::rect metal3 0 $rail_y $width $top
     passives::rect via1 200 [expr {$rail_y + 60}] [expr {$width - 200}] [expr {$rail_y + 280}]
     passives::rect via1 200 [expr {$top - 280}] [expr {$width - 200}] [expr {$top - 60}]
     passives::rect via2 200 [expr {$rail_y + 80}] [expr {$width - 200}] [expr {$top - 80}]
 
-    # metal1 buses, the vg ones lowest, so the metal3 wires end above the metal3 pads under them
+    # what reaches the buses from below: the pins in metal2 from the bottom edge, and the trim
+    # cell's upper nets in metal3 from its top edge
+    set below {}
+    foreach net {vg_i_p vg_i_n y1_i_p y1_i_n} index {0 1 2 3} {
+        lappend below [list metal2 $net [expr {300 + $pin_pitch * $index}] 0]
+        lappend below [list metal2 [string map {_i_ _q_} $net] [expr {$width - 300 - $pin_pitch * $index}] 0]
+    }
+    dict for {net point} $trim_pins {
+        if {[dict exists $levels $net]} {
+            lappend below [list metal3 $net [expr {round([lindex $point 0] * 200)}] $trim_top]
+        }
+    }
+
     set result [dict create]
     set index 1
-    foreach net $pins {
-        set bus [expr {$bus0 + $bus_pitch * ($index - 1)}]
+    dict for {net level} $levels {
+        set bus [expr {$bus0 + $bus_pitch * $level}]
         set bus_y [expr {$bus + 60}]
-        set column [lindex $columns [expr {1 + ($index - 1) / 2}]]
-        set xp [expr {$column + 500 + 1000 * (($index - 1) % 2)}]
-        set xs [list $xp]
+        set xs {}
         foreach wire $wires {
             lassign $wire layer wire_net xw yw
             if {$wire_net ne $net} continue
@@ -391,12 +474,41 @@ proc draw_capacitors {} {
             passives::via2 $xw $bus_y
             passives::via1 $xw $bus_y
         }
+        foreach entry $below {
+            lassign $entry layer entry_net xb yb
+            if {$entry_net ne $net} continue
+            lappend xs $xb
+            if {$layer eq "metal3"} {
+                passives::rect metal3 [expr {$xb - 40}] $yb [expr {$xb + 40}] $bus_y
+                passives::via2 $xb $bus_y
+            } else {
+                passives::rect metal2 [expr {$xb - 50}] 0 [expr {$xb + 50}] $bus_y
+                passives::label_pin $net metal2 [expr {$xb - 50}] 0 [expr {$xb + 50}] 200 $index
+                dict set result $net [list [passives::um $xb] 0.0]
+                incr index
+            }
+            passives::via1 $xb $bus_y
+        }
         passives::rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 60}] $bus [expr {[tcl::mathfunc::max {*}$xs] + 60}] [expr {$bus + 120}]
-        passives::via1 $xp $bus_y
-        passives::rect metal2 [expr {$xp - 50}] 0 [expr {$xp + 50}] $bus_y
-        passives::label_pin $net metal2 [expr {$xp - 50}] 0 [expr {$xp + 50}] 200 $index
-        dict set result $net [list [passives::um $xp] 0.0]
-        incr index
+    }
+    dict for {net point} $trim_pins {
+        if {[regexp {^(trim|vocm)} $net]} {
+            dict set result $net $point
+        }
+    }
+
+    # shields, tied at both ends to the trim cell's vss rail
+    set ends [list [expr {[lindex $columns 0] - 200}] [expr {[lindex $columns 5] + $unit_width + 200}]]
+    foreach x $ends {
+        passives::rect metal2 [expr {$x - 50}] 0 [expr {$x + 50}] [expr {$bus0 + $bus_pitch * [lindex $shields end] + 60}]
+        passives::via2 $x 320
+    }
+    foreach level $shields {
+        set bus [expr {$bus0 + $bus_pitch * $level}]
+        passives::rect metal1 [expr {[lindex $ends 0] - 60}] $bus [expr {[lindex $ends 1] + 60}] [expr {$bus + 120}]
+        foreach x $ends {
+            passives::via1 $x [expr {$bus + 60}]
+        }
     }
     passives::label_pin vss metal3 0 $rail_y $width $top $index
     dict set result vss [list [passives::um [expr {$width / 2}]] [passives::um [expr {$rail_y + $rail / 2}]]]
