@@ -20,11 +20,11 @@ set_input_delay -clock clk -clock_fall -max 3.0 $comparator_inputs
 set_input_delay -clock clk -clock_fall -min 0.5 $comparator_inputs
 
 # tester
-set tester_inputs [get_ports {rst_n test_en}]
+set tester_inputs [get_ports {rst_n test_en trim_en trim_load trim_in[*]}]
 set_input_delay -clock clk -max $tester_budget $tester_inputs
 set_input_delay -clock clk -min 0.0 $tester_inputs
 
-set tester_outputs [get_ports {count[*] if_negative done timeout}]
+set tester_outputs [get_ports {count[*] if_negative done timeout trim[*] trim_fail}]
 set_output_delay -clock clk -max $tester_budget $tester_outputs
 set_output_delay -clock clk -min 0.0 $tester_outputs
 

@@ -4,6 +4,9 @@ module test_mode (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       test_en,
+    input  logic       trim_en,
+    input  logic       trim_load,
+    input  logic [4:0] trim_in,
     input  logic       cmp_i,
     input  logic       cmp_q,
     output logic       int1_reset,
@@ -14,7 +17,9 @@ module test_mode (
     output logic [8:0] count,
     output logic       if_negative,
     output logic       done,
-    output logic       timeout
+    output logic       timeout,
+    output logic [4:0] trim,
+    output logic       trim_fail
 );
 
   localparam logic [3:0] RESET_CYCLES = 4'd8;
@@ -23,6 +28,14 @@ module test_mode (
   localparam logic [8:0] TIMEOUT_CYCLES = 9'd511;
   localparam logic [2:0] COUNTED_FLIPS = 3'd4;
 
+  // trim codes and count windows about 260
+  localparam logic [4:0] POWER_UP_CODE = 5'd12;
+  localparam logic [4:0] LAST_CODE = 5'd31;
+  localparam logic [8:0] STEP_LOW = 9'd254;
+  localparam logic [8:0] STEP_HIGH = 9'd266;
+  localparam logic [8:0] PASS_LOW = 9'd253;
+  localparam logic [8:0] PASS_HIGH = 9'd267;
+
   typedef enum logic [2:0] {
     NORMAL,
     ENTRY,
@@ -30,7 +43,8 @@ module test_mode (
     MEASURE,
     DECIDE,
     FINISHED,
-    EXIT
+    EXIT,
+    SEARCH
   } state_t;
 
   state_t state;
@@ -38,6 +52,10 @@ module test_mode (
   logic [1:0] enable_sync;
   logic test_active;
   assign test_active = enable_sync[1];
+
+  logic [1:0] trim_sync;
+  logic trim_requested;
+  assign trim_requested = trim_sync[1];
 
   logic [3:0] phase;
   logic [8:0] elapsed;
@@ -68,11 +86,29 @@ module test_mode (
   logic i_mid_valid, q_mid_valid;
   logic signed [11:0] residue;
 
+  // trim sequence
+  // the search finds the largest c with (2c + 65) * count <= 520 * (33 + code), which is
+  // (33 + code) * 260 / count - 33 rounded with halves up and clamped to the bank
+  logic trimming;
+  logic [1:0] measurement;
+  logic [4:0] candidate;
+  logic [16:0] product;
+  logic [6:0] code_units;
+  logic [16:0] target;
+  logic last_measurement, in_step, in_tolerance;
+  assign code_units = 7'd33 + {2'b00, trim};
+  assign target = {1'b0, code_units, 9'd0} + {7'd0, code_units, 3'd0};
+  assign in_step = period_count >= STEP_LOW && period_count <= STEP_HIGH;
+  assign in_tolerance = period_count >= PASS_LOW && period_count <= PASS_HIGH;
+  assign last_measurement = measurement == 2'd2 || (measurement == 2'd1 && in_step);
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       enable_sync <= 2'b00;
+      trim_sync <= 2'b00;
     end else begin
       enable_sync <= {enable_sync[0], test_en};
+      trim_sync <= {trim_sync[0], trim_en};
     end
   end
 
@@ -107,6 +143,12 @@ module test_mode (
       i_mid_valid <= 1'b0;
       q_mid_valid <= 1'b0;
       residue <= '0;
+      trimming <= 1'b0;
+      measurement <= '0;
+      candidate <= '0;
+      product <= '0;
+      trim <= POWER_UP_CODE;
+      trim_fail <= 1'b0;
     end else begin
       if (state != NORMAL) begin
         dac_q <= ~dac_q;
@@ -129,6 +171,15 @@ module test_mode (
             if_negative <= 1'b0;
             done <= 1'b0;
             timeout <= 1'b0;
+            trimming <= trim_requested;
+            measurement <= '0;
+            if (trim_requested) begin
+              trim <= POWER_UP_CODE;
+              trim_fail <= 1'b0;
+            end
+          end else if (trim_load) begin
+            trim <= trim_in;
+            trim_fail <= 1'b0;
           end
         end
 
@@ -221,6 +272,10 @@ module test_mode (
           end else if (elapsed == TIMEOUT_CYCLES - 9'd1) begin
             state <= FINISHED;
             timeout <= 1'b1;
+            if (trimming) begin
+              trim <= POWER_UP_CODE;
+              trim_fail <= 1'b1;
+            end
           end
         end
 
@@ -236,10 +291,44 @@ module test_mode (
           end else if (residue >= $signed({3'b000, period_count})) begin
             residue <= residue - $signed({3'b000, period_count});
           end else begin
-            state <= FINISHED;
             count <= period_count;
-            if_negative <= residue > $signed({4'b0000, period_count[8:1]});
-            done <= 1'b1;
+            if (measurement == 2'd0) begin
+              if_negative <= residue > $signed({4'b0000, period_count[8:1]});
+            end
+            if (!trimming || last_measurement) begin
+              state <= FINISHED;
+              done <= 1'b1;
+              if (trimming && !in_tolerance) begin
+                trim <= POWER_UP_CODE;
+                trim_fail <= 1'b1;
+              end
+            end else begin
+              state <= SEARCH;
+              candidate <= '0;
+              product <= {2'b00, period_count, 6'd0} + {7'd0, period_count, 1'b0} +
+                        {8'd0, period_count};
+            end
+          end
+        end
+
+        // integrator1 rings on while the next code is found. Both integrators are then reset under
+        // the new code as at entry, with dac_i realigned to dac_q.
+        SEARCH: begin
+          dac_i <= ~dac_i;
+          if (!test_active) begin
+            state <= EXIT;
+            phase <= '0;
+            int1_reset <= 1'b1;
+          end else if (candidate == LAST_CODE || product > target) begin
+            state <= ENTRY;
+            phase <= '0;
+            int1_reset <= 1'b1;
+            dac_i <= ~dac_q;
+            trim <= candidate;
+            measurement <= measurement + 2'd1;
+          end else begin
+            candidate <= candidate + 5'd1;
+            product <= product + {7'd0, period_count, 1'b0};
           end
         end
 
