@@ -33,14 +33,18 @@ build/layout/integrator1_extracted.spice: $(wildcard layout/*.tcl)
 sim: logic layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# main job: the whole modulator at typical, with its output spectrum. signoff sim exits non-zero
-# when a row of the bench is missed at tt, so its verdict is printed and the spectrum is still
-# drawn; a run that wrote no bit streams fails in the post script.
+# main job: the whole modulator at typical, with its output spectrum. signoff keeps the bench's
+# output to itself until the run ends, so the transient's progress is followed in its log. signoff
+# sim exits non-zero when a row of the bench is missed at tt, so its verdict is printed and the
+# spectrum is still drawn; a run that wrote no bit streams fails in the post script.
 modulator: logic layout
-	signoff sim $(CONFIG) modulator --corner tt --out $(MAIN_OUT) || \
-		echo "signoff sim: some rows of the modulator bench are missed or not measured at tt (above)"
+	@rm -rf $(MAIN_OUT) && mkdir -p $(MAIN_OUT)
+	@signoff sim $(CONFIG) modulator --corner tt --out $(MAIN_OUT) > $(MAIN_OUT).log 2>&1 & pid=$$!; \
+	tail --pid=$$pid -s 5 -F $(MAIN_OUT)/spec/modulator/tt/command.log 2>/dev/null | grep --line-buffered "cycles"; \
+	wait $$pid && status=0 || status=$$?; cat $(MAIN_OUT).log; \
+	test $$status = 0 || echo "signoff sim: some rows of the modulator bench are missed or not measured at tt (above)"
 	$(PYTHON) benches/modulator_post.py --folder $(MAIN_OUT)/spec/modulator/tt \
-		--plot doc/modulator_spectrum_tt.png --title "modulator at tt, integrator1 extracted, -6 dBFS at 150 kHz, 2080 samples (make modulator)"
+		--plot $(MAIN_OUT)/modulator_spectrum_tt.png --title "modulator at tt, integrator1 extracted, -6 dBFS at 150 kHz, 2080 samples (make modulator)"
 
 # one corner of the modulator transient with its decisions checked against y2, outside CI:
 # DIAG_METHOD gear, trap or maxstep (0.1 ns step limit) tells the circuit from the integration
@@ -50,7 +54,8 @@ modulator-diag: logic layout
 	$(PYTHON) benches/modulator_diag.py prepare --method $(DIAG_METHOD)
 	signoff sim build/diag/diag.toml modulator_diag --corner $(DIAG_CORNER) --out build/diag/$(DIAG_METHOD)_$(DIAG_CORNER)
 
-# each block's shortest bench at the crossed corners, outside CI; CROSSED_FLAGS may hold
+# each block's shortest bench, the test mode with its trim, and the whole modulator untrimmed and
+# trimmed where the passives cross the transistors, outside CI; CROSSED_FLAGS may hold
 # --bench NAME and --corner NAME to run fewer
 crossed: logic layout
 	$(PYTHON) benches/crossed.py $(CROSSED_FLAGS)

@@ -23,8 +23,12 @@ CORNERS = [
     {"name": "ss_cold_high_vdd", "process": "ss", "vdd": 1.98, "temp": -40},
 ]
 BLOCK_BENCHES = ["ota_gain", "ota_loops", "quantizer", "bias_startup"]
-# the test-mode bench runs up to six transients of its own, so it runs last, one crossing at a time
+# the test-mode bench runs up to four transients of its own, the trim among them, so it runs last,
+# one crossing at a time
 LAST_BENCH = "test_mode"
+# the whole modulator, untrimmed and trimmed, only where the passives cross the transistors
+MODULATOR_BENCHES = ["modulator", "modulator_trimmed"]
+PASSIVE_CROSSINGS = [corner["name"] for corner in CORNERS if "res" in corner]
 JOBS = 2
 
 
@@ -113,14 +117,19 @@ def table(results, judged_rows, benches, corners, spec_rows):
                   "|---|---|" + "---|" * len(corners)]
         names = []
         for corner in corners:
-            names += [name for name in results[bench, corner] if name not in names]
+            names += [name for name in results.get((bench, corner), {}) if name not in names]
         for corner in corners:
+            if (bench, corner) not in results:
+                continue
             if not results[bench, corner]:
                 misses.append(f"{bench} at {corner}: no figures (see {BUILD / corner / bench}.log)")
         for name in names:
             judged = [row for row in spec_rows if row.get("figure") == f"{bench}.{name}"]
             cells = []
             for corner in corners:
+                if (bench, corner) not in results:
+                    cells.append("not run")
+                    continue
                 number = results[bench, corner].get(name)
                 if number is None:
                     cells.append("none")
@@ -148,7 +157,7 @@ def main():
     args = parser.parse_args()
     known = [corner["name"] for corner in CORNERS]
     corners = args.corner or known
-    benches = args.bench or BLOCK_BENCHES + [LAST_BENCH]
+    benches = args.bench or BLOCK_BENCHES + MODULATOR_BENCHES + [LAST_BENCH]
     unknown = [name for name in corners if name not in known]
     if unknown:
         parser.error(f"unknown crossing {', '.join(unknown)}; the crossings are {', '.join(known)}")
@@ -159,7 +168,8 @@ def main():
         (ROOT / BUILD / corner).mkdir(parents=True, exist_ok=True)
 
     # block benches two at a time, then the test mode one crossing at a time
-    pairs = [(bench, corner) for bench in benches if bench != LAST_BENCH for corner in corners]
+    pairs = [(bench, corner) for bench in benches if bench != LAST_BENCH for corner in corners
+             if bench not in MODULATOR_BENCHES or corner in PASSIVE_CROSSINGS]
     results, judged = {}, {}
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         for pair, (found, said) in zip(pairs, pool.map(lambda pair: simulate(config, *pair, BUILD), pairs)):

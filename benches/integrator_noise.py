@@ -24,7 +24,8 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.test_mode import BenchError, ngspice  # noqa: E402
+from benches.ngspice import BenchError, ngspice  # noqa: E402
+from benches import trim  # noqa: E402
 from measure.edges import read_wrdata  # noqa: E402
 from measure.spectrum import BAND, FS, MeasurementError  # noqa: E402
 
@@ -75,9 +76,9 @@ vsplit split_off 0 0
 vsplitb split_off_b 0 {vdd}
 xint1 vin_i_p vin_i_n vin_q_p vin_q_n dac_i_p dac_i_n dac_q_p dac_q_n vg_i_p vg_i_n vg_q_p vg_q_n
 + y1_i_p y1_i_n y1_q_p y1_q_n y2_i_p y2_i_n y2_q_p y2_q_n reset1 reset1_b split_off split_off_b
-+ vocm ibias1 ibias2 vdd 0 integrator1
++ {trim} vocm ibias1 ibias2 vdd 0 integrator1
 xint2 y1_i_p y1_i_n y1_q_p y1_q_n dac_i_p dac_i_n dac_q_p dac_q_n y2_i_p y2_i_n y2_q_p y2_q_n
-+ reset2 reset2_b vocm ibias3 ibias4 vdd 0 integrator2
++ reset2 reset2_b {trim} vocm ibias3 ibias4 vdd 0 integrator2
 .control
 noise v(y1_i_p,y1_i_n) vdrive_i {sweep}
 setplot noise1
@@ -102,7 +103,7 @@ let y_i = v(y1_i_p) - v(y1_i_n)
 let y_q = v(y1_q_p) - v(y1_q_n)
 wrdata drive_i.txt y_i y_q
 .endc
-""".replace("{sweep}", SWEEP)
+""".replace("{sweep}", SWEEP).replace("{trim}", trim.nodes(trim.POWER_UP))
 
 
 def path_psd(folder, path):

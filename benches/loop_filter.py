@@ -14,7 +14,8 @@ import dataclasses
 import numpy as np
 
 from benches.model_mismatch import DRIVES, ac_body
-from benches.test_mode import BenchError, ngspice
+from benches import trim
+from benches.ngspice import BenchError, ngspice
 from measure.edges import read_wrdata
 from measure.spectrum import MeasurementError
 from model.ctsd import TS, Loop
@@ -135,8 +136,8 @@ def responses(folder):
     return Responses(signed, t1x, t1d, t12, t21, t2d, y1x, y1d, y2x, y2d, ota_freqs, ota)
 
 
-def run(folder, vdd):
-    ngspice(folder, "loop_filter", ac_body(control_lines(vdd)))
+def run(folder, vdd, code=trim.POWER_UP):
+    ngspice(folder, "loop_filter", ac_body(control_lines(vdd), code))
     return responses(folder)
 
 

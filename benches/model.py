@@ -18,8 +18,9 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import integrator_noise, loop_filter  # noqa: E402
-from benches.test_mode import BenchError, ngspice  # noqa: E402
+from benches import integrator_noise, loop_filter, trim  # noqa: E402
+from benches.ngspice import BenchError, ngspice  # noqa: E402
+from benches.resonance import integrator1_resonance, integrator2_resonance  # noqa: E402
 from measure.edges import loop_delay, read_wrdata  # noqa: E402
 from measure.spectrum import MeasurementError, level_figures  # noqa: E402
 from model.ctsd import TS, sndr_curve  # noqa: E402
@@ -95,6 +96,17 @@ def corner_loop(folder, vdd):
     return fitted, rise, fall
 
 
+def trimmed_loop(folder, vdd, delay):
+    """The loop model at the code that the logic's law gives from integrator1's resonance, each
+    count taken from an AC resonance as the test mode would count it. Runs in its own folder."""
+    trimmed = folder / "trimmed"
+    trimmed.mkdir(exist_ok=True)
+    count0, code, last, failed = trim.sequence(lambda code: trim.count_of(integrator1_resonance(trimmed, vdd, code)))
+    resonances = (integrator1_resonance(trimmed, vdd, code), integrator2_resonance(trimmed, vdd, code))
+    fitted = loop_filter.fit(loop_filter.run(trimmed, vdd, code), delay)
+    return fitted, (count0, code, last, failed), resonances
+
+
 def level_sweep(loop, white, flicker, folder):
     """SNDR against level at two seeds, from more starting states at each level until the seeds
     agree on the peak and the dynamic range. Returns the figures of each seed."""
@@ -160,6 +172,10 @@ def main():
         print("note: the noise figures and every figure of the model below are estimates, with the .noise spectrum as a seeded sequence")
 
         figures, starts, spread = level_sweep(fitted.loop, white, flicker, folder)
+
+        trimmed, (count0, code, last, failed), resonances = trimmed_loop(folder, vdd, fitted.loop.delay)
+        loop_filter.check(trimmed)
+        trimmed_figures, trimmed_starts, trimmed_spread = level_sweep(trimmed.loop, white, flicker, folder / "trimmed")
     except (BenchError, MeasurementError) as error:
         print(f"error: {error}")
         return 1
@@ -171,6 +187,17 @@ def main():
     print(f"peak_level_dbfs = {figures[0].peak_level_dbfs:g}")
     print(f"sndr_peak_db = {(figures[0].peak_sndr_db + figures[1].peak_sndr_db) / 2:.2f}")
     print(f"dr_db = {(figures[0].dr_db + figures[1].dr_db) / 2:.2f}")
+    print(f"trim_count0 = {count0}")
+    print(f"trim_code = {code}")
+    print(f"trim_last_count = {last}")
+    print(f"trim_failed = {int(failed)}")
+    print(f"trimmed_resonance1_khz = {resonances[0] / 1e3:.3f}")
+    print(f"trimmed_resonance2_khz = {resonances[1] / 1e3:.3f}")
+    print(f"trimmed_fit_error_pct = {trimmed.error * 100:.2f}")
+    print(f"trimmed_records_per_level = {trimmed_starts}")
+    print(f"trimmed_seed_spread_db = {trimmed_spread:.2f}")
+    print(f"sndr_peak_trimmed_db = {(trimmed_figures[0].peak_sndr_db + trimmed_figures[1].peak_sndr_db) / 2:.2f}")
+    print(f"dr_trimmed_db = {(trimmed_figures[0].dr_db + trimmed_figures[1].dr_db) / 2:.2f}")
     return 0
 
 

@@ -22,7 +22,8 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.test_mode import BenchError, ngspice  # noqa: E402
+from benches.ngspice import BenchError, ngspice  # noqa: E402
+from benches import trim  # noqa: E402
 from measure.edges import read_wrdata  # noqa: E402
 from measure.spectrum import MeasurementError, image_rejection  # noqa: E402
 from model.ctsd import TS, IntegratorPath, Loop, simulate_paths, tone  # noqa: E402
@@ -76,17 +77,17 @@ vreset2 reset2 0 {vdd}
 vreset2b reset2_b 0 0
 xint1 vin_i_p vin_i_n vin_q_p vin_q_n dac_i_p dac_i_n dac_q_p dac_q_n vg_i_p vg_i_n vg_q_p vg_q_n
 + y1_i_p y1_i_n y1_q_p y1_q_n y2_i_p y2_i_n y2_q_p y2_q_n reset1 reset1_b reset2 reset2_b
-+ vocm ibias1 ibias2 vdd 0 integrator1
++ {trim} vocm ibias1 ibias2 vdd 0 integrator1
 xint2 y1_i_p y1_i_n y1_q_p y1_q_n dac_i_p dac_i_n dac_q_p dac_q_n y2_i_p y2_i_n y2_q_p y2_q_n
-+ reset2 reset2_b vocm ibias3 ibias4 vdd 0 integrator2
++ reset2 reset2_b {trim} vocm ibias3 ibias4 vdd 0 integrator2
 .control
 {control}
 .endc
 """
 
 
-def ac_body(control):
-    return AC_BODY.replace("{control}", control)
+def ac_body(control, code=trim.POWER_UP):
+    return AC_BODY.replace("{control}", control).replace("{trim}", trim.nodes(code))
 
 
 def sweep_lines():

@@ -11,7 +11,6 @@ works in $SIGNOFF_DIR.
 
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,11 +18,24 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-FS = 13e6
+sys.path.insert(0, str(ROOT))
+
+from benches import trim  # noqa: E402
+from benches.ngspice import FS, BenchError, ngspice, value  # noqa: E402
+from benches.resonance import integrator1_resonance, integrator2_resonance  # noqa: E402
+from measure.edges import read_wrdata  # noqa: E402
+from measure.spectrum import MeasurementError  # noqa: E402
+
 # 6 mV at the input moves the ringing's centre by R_C1/R_in times that, about 29 mV, as 2.7 mV of
 # OTA offset does through 1 + 2 R_C1/R_in; the stop time covers the timeout 511 cycles after the slip
 INPUT_OFFSETS_V = (0.006, -0.006)
 STOP_US = 43.0
+# the trim's three measurements at most, each ending by the timeout
+TRIM_STOP_US = 130.0
+# the first measurement of a trim ends at the first rise of int1_reset after this, which is past
+# the test's own 8 reset cycles and shorter than any count
+FIRST_COUNT_AFTER_US = 4.0
+TARGET_HZ = 100e3
 # one transient at a time, so that signoff's jobs alone bound the ngspice runs on the machine
 PARALLEL_RUNS = 1
 
@@ -34,72 +46,6 @@ PARALLEL_RUNS = 1
 COMPARATOR_OFFSET_V = 0.020
 COMPARATORS = ("xquant_i", "xquant_q")
 INPUT_DEVICE = "xinp.msky130_fd_pr__nfet_01v8_lvt"
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def ngspice(folder, name, body):
-    deck = folder / f"{name}.sp"
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    deck.write_text(f"* {name}\n{header}\n{netlist}\n{body}\n.end\n")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    except OSError as error:
-        raise BenchError(f"can't start ngspice for {name}: {error}") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines() if re.search(r"^\s*(Error|ERROR)\b|Timestep too small|aborted", line)]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed in {name}: {bad[:2] or done.returncode}")
-    return log
-
-
-def value(log, name):
-    match = re.search(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log)
-    try:
-        return float(match[1])
-    except (TypeError, ValueError):
-        raise BenchError(f"no value of {name} in the log") from None
-
-
-AC_BODY = """
-.param vdd={vdd}
-vsupply vdd 0 {{vdd}}
-vcm_source cm 0 {{vdd/2}}
-xbias ibias1 ibias2 ibias3 ibias4 vocm vdd 0 bias
-* complex drive: Q lags I by 90 degrees, a positive frequency
-vip source_ip cm dc 0 ac 0.5 0
-vin source_in cm dc 0 ac 0.5 180
-vqp source_qp cm dc 0 ac 0.5 -90
-vqn source_qn cm dc 0 ac 0.5 90
-rip source_ip vin_i_p 1k
-rin source_in vin_i_n 1k
-rqp source_qp vin_q_p 1k
-rqn source_qn vin_q_n 1k
-* dac ends held at the common mode through the switch resistance: the alternating dac of the test has zero mean
-rdip cm dac_i_p 300
-rdin cm dac_i_n 300
-rdqp cm dac_q_p 300
-rdqn cm dac_q_n 300
-vreset1 reset1 0 0
-vreset1b reset1_b 0 {{vdd}}
-vreset2 reset2 0 {{vdd}}
-vreset2b reset2_b 0 0
-* the split-zero feedback is switched off by the second integrator's reset, as at the top level
-xint1 vin_i_p vin_i_n vin_q_p vin_q_n dac_i_p dac_i_n dac_q_p dac_q_n vg_i_p vg_i_n vg_q_p vg_q_n
-+ y1_i_p y1_i_n y1_q_p y1_q_n y2_i_p y2_i_n y2_q_p y2_q_n reset1 reset1_b reset2 reset2_b
-+ vocm ibias1 ibias2 vdd 0 integrator1
-xint2 y1_i_p y1_i_n y1_q_p y1_q_n dac_i_p dac_i_n dac_q_p dac_q_n y2_i_p y2_i_n y2_q_p y2_q_n
-+ reset2 reset2_b vocm ibias3 ibias4 vdd 0 integrator2
-.control
-ac lin 2001 50k 200k
-let magnitude = mag(v(y1_i_p) - v(y1_i_n))
-wrdata resonance.txt magnitude
-.endc
-"""
 
 
 TRAN_BODY = """
@@ -131,37 +77,16 @@ rrst rst_source rst_n 1k
 vtest test_source 0 pwl(0 0 2u 0 2.001u {{vdd}})
 rtest test_source test_en 1k
 xdut vin_i_p vin_i_n vin_q_p vin_q_n vrefp vrefn clk_in dout_i dout_q clk
-+ int1_reset int2_reset test_sel test_bit_i test_bit_q vcm vdd 0 modulator
-xlogic clk rst_n test_en dout_i dout_q int1_reset int2_reset test_sel test_bit_i test_bit_q
-+ count0 count1 count2 count3 count4 count5 count6 count7 count8 if_negative done timeout vdd 0 test_mode_logic
++ int1_reset int2_reset test_sel test_bit_i test_bit_q trim0 trim1 trim2 trim3 trim4 vcm vdd 0 modulator
+* trim_load low and trim_in at the power-up code; trim_en high runs the trim sequence
+{instance}
 .save v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8)
-.save v(if_negative) v(done) v(timeout) v(dout_i) v(dout_q)
+.save v(if_negative) v(done) v(timeout) v(dout_i) v(dout_q) v(int1_reset)
+.save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim_fail)
 .control
 {measures}
 .endc
 """
-
-
-def peak_frequency(freqs, magnitude):
-    """Frequency of the largest value, refined by a parabola through the log of its neighbours."""
-    freqs, magnitude = np.asarray(freqs, float), np.asarray(magnitude, float)
-    if freqs.size < 3 or freqs.shape != magnitude.shape or not np.all(np.isfinite(magnitude)) or np.any(magnitude <= 0):
-        raise BenchError("the resonance sweep is empty, garbled or not positive")
-    peak = int(np.argmax(magnitude))
-    if peak in (0, len(freqs) - 1):
-        raise BenchError(f"integrator1's response peaks at the edge of the sweep ({freqs[peak]:.0f} Hz)")
-    left, middle, right = np.log(magnitude[peak - 1:peak + 2])
-    shift = 0.5 * (left - right) / (left - 2 * middle + right)
-    return freqs[peak] + shift * (freqs[peak + 1] - freqs[peak])
-
-
-def resonance(folder):
-    ngspice(folder, "resonance", AC_BODY.format(vdd=os.environ["SIGNOFF_VDD"]))
-    try:
-        data = np.loadtxt(folder / "resonance.txt", ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"can't read the resonance sweep: {error}") from None
-    return peak_frequency(data[:, 0], data[:, 1])
 
 
 def logic_include(folder):
@@ -176,22 +101,33 @@ def logic_include(folder):
     return re.sub(r'sim_args\s*=\s*\[\s*"[^"]*"', 'sim_args=["./test_mode.vvp"', text)
 
 
-BITS = [f"count{k}" for k in range(9)] + ["if_negative", "done", "timeout"]
+def logic_instance(trim_en="0", trim_load="0", trim_in=trim.nodes(trim.POWER_UP).split()[:trim.BITS]):
+    """The test logic's instance, on the modulator's clock and bit streams."""
+    return (f"xlogic clk rst_n test_en dout_i dout_q {trim_en} {trim_load} {' '.join(trim_in)}\n"
+            "+ int1_reset int2_reset test_sel test_bit_i test_bit_q\n"
+            "+ count0 count1 count2 count3 count4 count5 count6 count7 count8 if_negative done timeout\n"
+            "+ trim0 trim1 trim2 trim3 trim4 trim_fail vdd 0 test_mode_logic")
+
+
+COUNT_BITS = [f"count{k}" for k in range(9)]
+TRIM_BITS = [f"trim{k}" for k in range(trim.BITS)]
+BITS = COUNT_BITS + ["if_negative", "done", "timeout"] + TRIM_BITS + ["trim_fail"]
 
 
 def decode(log, vdd):
     """count (count0 is the least significant bit), if_negative, done and timeout from the levels at the end."""
-    level = {bit: value(log, f"{bit}_level") > vdd / 2 for bit in BITS}
+    level = {bit: value(log, f"{bit}_level") > vdd / 2 for bit in COUNT_BITS + ["if_negative", "done", "timeout"]}
     count = sum(1 << k for k in range(9) if level[f"count{k}"])
     return count, level["if_negative"], level["done"], level["timeout"]
 
 
 def offset_runs(corner):
-    """(input offset, comparator offset) of each transient at a corner."""
-    runs = [(offset, 0.0) for offset in INPUT_OFFSETS_V]
+    """(input offset, comparator offset, trim) of each transient at a corner. The run with the
+    negative input offset alone also runs the trim, whose first count is that run's estimate."""
+    high, low = INPUT_OFFSETS_V
+    runs = [(high, 0.0, False), (low, 0.0, True)]
     if corner.startswith("ss"):
-        high, low = INPUT_OFFSETS_V
-        runs += [(high, -COMPARATOR_OFFSET_V), (low, COMPARATOR_OFFSET_V)]
+        runs += [(high, -COMPARATOR_OFFSET_V, False), (low, COMPARATOR_OFFSET_V, False)]
     return runs
 
 
@@ -199,10 +135,12 @@ def millivolts(value):
     return f"{value * 1e3:+.0f}mv".replace("+", "p").replace("-", "m")
 
 
-def run_tag(offset, comparator_offset):
+def run_tag(offset, comparator_offset, trimmed=False):
     tag = millivolts(offset)
     if comparator_offset:
         tag += f"_cmp_{millivolts(comparator_offset)}"
+    if trimmed:
+        tag += "_trim"
     return tag
 
 
@@ -235,30 +173,65 @@ def comparator_offset_check(log, comparator_offset):
                              f"not {comparator_offset * 1e3:.3f} mV")
 
 
-def level_measures(vdd, comparator_offset=0.0):
-    """Control lines that stop the transient 0.1 us after done or timeout rises, and print each output's level."""
+def level_measures(vdd, comparator_offset=0.0, trim_file=None):
+    """Control lines that stop the transient 0.1 us after done, or after the logic's timeout (in a
+    trim, after trim_fail, since a trim goes on past a measurement that timed out), and print each
+    output's level. A trim also writes int1_reset and the count, from which its first count is read."""
     lines = comparator_offset_lines(comparator_offset)
-    lines += [f"stop when v(done) > {vdd / 2}", f"stop when v(timeout) > {vdd / 2}", f"tran 10n {STOP_US}u 0 {1 / FS / 20:.4g}",
+    lines += [f"stop when v(done) > {vdd / 2}"]
+    stop_us = TRIM_STOP_US if trim_file else STOP_US
+    lines += [f"stop when v(trim_fail) > {vdd / 2}" if trim_file else f"stop when v(timeout) > {vdd / 2}"]
+    lines += [f"tran 10n {stop_us}u 0 {1 / FS / 20:.4g}",
               "delete all",
               "let last = length(time) - 1",
               "let read_at = time[last] + 100e-9",
-              f"if read_at lt {STOP_US * 1e-6}",
+              f"if read_at lt {stop_us * 1e-6}",
               "  stop when time > $&read_at",
               "  resume",
               "end",
               "let last = length(time) - 1"]
     lines += [f"let {name}_level = v({name})[last]" for name in BITS]
-    lines += ["print " + " ".join(f"{name}_level" for name in BITS), "quit"]
+    lines += ["print " + " ".join(f"{name}_level" for name in BITS)]
+    if trim_file:
+        lines += [f"wrdata {trim_file} v(int1_reset) " + " ".join(f"v({name})" for name in COUNT_BITS)]
+    lines += ["quit"]
     return "\n".join(lines)
 
 
-def estimate(folder, offset, comparator_offset, logic):
+def first_count(path, vdd):
+    """The count in force just after the first rise of int1_reset past FIRST_COUNT_AFTER_US, which
+    ends a trim's first measurement, from its waveforms; None if there is no such rise."""
+    try:
+        time, (reset, *bits) = read_wrdata(path, 1 + len(COUNT_BITS))
+    except MeasurementError as error:
+        raise BenchError(str(error)) from None
+    high = reset > vdd / 2
+    rises = np.flatnonzero(~high[:-1] & high[1:] & (time[1:] > FIRST_COUNT_AFTER_US * 1e-6))
+    if rises.size == 0:
+        return None
+    read_at = time[rises[0] + 1] + 20e-9
+    return sum(1 << k for k, bit in enumerate(bits) if np.interp(read_at, time, bit) > vdd / 2)
+
+
+def estimate(folder, offset, comparator_offset, trimmed, logic):
+    """(count, if_negative, done, timeout) of one transient, and for a trim (count0, code, last
+    count, trim_fail, timeout) with its first count as the run's count."""
     vdd = float(os.environ["SIGNOFF_VDD"])
+    tag = run_tag(offset, comparator_offset, trimmed)
+    trim_file = f"trim_{tag}.txt" if trimmed else None
     body = TRAN_BODY.format(root=ROOT, logic=logic, half=offset / 2, minus_half=-offset / 2,
-                            measures=level_measures(vdd, comparator_offset))
-    log = ngspice(folder, f"test_mode_{run_tag(offset, comparator_offset)}", body)
+                            instance=logic_instance(trim_en="vdd" if trimmed else "0"),
+                            measures=level_measures(vdd, comparator_offset, trim_file))
+    log = ngspice(folder, f"test_mode_{tag}", body)
     comparator_offset_check(log, comparator_offset)
-    return decode(log, vdd)
+    count, negative, done, timeout = decode(log, vdd)
+    if not trimmed:
+        return (count, negative, done, timeout), None
+    count0 = first_count(folder / trim_file, vdd)
+    level = {bit: value(log, f"{bit}_level") > vdd / 2 for bit in TRIM_BITS + ["trim_fail"]}
+    code = sum(1 << k for k, bit in enumerate(TRIM_BITS) if level[bit])
+    result = (count0, code, count, level["trim_fail"], timeout)
+    return (count0 or 0, negative, done and count0 is not None, False), result
 
 
 def if_error_pct(count, f_res, fs=FS):
@@ -287,14 +260,16 @@ def summarise(runs, f_res):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        f_res = resonance(folder)
+        f_res = integrator1_resonance(folder, vdd)
         print(f"resonance_khz = {f_res / 1e3:.3f}")
         # each run is an ngspice process of one thread, and stops at done or at the logic's timeout
         logic = logic_include(folder)
         settings = offset_runs(os.environ.get("SIGNOFF_CORNER", ""))
         with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-            runs = list(pool.map(lambda setting: estimate(folder, *setting, logic), settings))
+            results = list(pool.map(lambda setting: estimate(folder, *setting, logic), settings))
+        runs = [run for run, _ in results]
         for setting, (count, negative, done, timeout) in zip(settings, runs):
             tag = run_tag(*setting)
             print(f"count_{tag} = {count}")
@@ -303,11 +278,22 @@ def main():
             if done and count:
                 print(f"if_estimate_khz_{tag} = {2 * FS / count / 1e3:.3f}")
         error, wrong = summarise(runs, f_res)
+
+        (count0, code, last, failed, timeout), = [result for _, result in results if result]
+        trimmed = (integrator1_resonance(folder, vdd, code), integrator2_resonance(folder, vdd, code))
     except BenchError as error:
         print(f"error: {error}")
         return 1
     print(f"if_error_pct = {error:.3f}")
     print(f"if_sign_errors = {wrong}")
+    print(f"trim_count0 = {count0 or 0}")
+    print(f"trim_code = {code}")
+    print(f"trim_last_count = {last}")
+    print(f"trim_failed = {int(failed)}")
+    print(f"trim_timeout = {int(timeout)}")
+    for number, frequency in enumerate(trimmed, 1):
+        print(f"trim_resonance{number}_khz = {frequency / 1e3:.3f}")
+        print(f"trim_resonance{number}_error_pct = {abs(frequency / TARGET_HZ - 1) * 100:.3f}")
     return 0
 
 

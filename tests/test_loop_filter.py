@@ -3,7 +3,7 @@ import pytest
 
 from benches.loop_filter import Responses, closed, complex_response, first_integrator, fit, second_integrator
 from benches.loop_filter import responses as responses_from
-from benches.test_mode import BenchError
+from benches.ngspice import BenchError
 from measure.spectrum import tone_figures
 from model.ctsd import FS, TS, Loop, noise_sequence, run, simulate, tone
 

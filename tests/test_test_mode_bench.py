@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from benches.test_mode import (BenchError, comparator_offset_check, comparator_offset_lines, decode, if_error_pct,
-                               level_measures, offset_runs, peak_frequency, run_tag, summarise, value)
+from benches.test_mode import (BenchError, comparator_offset_check, comparator_offset_lines, decode, first_count,
+                               if_error_pct, level_measures, offset_runs, run_tag, summarise, value)
+from benches.resonance import peak_frequency
 
 VDD = 1.8
 
@@ -76,21 +77,62 @@ def test_wrong_sign_and_unfinished_runs_are_counted():
 
 def test_typical_and_fast_corners_run_the_input_offsets_alone():
     for corner in ("tt", "ff_cold", "ff_hot"):
-        assert offset_runs(corner) == [(0.006, 0.0), (-0.006, 0.0)]
+        assert offset_runs(corner) == [(0.006, 0.0, False), (-0.006, 0.0, True)]
 
 
 def test_slow_corners_add_comparator_offsets_against_the_input_offset():
     for corner in ("ss_cold", "ss_hot"):
         runs = offset_runs(corner)
-        assert runs[:2] == [(0.006, 0.0), (-0.006, 0.0)]
-        assert sorted(runs[2:]) == sorted([(0.006, -0.02), (-0.006, 0.02)])
+        assert runs[:2] == [(0.006, 0.0, False), (-0.006, 0.0, True)]
+        assert sorted(runs[2:]) == sorted([(0.006, -0.02, False), (-0.006, 0.02, False)])
+
+
+def test_one_run_a_corner_runs_the_trim():
+    for corner in ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"):
+        assert sum(trimmed for _, _, trimmed in offset_runs(corner)) == 1
 
 
 def test_every_run_has_its_own_name():
     tags = [run_tag(*setting) for setting in offset_runs("ss_hot")]
-    assert tags[:2] == ["p6mv", "m6mv"]
+    assert tags[:2] == ["p6mv", "m6mv_trim"]
     assert "p6mv_cmp_m20mv" in tags and "m6mv_cmp_p20mv" in tags
     assert len(set(tags)) == len(tags) == 4
+
+
+def trim_waveforms(path, counts, rises_us):
+    """int1_reset pulses of 0.5 us rising at rises_us, and the count that each rise leaves in force
+    (the count changes 10 ns before the rise, as the logic updates it on the same clock edge)."""
+    time = np.arange(0, 60e-6, 5e-9)
+    reset = np.zeros_like(time)
+    count = np.zeros_like(time, dtype=int)
+    for rise, value_ in zip(rises_us, counts):
+        reset[(time >= rise * 1e-6) & (time < rise * 1e-6 + 0.5e-6)] = VDD
+        count[time >= rise * 1e-6 - 10e-9] = value_
+    columns = [time, reset]
+    for k in range(9):
+        columns += [time, np.where(count >> k & 1, VDD, 0.0)]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_first_count_is_read_after_the_first_measurement(tmp_path):
+    # the test's own reset at 2 us is not a measurement's end; 347 ends the first, 262 the second
+    trim_waveforms(tmp_path / "trim.txt", [0, 347, 262], [2.0, 30.0, 52.0])
+    assert first_count(tmp_path / "trim.txt", VDD) == 347
+    trim_waveforms(tmp_path / "other.txt", [0, 201, 347], [2.0, 20.0, 40.0])
+    assert first_count(tmp_path / "other.txt", VDD) == 201
+
+
+def test_first_count_of_a_trim_that_never_ends_a_measurement_is_none(tmp_path):
+    trim_waveforms(tmp_path / "trim.txt", [0], [2.0])
+    assert first_count(tmp_path / "trim.txt", VDD) is None
+
+
+def test_garbled_trim_waveforms_fail(tmp_path):
+    (tmp_path / "trim.txt").write_text("0 0 1\n1e-9 nan 2\n")
+    with pytest.raises(BenchError):
+        first_count(tmp_path / "trim.txt", VDD)
+    with pytest.raises(BenchError):
+        first_count(tmp_path / "missing.txt", VDD)
 
 
 def test_comparator_offset_is_added_to_the_kit_threshold_of_each_inp_device():
