@@ -26,8 +26,9 @@ The analog top level is the subcircuit ``modulator``.
      - Function and requirements
    * - vin_i_p, vin_i_n, vin_q_p, vin_q_n
      - input
-     - Differential I and Q inputs into R_in (450.6 kΩ at tt) at a virtual ground. Common mode
-       VDD/2 ± 50 mV.
+     - Differential I and Q inputs into R_in (325 kΩ at tt) at a virtual ground. Common mode
+       VDD/2 ± 50 mV. Muted to below -63 dBFS within 50 kHz of the resonance while the test mode
+       or the trim runs.
    * - vrefp, vrefn
      - input
      - DAC references, VDD/2 + 0.5 V and VDD/2 − 0.5 V, from a low-impedance buffer (20 Ω in
@@ -50,6 +51,10 @@ The analog top level is the subcircuit ``modulator``.
    * - test_bit_i, test_bit_q
      - input
      - From the test logic (dac_i, dac_q). Retimed on the falling edge of clk like the decisions.
+   * - trim0 to trim4
+     - input
+     - From the test logic (trim[4:0]). The code of the capacitor banks of both integrators,
+       buffered inside with their complements.
    * - vcm
      - output
      - VDD/2 from a res_high_po divider, high impedance. It also sets the amplifiers' output
@@ -99,6 +104,18 @@ The test logic (``test_mode``, SystemVerilog) is clocked by clk and connects to 
    * - timeout
      - output
      - High when no result was found within 511 cycles of the kick.
+   * - trim_en
+     - input
+     - High when test_en rises runs the trim sequence instead of a bare measurement.
+   * - trim_load, trim_in[4:0]
+     - input
+     - trim_load high at a rising edge of clk while no test runs loads trim_in as the code.
+   * - trim[4:0]
+     - output
+     - The code in force, to the modulator's trim0 to trim4. 12 after rst_n.
+   * - trim_fail
+     - output
+     - High when the last trim timed out or ended more than 3 % from 260; the code is then 12.
 
 Operating conditions
 --------------------
@@ -272,8 +289,47 @@ extracted) are below, and every run gave done with if_negative low.
      - 0.49
      - 20.8 to 21.4
 
-The drawn first integrator resonates about 6 % below its schematic, because the extraction adds
-metal4-to-metal3 overlap capacitance beside each C1.
+RC trim
+-------
+
+The loop converts across the whole RC range untrimmed, and every row of the specification is
+judged untrimmed at the power-up code. The trim is a mode on top of it: it brings the RC product
+of both integrators to 1.00 ± 3 % at the temperature of the trim, so that the NTF zeros sit about
+the IF again.
+
+One 5-bit code scales C1, C2 and Ck1 of every half-path together. Each is a fixed part of 33 units
+of C/45 and binary units of 1 to 16:
+
+.. math::
+
+   C(\text{code}) = C \cdot \frac{33 + \text{code}}{45}
+
+so the bank spans 0.733 to 1.422 C in steps of 2.2 %, and the power-up code 12 gives C. k1 = Ck1/C2
+stays put, and a1, a2 and the resonance of both integrators move by the same factor. Cd is not
+trimmed. Each unit is switched at its virtual-ground end and tied to vcm when off.
+
+With trim_en high when test_en rises, the logic
+
+1. loads code 12 and measures the resonance as in the test mode (count0);
+2. computes code1 = (33 + 12)·260/count0 − 33, rounded half up and clamped to 0 to 31, applies it
+   with both integrators in reset and measures again (count1);
+3. if count1 is more than 6 cycles from 260, corrects once more from count1 and code1 by the same
+   law and measures a third time;
+4. ends with done. A timeout in any measurement, or a last count outside 253 to 267 (3 %), sets
+   trim_fail and restores code 12.
+
+count shows the last measurement's count and if_negative the first's. The whole sequence ends
+within 110 µs at the slowest resonance. A stored code is loaded instead with trim_load and
+trim_in[4:0] while no test runs. trim[4:0] always shows the code in force.
+
+The inputs must be muted to below -63 dBFS within 50 kHz of the resonance during the sequence,
+because the open first integrator amplifies a signal near its resonance by about 8. res_high_po
+moves the RC product by about 2 % for 40 K, so the receiver should trim again after such a change
+of temperature. The untrimmed loop still converts across the whole range.
+
+The drawn first integrator is sized so that its extraction resonates with the second integrator at
+every code. At tt the extracted integrator1 and the schematic integrator2 resonated within 0.15 %
+of each other at codes 0 to 31 (resonance bench, run by hand on this layout).
 
 Performance
 -----------

@@ -193,3 +193,60 @@ half-period retiming was reviewed before it was built.
        gates to reach it.
      - row quantizer_hold of the quantizer bench (300 mV input, no DAC edge after a rising
        edge) at every corner
+
+RC trim
+-------
+
+The RC trim was reviewed the same way before it was built, with the figures of the landed
+modulator and the kit's MIM model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - One code serves both integrators, but the drawn integrator1 rang 6 % below the schematic
+       integrator2 at every corner (94.35 against 100.27 kHz at tt), because only integrator1
+       carries the extracted metal4-to-metal3 overlap. Centring integrator1 left integrator2 at
+       105.6 to 107.3 kHz.
+     - high
+     - C1 is drawn smaller, so that the extracted integrator1 resonates with the schematic
+       integrator2 at every code.
+     - rows trim_resonance_first and trim_resonance_second of the test-mode bench at every
+       corner; row trim_tracking of the resonance bench (codes 0, 12 and 31)
+   * - 19
+     - A bank of 0.76 to 1.38 C could not reach the drawn integrator1 at ss_hot (71.45 kHz needs
+       0.714 C), so the code clamped at 0 and trim_fail was set at a locked corner.
+     - high
+     - A fixed part of 33 units of C/45 and a 5-bit code: 0.733 to 1.422 C in 2.2 % steps, with
+       the power-up code 12 at exactly C.
+     - trim rows at every corner; ``make crossed``
+   * - 20
+     - A signal at the input during a measurement moves the count: a -6 dBFS tone at 150 kHz
+       takes it to about 173 and the code to 31, and a -40 dBFS channel at 300 kHz moves it by up
+       to 1.6 %.
+     - high
+     - The inputs are muted to below -63 dBFS within 50 kHz of the resonance during the test
+       mode and the trim (datasheet), and every bench starts its tone after the code is in force.
+     - test-mode bench (quiet inputs); modulator_trimmed bench, whose tone starts after trim_load
+   * - 21
+     - Small binary cells of 1.8 to 2.5 µm gain or lose 18 to 19 % at the capacitor corners
+       against 12 to 13 % for the old units, which widened integrator2's untrimmed RC range to
+       0.67 to 1.40.
+     - medium
+     - The fixed part and the two largest bits are large squares, and only the three smallest
+       bits are small cells.
+     - ``make loop`` over the untrimmed range; untrimmed rows at every corner
+   * - 22
+     - A slow code in force (a stored 31, or a clamped 31) put the resonance at 51.8 kHz at ss_hot,
+       past the 511-cycle timeout, and a count of 0 would have given code 31 again.
+     - medium
+     - Every trim starts from the power-up code, and a timeout or a last count more than 3 % from
+       260 sets trim_fail and restores the power-up code.
+     - logic bench cases for a timeout, a clamped code and a stored 31; test-mode bench with the
+       trim at ss_hot
