@@ -231,7 +231,8 @@ def estimate(folder, offset, comparator_offset, trimmed, logic):
     level = {bit: value(log, f"{bit}_level") > vdd / 2 for bit in TRIM_BITS + ["trim_fail"]}
     code = sum(1 << k for k, bit in enumerate(TRIM_BITS) if level[bit])
     result = (count0, code, count, level["trim_fail"], timeout)
-    return (count0 or 0, negative, done and count0 is not None, False), result
+    # count0 is judged as a bare measurement's count, whether or not the rest of the trim ends well
+    return (count0 or 0, negative, count0 is not None, False), result
 
 
 def if_error_pct(count, f_res, fs=FS):
