@@ -5,8 +5,10 @@ source and loaded by integrator2 in its resistive reset. The estimate comes from
 whole modulator with the test logic in d_cosim, with an input offset of either sign, which moves
 the centre of the ringing as an OTA offset would. At the slow corners, where the ringing is
 smallest, further runs add a comparator offset to both quantizers. The error figure is the worst
-of the runs. Run by signoff as a command bench: it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and
-works in $SIGNOFF_DIR.
+of the runs. The run with the negative input offset alone runs the logic's trim sequence: its
+first count, at the power-up code, is judged with the others, and the code it leaves, the last
+count and both integrators' AC resonance at that code are printed. Run by signoff as a command
+bench: it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in $SIGNOFF_DIR.
 """
 
 import os
