@@ -36,11 +36,6 @@ class Progress:
 
 
 def ngspice(folder, name, body, progress=None):
-    if progress is not None:
-        # signoff's spiceinit sets norefvalue, which silences the reference values read here
-        if "\n.control\n" not in body:
-            raise BenchError(f"{name} has no control block to turn ngspice's progress back on in")
-        body = body.replace("\n.control\n", "\n.control\nunset norefvalue\n", 1)
     deck = folder / f"{name}.sp"
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
