@@ -6,7 +6,7 @@ MAIN_OUT := build/main
 # one ngspice run a job and a core: every bench runs its own simulations one at a time
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all tables loop logic logic-flow layout sim modulator modulator-diag crossed plots test pytest check pending clean
+.PHONY: all tables loop logic logic-flow layout sim modulator modulator-diag trimmed crossed plots test pytest check pending clean
 
 all: logic
 
@@ -53,6 +53,15 @@ DIAG_CORNER ?= tt
 modulator-diag: logic layout
 	$(PYTHON) benches/modulator_diag.py prepare --method $(DIAG_METHOD)
 	signoff sim build/diag/diag.toml modulator_diag --corner $(DIAG_CORNER) --out build/diag/$(DIAG_METHOD)_$(DIAG_CORNER)
+
+# the whole modulator at its trimmed code at both ends of the RC range, outside CI, each corner
+# into its own folder under build/trimmed
+trimmed: logic layout
+	@mkdir -p build/trimmed; \
+	signoff sim benches/trimmed.toml modulator_trimmed --corner ss_hot --out build/trimmed/ss_hot > build/trimmed/ss_hot.log 2>&1 & hot=$$!; \
+	signoff sim benches/trimmed.toml modulator_trimmed --corner ff_cold --out build/trimmed/ff_cold > build/trimmed/ff_cold.log 2>&1 & cold=$$!; \
+	wait $$hot; hot_status=$$?; wait $$cold; cold_status=$$?; \
+	cat build/trimmed/ss_hot.log build/trimmed/ff_cold.log; test $$hot_status = 0 -a $$cold_status = 0
 
 # each block's shortest bench, the test mode with its trim, and the whole modulator untrimmed and
 # trimmed where the passives cross the transistors, outside CI; CROSSED_FLAGS may hold

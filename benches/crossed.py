@@ -11,7 +11,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "signoff/quadrature_modulator.toml"
+# the main configuration with the trimmed modulator bench, which runs outside CI
+CONFIG = "benches/trimmed.toml"
 BUILD = Path("build/crossed")
 
 # the passives are typical at the two supply crossings, so that they cross supply against process
