@@ -119,6 +119,27 @@ module test_mode_tb;
     end
   end
 
+  // test_en and trim_en low, then the exit's eight reset cycles before the loop closes
+  task automatic exit_test(input string label);
+    int waited;
+    @(negedge clk);
+    test_en = 1'b0;
+    trim_en = 1'b0;
+    waited = 0;
+    while (!int1_reset && waited < 10) begin
+      @(negedge clk);
+      waited++;
+    end
+    waited = 0;
+    while (test_sel && waited < 20) begin
+      check(int1_reset && int2_reset, {label, ": both integrators reset on exit"});
+      @(negedge clk);
+      waited++;
+    end
+    check(!int1_reset && !int2_reset && !test_sel, {label, ": loop closed after exit"});
+    check(waited == 8, {label, ": eight reset cycles on exit"});
+  endtask
+
   task automatic check(input bit condition, input string what);
     checks = checks + 1;
     if (!condition) begin
@@ -200,21 +221,7 @@ module test_mode_tb;
     $display("%s: count %0d (ideal %0d), if_negative %0b, done %0b, timeout %0b", label, count,
              expected, if_negative, done, timeout);
 
-    @(negedge clk);
-    test_en = 1'b0;
-    waited = 0;
-    while (!int1_reset && waited < 10) begin
-      @(negedge clk);
-      waited++;
-    end
-    waited = 0;
-    while (test_sel && waited < 20) begin
-      check(int1_reset && int2_reset, {label, ": both integrators reset on exit"});
-      @(negedge clk);
-      waited++;
-    end
-    check(!int1_reset && !int2_reset && !test_sel, {label, ": loop closed after exit"});
-    check(waited == 8, {label, ": eight reset cycles on exit"});
+    exit_test(label);
     check(done == !comparator_stuck, {label, ": result held after exit"});
     repeat (4) @(negedge clk);
   endtask
@@ -355,29 +362,13 @@ module test_mode_tb;
   endtask
 
   task automatic leave_test(input string label);
-    int waited;
     logic [4:0] code;
     logic failed;
     logic ended;
     code = trim;
     failed = trim_fail;
     ended = done;
-    @(negedge clk);
-    test_en = 1'b0;
-    trim_en = 1'b0;
-    waited = 0;
-    while (!int1_reset && waited < 10) begin
-      @(negedge clk);
-      waited++;
-    end
-    waited = 0;
-    while (test_sel && waited < 20) begin
-      check(int1_reset && int2_reset, {label, ": both integrators reset on exit"});
-      @(negedge clk);
-      waited++;
-    end
-    check(!int1_reset && !int2_reset && !test_sel, {label, ": loop closed after exit"});
-    check(waited == 8, {label, ": eight reset cycles on exit"});
+    exit_test(label);
     check(trim == code && trim_fail == failed && done == ended,
           {label, ": code and results held after exit"});
     repeat (4) @(negedge clk);
