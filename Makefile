@@ -33,16 +33,12 @@ build/layout/integrator1_extracted.spice: $(wildcard layout/*.tcl)
 sim: logic layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# main job: the whole modulator at typical, with its output spectrum. signoff keeps the bench's
-# output to itself until the run ends, so the transient's progress is followed in its log. signoff
-# sim exits non-zero when a row of the bench is missed at tt, so its verdict is printed and the
+# main job: the whole modulator at typical, with its output spectrum under build/main. signoff sim
+# exits non-zero when a row of the bench is missed at tt, so its verdict is printed and the
 # spectrum is still drawn; a run that wrote no bit streams fails in the post script.
 modulator: logic layout
-	@rm -rf $(MAIN_OUT) && mkdir -p $(MAIN_OUT)
-	@signoff sim $(CONFIG) modulator --corner tt --out $(MAIN_OUT) > $(MAIN_OUT).log 2>&1 & pid=$$!; \
-	tail --pid=$$pid -s 5 -F $(MAIN_OUT)/spec/modulator/tt/command.log 2>/dev/null | grep --line-buffered "cycles"; \
-	wait $$pid && status=0 || status=$$?; cat $(MAIN_OUT).log; \
-	test $$status = 0 || echo "signoff sim: some rows of the modulator bench are missed or not measured at tt (above)"
+	signoff sim $(CONFIG) modulator --corner tt --out $(MAIN_OUT) || \
+		echo "signoff sim: some rows of the modulator bench are missed or not measured at tt (above)"
 	$(PYTHON) benches/modulator_post.py --folder $(MAIN_OUT)/spec/modulator/tt \
 		--plot $(MAIN_OUT)/modulator_spectrum_tt.png --title "modulator at tt, integrator1 extracted, -6 dBFS at 150 kHz, 2080 samples (make modulator)"
 

@@ -24,14 +24,13 @@ sys.path.insert(0, str(ROOT))
 from benches import loop_filter  # noqa: E402
 from benches.model import corner_loop  # noqa: E402
 from benches.modulator_post import RECORD, SETTLE, TONE_HZ, transient_figures  # noqa: E402
-from benches.ngspice import BenchError, Progress, ngspice, value  # noqa: E402
+from benches.ngspice import BenchError, ngspice, value  # noqa: E402
 from measure.spectrum import MeasurementError, shaped_noise_estimate  # noqa: E402
 from model.ctsd import FS, ntf_zeros, run, tone  # noqa: E402
 
 DECK = ROOT / "benches" / "modulator.sp"
 MEASURES = ("power_mw", "swing_y1_v", "swing_y2_v")
 MODEL_RUNS = 16
-CYCLES = 2600
 MODEL_SEED = 2600
 AMPLITUDE = 0.5
 
@@ -70,7 +69,7 @@ def main():
         loop_filter.check(fitted)
         zeros_hz = np.sort(np.angle(ntf_zeros(fitted.loop)) / (2 * np.pi) * FS)
 
-        log = ngspice(folder, "modulator", transient_body(), progress=Progress("modulator", CYCLES / FS))
+        log = ngspice(folder, "modulator", transient_body())
         measures = {name: value(log, name) for name in MEASURES}
         record, figures = transient_figures(folder, vdd)
         transistor = shaped_noise_estimate(record, TONE_HZ, zeros_hz)[0]

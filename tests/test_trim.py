@@ -1,9 +1,7 @@
-import io
-
 import pytest
 
 from benches import trim
-from benches.ngspice import BenchError, Progress
+from benches.ngspice import BenchError
 
 
 def test_law_at_the_target_keeps_the_code():
@@ -91,12 +89,3 @@ def test_count_of_two_periods():
     assert trim.count_of(50e3) == 520
     with pytest.raises(BenchError):
         trim.count_of(0)
-
-
-def test_progress_estimates_the_time_left(monkeypatch):
-    clock = iter([0.0, 120.0])
-    monkeypatch.setattr("benches.ngspice.time.monotonic", lambda: next(clock))
-    stream = io.StringIO()
-    progress = Progress("modulator", 2600 / 13e6, every_s=60, stream=stream)
-    progress(650 / 13e6)
-    assert stream.getvalue() == "modulator: 650 of 2600 cycles, about 6 min left\n"
