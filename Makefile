@@ -3,8 +3,9 @@ BENCH ?= modulator
 CORNER ?= tt
 PYTHON ?= python3
 MAIN_OUT := build/main
-# one ngspice run a job and a core: every bench runs its own simulations one at a time
-SIGNOFF_JOBS ?= $(shell nproc)
+# one and a half jobs a core, so that every long transient starts at once: with the trim banks the
+# two whole-modulator runs that waited for a free core ended CI about an hour after the others began
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 
 .PHONY: all tables loop logic logic-flow layout sim modulator modulator-diag trimmed crossed plots test pytest check pending clean
 

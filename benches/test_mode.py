@@ -38,9 +38,9 @@ TRIM_STOP_US = 130.0
 # the test's own 8 reset cycles and shorter than any count
 FIRST_COUNT_AFTER_US = 4.0
 TARGET_HZ = 100e3
-# two transients at a time: with the trim banks' switches the slow corners' four runs one after
-# another were the longest chain of CI, past an hour
-PARALLEL_RUNS = 2
+# every transient of a corner at once: with the trim banks' switches the slow corners' four runs one
+# after another were the longest chain of CI, past an hour
+PARALLEL_RUNS = 4
 
 # comparator offset, from the threshold of one input device of each strongarm
 # the input offset moves the centres of y2_i and y2_q the same way (+28 and +30 mV for +6 mV at tt).
