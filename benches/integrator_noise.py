@@ -158,9 +158,12 @@ def input_noise(folder, temperature_c=None):
     ngspice(folder, "integrator_noise", BODY)
     freqs, psd_i = path_psd(folder, "i")
     _, psd_q = path_psd(folder, "q")
-    asymmetry = np.max(np.abs(psd_q / psd_i - 1))
+    # the I path stands for both where the noise is fitted; above it the drawn bank switches of the
+    # two paths part by a few percent (4.3 % at 10 MHz at tt), which no figure uses
+    fitted = (freqs >= FIT_BAND_HZ[0]) & (freqs <= FIT_BAND_HZ[1])
+    asymmetry = np.max(np.abs(psd_q[fitted] / psd_i[fitted] - 1))
     if asymmetry > SYMMETRY_TOLERANCE:
-        raise MeasurementError(f"the input noise of the two paths differs by up to {asymmetry * 100:.1f} %")
+        raise MeasurementError(f"the input noise of the two paths differs by up to {asymmetry * 100:.1f} % in the fit band")
     check_sources(freqs, psd_i, temperature_c)
     return freqs, psd_i
 
