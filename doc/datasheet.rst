@@ -26,7 +26,7 @@ The analog top level is the subcircuit ``modulator``.
      - Function and requirements
    * - vin_i_p, vin_i_n, vin_q_p, vin_q_n
      - input
-     - Differential I and Q inputs into R_in (325 kΩ at tt) at a virtual ground. Common mode
+     - Differential I and Q inputs into R_in (324 kΩ at tt) at a virtual ground. Common mode
        VDD/2 ± 50 mV. Muted to below -63 dBFS within 50 kHz of the resonance while the test mode
        or the trim runs.
    * - vrefp, vrefn
@@ -245,49 +245,94 @@ if_negative must be low. dout_i and dout_q carry no conversion while test_en is 
 
 The test-mode bench compares the estimate with the resonance of integrator1 from an AC analysis of
 the same circuit. Each corner is run with ±6 mV of input offset, and the slow corners also with
-±20 mV of comparator offset against it. The counts of the CI run of commit d62ee42 (integrator1
-extracted) are below, and every run gave done with if_negative low.
+±20 mV of comparator offset against it. The run with -6 mV alone runs the trim sequence. The counts
+of the CI run of commit 3c06935 (integrator1 extracted) are below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 16 22 20 14 16
+   :widths: 12 16 24 24 14
+
+The trim run (its first count is the -6 mV run's count above) left these codes, with both
+integrators' AC resonance at the code:
 
    * - Corner
      - Resonance (kHz)
      - Counts
-     - Estimate (kHz)
+     - Estimates (kHz)
      - Worst error (%)
-     - done after test_en (µs)
    * - tt
-     - 94.20
-     - 278, 276
-     - 93.525, 94.203
-     - 0.71
-     - 24.8 to 25.6
+     - 100.81
+     - 258, 258
+     - 100.775
+     - 0.03
    * - ss_cold
-     - 77.76
-     - 336, 334, 334, 336
-     - 77.381, 77.844
-     - 0.49
-     - 29.1 to 30.8
+     - 83.13
+     - 312, 314, 310, 312
+     - 82.803, 83.333, 83.871
+     - 0.89
    * - ss_hot
-     - 71.34
-     - 364, 364, 366, 364
-     - 71.038, 71.429
-     - 0.42
-     - 31.6 to 33.4
+     - 76.32
+     - 340, 342, 340, 340
+     - 76.023, 76.471
+     - 0.39
    * - ff_cold
-     - 124.98
-     - 208, 208
-     - 125.000
-     - 0.01
-     - 19.3 to 19.8
+     - 133.80
+     - 194, 196
+     - 132.653, 134.021
+     - 0.86
    * - ff_hot
-     - 114.59
-     - 228, 228
-     - 114.035
-     - 0.49
-     - 20.8 to 21.4
+     - 122.72
+     - 212, 212
+     - 122.642
+     - 0.07
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 10 14 18 18 10
+
+   * - Corner
+     - count0
+     - Code
+     - Last count
+     - integrator1 at the code (kHz)
+     - integrator2 at the code (kHz)
+     - trim_fail
+   * - tt
+     - 258
+     - 12
+     - 258
+     - 100.81
+     - 100.75
+     - 0
+   * - ss_cold
+     - 314
+     - 4
+     - 258
+     - 100.71
+     - 100.48
+     - 0
+   * - ss_hot
+     - 342
+     - 1
+     - 260
+     - 100.46
+     - 100.13
+     - 0
+   * - ff_cold
+     - 196
+     - 27
+     - 258
+     - 100.42
+     - 101.59
+     - 0
+   * - ff_hot
+     - 212
+     - 22
+     - 258
+     - 100.35
+     - 101.28
+     - 0
+
 
 RC trim
 -------
@@ -338,9 +383,13 @@ Each figure names its source. "Extracted" means the first integrator simulated f
 layout (capacitance only) with every other block from its transistor schematic. "Schematic" means
 every block from its schematic, with junction areas and estimated wire loads. "Model" means the
 Python loop model with parameters from block simulations at the same corner. Devices are silent
-in a transient, so every noise figure is an estimate from .noise. "CI d62ee42" is
-``signoff run`` in the clean-clone CI run of commit d62ee42, whose cells and layout are those of
-this release and whose benches differ only in how their code is arranged. The model's parameters come from simulations of
+in a transient, so every noise figure is an estimate from .noise. "CI 3c06935" is
+``signoff run`` in the clean-clone CI run of commit 3c06935, whose cells, layout and configurations
+are those of this release. Untrimmed rows are at the power-up code 12. "make trimmed on 3c06935"
+is the trimmed conversion of ``make trimmed`` on the same commit, which runs outside CI. A dash
+marks a figure that no run has given on this design yet: in those runs the whole-modulator
+transients, untrimmed and trimmed, reached the bench's 100-minute limit (see the README's run
+time), and the CI run's resonance bench and the ff quantizer runs had not been reached. The model's parameters come from simulations of
 the extracted first integrator and the other blocks' schematics at the same corner. An empty cell
 is a corner at which the row is not judged. The modulator transient is 2600 cycles with a −6 dBFS complex tone at
 150 kHz through 1 kΩ per input, of which the last 2080 samples are taken.
@@ -358,78 +407,60 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - ff_hot
      - Source
      - Run
-   * - ota_ugf (MHz)
-     - ≥ 20
-     - 107.3
-     - 77.2
-     - 82.9
-     - 141.5
-     - 146.7
-     - extracted
-     - CI d62ee42
-   * - ota_dc_gain (dB)
-     - ≥ 55
-     - 58.05
-     - 56.87
-     - 57.66
-     - 58.16
-     - 58.76
-     - extracted
-     - CI d62ee42
    * - integrator1_dc_gain (dB)
      - ≥ 55
-     - 58.30
-     - 59.59
-     - 57.75
-     - 58.12
-     - 56.39
+     - 58.90
+     - 60.16
+     - 58.31
+     - 58.71
+     - 56.98
      - extracted
-     - CI d62ee42
+     - CI 3c06935
+   * - ota_ugf (MHz)
+     - ≥ 20
+     - 94.3
+     - 70.6
+     - 74.8
+     - 120.8
+     - 126.7
+     - extracted
+     - CI 3c06935
+   * - ota_dc_gain (dB)
+     - ≥ 55
+     - 58.60
+     - 57.42
+     - 58.18
+     - 58.71
+     - 59.28
+     - extracted
+     - CI 3c06935
    * - ota_pm_differential (°)
      - ≥ 50
-     - 80.1
-     - 79.7
-     - 81.3
-     - 79.3
-     - 80.8
+     - 82.8
+     - 78.6
+     - 82.2
+     - 81.2
+     - 83.2
      - schematic (copy of integrator1's network)
-     - CI d62ee42
+     - CI 3c06935
    * - ota_pm_common_mode (°)
      - ≥ 50
-     - 88.6
-     - 90.5
-     - 91.8
-     - 86.2
-     - 87.2
+     - 100.6
+     - 105.0
+     - 104.6
+     - 98.1
+     - 99.4
      - schematic (copy of integrator1's network)
-     - CI d62ee42
+     - CI 3c06935
    * - bias_startup (µs)
      - ≤ 10
-     - 0
+     - 0.00
      - 0.13
-     - 0
-     - 0
-     - 0
+     - 0.00
+     - 0.00
+     - 0.00
      - schematic
-     - CI d62ee42
-   * - test_mode_if_error (%)
-     - ≤ 4
-     - 0.71
-     - 0.49
-     - 0.43
-     - 0.02
-     - 0.49
-     - extracted
-     - CI d62ee42
-   * - test_mode_sign (wrong runs)
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - extracted
-     - CI d62ee42
+     - CI 3c06935
    * - excess_loop_delay_late (Ts)
      - ≤ 0.52
      - 0.507
@@ -438,7 +469,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 0.505
      - 0.504
      - schematic
-     - CI d62ee42
+     - CI 3c06935
    * - excess_loop_delay_early (Ts)
      - ≥ 0.50
      - 0.506
@@ -447,7 +478,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 0.505
      - 0.504
      - schematic
-     - CI d62ee42
+     - CI 3c06935
    * - quantizer_hold (edges)
      - 0
      - 0
@@ -456,7 +487,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 0
      - 0
      - schematic
-     - CI d62ee42
+     - CI 3c06935
    * - quantizer_decisions
      - all right
      - yes
@@ -465,106 +496,196 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - yes
      - yes
      - schematic
-     - CI d62ee42
+     - CI 3c06935
+   * - test_mode_if_error (%)
+     - ≤ 4
+     - 0.03
+     - 0.89
+     - 0.39
+     - 0.86
+     - 0.07
+     - extracted
+     - CI 3c06935
+   * - test_mode_sign (wrong runs)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+     - CI 3c06935
    * - modulator_sndr_typical (dB)
      - ≥ 60
-     - 73.5
-     -
-     -
-     -
-     -
+     - –
+     - 
+     - 
+     - 
+     - 
      - extracted
-     - CI d62ee42
+     - CI 3c06935
    * - modulator_stable (dB)
      - ≥ 50
-     - 73.5
-     - 66.4
-     - 67.3
-     - 67.7
-     - 74.8
+     - –
+     - –
+     - –
+     - –
+     - –
      - extracted
-     - CI d62ee42
+     - CI 3c06935
    * - modulator_tone_side (dB)
      - ≥ 40
-     - 53.2
-     - 49.1
-     - 48.4
-     - 47.7
-     - 52.5
+     - –
+     - –
+     - –
+     - –
+     - –
      - extracted
-     - CI d62ee42
-   * - dac_edge_spread (ps rms)
+     - CI 3c06935
+   * - dac_edge_spread (ps)
      - ≤ 10
-     - 1.12
-     - 1.02
-     - 1.08
-     - 1.54
-     - 0.49
+     - –
+     - –
+     - –
+     - –
+     - –
      - extracted
-     - CI d62ee42
+     - CI 3c06935
    * - swing_first_integrator (V)
      - ≤ 0.7
-     - 0.33
-     - 0.26
-     - 0.25
-     - 0.55
-     - 0.46
+     - –
+     - –
+     - –
+     - –
+     - –
      - extracted
-     - CI d62ee42
+     - CI 3c06935
    * - swing_second_integrator (V)
      - ≤ 0.8
-     - 0.36
-     - 0.32
-     - 0.31
-     - 0.59
-     - 0.51
+     - –
+     - –
+     - –
+     - –
+     - –
      - extracted
-     - CI d62ee42
+     - CI 3c06935
    * - power (mW)
      - ≤ 6.5
-     - 3.61
-     -
-     -
-     -
-     -
+     - –
+     - 
+     - 
+     - 
+     - 
      - extracted
-     - CI d62ee42
-   * - sndr_peak (dB)
-     - ≥ 64
-     - 73.42
-     - 71.21
-     - 69.15
-     - 68.12
-     - 71.59
-     - model
-     - CI d62ee42
-   * - dynamic_range (dB), stretch
-     - ≥ 72
-     - 77.23
-     - 76.77
-     - 72.09
-     - 75.16
-     - 73.07
-     - model
-     - CI d62ee42
+     - CI 3c06935
    * - model_agreement (dB)
      - ≤ 3
-     - 0.19
-     - 0.02
-     - 0.35
-     - 0.13
-     - 0.06
+     - –
+     - –
+     - –
+     - –
+     - –
      - model against extracted
-     - CI d62ee42
+     - CI 3c06935
+   * - sndr_peak (dB)
+     - ≥ 64
+     - 73.94
+     - 71.57
+     - 69.52
+     - 64.89
+     - 70.35
+     - model
+     - CI 3c06935 at ss_cold, signoff sim on cd68f34 elsewhere
+   * - dynamic_range (dB), stretch
+     - ≥ 72
+     - 75.83
+     - 75.43
+     - 76.07
+     - 73.99
+     - 74.34
+     - model
+     - CI 3c06935 at ss_cold, signoff sim on cd68f34 elsewhere
+   * - trim_resonance_first (%)
+     - ≤ 3
+     - 0.81
+     - 0.71
+     - 0.46
+     - 0.42
+     - 0.35
+     - extracted
+     - CI 3c06935
+   * - trim_resonance_second (%)
+     - ≤ 3
+     - 0.75
+     - 0.48
+     - 0.13
+     - 1.59
+     - 1.28
+     - extracted
+     - CI 3c06935
+   * - trim_no_fail
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+     - CI 3c06935
+   * - trim_tracking (%)
+     - ≤ 1 at tt
+     - 0.13
+     - –
+     - –
+     - –
+     - –
+     - extracted
+     - CI 3c06935
+   * - sndr_peak_trimmed (dB)
+     - ≥ 70
+     - 73.94
+     - 74.00
+     - 73.38
+     - 73.28
+     - 73.30
+     - model
+     - CI 3c06935 at ss_cold, signoff sim on cd68f34 elsewhere
+   * - dynamic range at the trimmed code (dB)
+     - 
+     - 75.83
+     - 77.92
+     - 77.02
+     - 74.61
+     - 73.13
+     - model
+     - CI 3c06935 at ss_cold, signoff sim on cd68f34 elsewhere
+   * - modulator_trimmed_sndr (dB)
+     - ≥ 70
+     - 
+     - 
+     - –
+     - –
+     - 
+     - extracted
+     - make trimmed on 3c06935
+   * - modulator_trimmed_tone_side (dB)
+     - ≥ 40
+     - 
+     - 
+     - –
+     - –
+     - 
+     - extracted
+     - make trimmed on 3c06935
    * - image_rejection (dB)
      - ≥ 40
-     - 50.4 (worst of 30 mismatch samples, 68.2 best)
+     - 50.0 (worst of 30 mismatch samples, 68.2 best)
      -
      -
      -
      -
      - model with the I/Q errors of extracted integrator1
-     - CI d62ee42
+     - CI 3c06935
 
 The stretch row dynamic_range gates nothing. Power is drawn from vdd, vrefp and vrefn together.
 
@@ -586,35 +707,36 @@ against the allocations of the noise budget.
      - Run
    * - thermal noise in band (dBFS)
      - ≤ −82
-     - −80.80
-     - −81.58
-     - −78.89
-     - −82.56
-     - −79.87
+     - −82.19
+     - −82.98
+     - −80.29
+     - −83.95
+     - −81.27
      - extracted, .noise
-     - CI d62ee42
+     - CI 3c06935 at ss_cold, signoff sim on cd68f34 elsewhere
    * - flicker noise in band (dBFS)
      - ≤ −78
-     - −95.50
-     - −95.95
-     - −94.64
-     - −96.10
-     - −94.70
+     - −95.46
+     - −95.91
+     - −94.59
+     - −96.07
+     - −94.67
      - extracted, .noise
-     - CI d62ee42
+     - CI 3c06935 at ss_cold, signoff sim on cd68f34 elsewhere
    * - white input noise (nV/√Hz)
      -
-     - 204.0
-     - 186.4
-     - 254.2
-     - 166.6
-     - 227.0
+     - 173.7
+     - 158.7
+     - 216.3
+     - 141.9
+     - 193.2
      - extracted, .noise
-     - CI d62ee42
+     - CI 3c06935 at ss_cold, signoff sim on cd68f34 elsewhere
 
 The model bench fits the loop model to AC sweeps of both integrators in place, and takes the
 excess loop delay from a transient of the clock, a quantizer and its DAC. Its parameters at each
-corner (model bench, CI d62ee42) are below. The nominal loop has a1·Ts = 0.235, a2·Ts = 0.228,
+corner (model bench: CI 3c06935 at ss_cold, and ``signoff sim`` on commit cd68f34 at the other
+corners, where the CI run's model bench stopped on a noise-bench check since corrected) are below. The nominal loop has a1·Ts = 0.235, a2·Ts = 0.228,
 k1 = 0.752, kd = 0.086, g·Ts = 0.00345 and c = 1 at a 100 kHz resonance.
 
 .. list-table::
@@ -628,101 +750,101 @@ k1 = 0.752, kd = 0.086, g·Ts = 0.00345 and c = 1 at a 100 kHz resonance.
      - ff_cold
      - ff_hot
    * - OTA gain in place (dB)
-     - 58.05
-     - 56.87
-     - 57.66
-     - 58.16
-     - 58.76
+     - 58.60
+     - 57.42
+     - 58.18
+     - 58.71
+     - 59.28
    * - OTA unity-gain frequency in place (MHz)
-     - 107.32
-     - 77.22
-     - 82.92
-     - 141.48
-     - 146.71
+     - 94.36
+     - 70.62
+     - 74.86
+     - 120.79
+     - 126.67
    * - a1·Ts
-     - 0.22137
-     - 0.18284
-     - 0.16774
-     - 0.29358
-     - 0.26918
+     - 0.23675
+     - 0.19468
+     - 0.17913
+     - 0.31412
+     - 0.28815
    * - DAC over input gain
-     - 1.00002
-     - 1.00002
-     - 1.00003
+     - 1.00001
+     - 1.00000
+     - 1.00001
      - 1.00001
      - 1.00001
    * - a2·Ts
-     - 0.22850
-     - 0.18907
-     - 0.17321
-     - 0.30319
-     - 0.27768
+     - 0.22891
+     - 0.18769
+     - 0.17197
+     - 0.30653
+     - 0.28076
    * - k1
-     - 0.74864
-     - 0.74999
-     - 0.75022
-     - 0.74692
-     - 0.74719
+     - 0.74674
+     - 0.74753
+     - 0.74898
+     - 0.74392
+     - 0.74424
    * - kd
-     - 0.08925
-     - 0.09171
-     - 0.09178
-     - 0.08670
-     - 0.08675
+     - 0.08974
+     - 0.09173
+     - 0.09186
+     - 0.08756
+     - 0.08762
    * - g·Ts
-     - 0.003259
-     - 0.002689
-     - 0.002466
-     - 0.004326
-     - 0.003963
+     - 0.003485
+     - 0.002873
+     - 0.002636
+     - 0.004628
+     - 0.004242
    * - compensation c
-     - 1.0033
-     - 1.0017
-     - 1.0013
-     - 1.0055
-     - 1.0052
+     - 1.0059
+     - 1.0051
+     - 1.0029
+     - 1.0096
+     - 1.0092
    * - resonance of integrator1 (kHz)
-     - 94.345
-     - 77.867
-     - 71.448
-     - 125.178
-     - 114.766
+     - 100.909
+     - 83.177
+     - 76.384
+     - 133.940
+     - 122.865
    * - resonance of integrator2 (kHz)
-     - 100.267
-     - 82.965
-     - 76.005
-     - 133.050
-     - 121.846
+     - 100.453
+     - 82.356
+     - 75.458
+     - 134.519
+     - 123.204
    * - loss of integrator1 (krad/s)
-     - 11.673
-     - 10.859
-     - 9.142
-     - 15.267
-     - 13.310
+     - 11.026
+     - 10.060
+     - 8.630
+     - 14.382
+     - 12.459
    * - loss of integrator2 (krad/s)
-     - 3.449
-     - 3.233
-     - 2.773
-     - 4.550
-     - 3.981
+     - 4.016
+     - 3.711
+     - 3.171
+     - 5.341
+     - 4.630
    * - cross capacitance of integrator1 (% of C1)
-     - −2.919
-     - −3.114
-     - −3.000
-     - −2.774
-     - −2.789
+     - −1.774
+     - −1.845
+     - −1.802
+     - −1.660
+     - −1.636
    * - OTA lag, integrator1 (ns)
      - 5.561
-     - 7.179
-     - 6.863
-     - 4.472
-     - 4.387
+     - 6.968
+     - 6.800
+     - 4.494
+     - 4.375
    * - OTA lag, integrator2 (ns)
-     - 4.718
-     - 6.334
-     - 5.798
-     - 3.787
-     - 3.604
+     - 5.716
+     - 7.453
+     - 6.943
+     - 4.622
+     - 4.391
    * - excess loop delay (Ts)
      - 0.5082
      - 0.5123
@@ -730,11 +852,41 @@ k1 = 0.752, kd = 0.086, g·Ts = 0.00345 and c = 1 at a 100 kHz resonance.
      - 0.5059
      - 0.5064
    * - fit error, rms (%)
-     - 1.22
-     - 1.42
-     - 1.37
-     - 1.10
-     - 1.11
+     - 0.73
+     - 0.85
+     - 0.74
+     - 0.69
+     - 0.67
+   * - thermal noise (dBFS, estimate)
+     - −82.19
+     - −82.98
+     - −80.29
+     - −83.95
+     - −81.27
+   * - flicker noise (dBFS, estimate)
+     - −95.46
+     - −95.91
+     - −94.59
+     - −96.07
+     - −94.67
+   * - trim code from the logic's law
+     - 12
+     - 4
+     - 1
+     - 27
+     - 22
+   * - integrator1 at that code (kHz)
+     - 100.809
+     - 100.707
+     - 100.464
+     - 100.421
+     - 100.346
+   * - integrator2 at that code (kHz)
+     - 100.747
+     - 100.478
+     - 100.127
+     - 101.588
+     - 101.278
 
 The test logic is judged once, with the flow's own slow and fast corners and a 5 % derate.
 
@@ -751,39 +903,39 @@ The test logic is judged once, with the flow's own slow and fast corners and a 5
      - 0
      - 0
      - Icarus
-     - CI d62ee42
+     - CI 3c06935
    * - logic_reset (unknown outputs)
      - 0
      - 0
      - Icarus
-     - CI d62ee42
+     - CI 3c06935
    * - flow_setup_slow (ns)
      - ≥ 0
-     - 32.00
+     - 31.931
      - OpenROAD flow
-     - CI d62ee42
+     - CI 3c06935
    * - flow_hold_slow (ns)
      - ≥ 0
-     - 0.559
+     - 0.348
      - OpenROAD flow
-     - CI d62ee42
+     - CI 3c06935
    * - flow_setup_fast (ns)
      - ≥ 0
-     - 34.29
+     - 34.272
      - OpenROAD flow
-     - CI d62ee42
+     - CI 3c06935
    * - flow_hold_fast (ns)
      - ≥ 0
-     - 0.156
+     - 0.148
      - OpenROAD flow
-     - CI d62ee42
+     - CI 3c06935
    * - flow_routed (violations)
      - 0
      - 0
      - OpenROAD flow
-     - CI d62ee42
+     - CI 3c06935
 
-The drawn first integrator is 309.9 × 623.2 µm and passes DRC and LVS (CI d62ee42).
+The drawn first integrator is 309.9 × 623.2 µm and passes DRC and LVS (CI 3c06935).
 
 Curves
 ------
@@ -796,16 +948,18 @@ Curves
 .. figure:: sndr_vs_level.png
 
    In-band SNDR against input level on the model at ff_cold, the corner with the lowest peak, at
-   two seeds with the peak of each marked (model, CI d62ee42).
+   two seeds with the peak of each marked (model, CI 3c06935, before the trim banks and the new
+   impedances; not redrawn since).
 
 .. figure:: test_mode_count.png
 
    Test-mode count against the RC product of each corner, with the ideal 2·fs/f_res and the
-   error of each estimate (extracted, CI d62ee42).
+   error of each estimate (extracted, CI 3c06935, before the trim banks; not redrawn since).
 
 .. figure:: modulator_spectrum_tt.png
 
-   Output spectrum at tt with a −6 dBFS tone at 150 kHz, 2080 samples (extracted, CI d62ee42).
+   Output spectrum at tt with a −6 dBFS tone at 150 kHz, 2080 samples (extracted, CI 3c06935, before
+   the trim banks; not redrawn since).
 
 .. figure:: integrator1_layout.png
 

@@ -576,3 +576,79 @@ bench's delay transient ran at a 50 ps step, and its level sweep used 65,000-sam
 KLU, with the same counts at every corner. The delay transient runs at a 0.5 ns step and gives the
 same delay to 0.1 ps. The sweep uses 32,500-sample records from −81 dBFS, and the seeds still agree
 within 0.5 dB. The next run took 38.0 minutes (commit d62ee42).
+
+Small fixed part in the second integrator's banks
+--------------------------------------------------
+
+The first cut of integrator2's banks drew each fixed part as four quarter squares (5.9 µm for C2),
+like integrator1's common-centroid array. The MIM's perimeter term falls from 0.19 to 0.03 fF/µm
+at the low capacitor corner, so small squares lose more than large ones, and the model bench
+(schematic, ``signoff sim`` at ff_cold) put integrator2's resonance at 136.8 kHz against 133.0 kHz
+with the old single squares. That widens the untrimmed RC range that every untrimmed row rests
+on. The fixed part of C2 and of Ck1 is now one square (11.9 and 10.3 µm), and only the three
+smallest bits are small cells.
+
+C1 squares after extraction
+---------------------------
+
+The bank's C1 squares were first sized 6 % under the schematic value, the overlap that the old
+array's extraction added. The redrawn array rang 5.2 to 5.6 % low at tt all the same, because its
+smaller squares and longer leads carry about 7 % of metal4-to-metal3 overlap. The squares were
+resized against the extraction (8.91 µm for the fixed part, bit 4 as two 8.74 µm squares), and the
+extracted integrator1 then resonated within 0.15 % of the schematic integrator2 at every code at
+tt (resonance bench) and within 0.84 to 1.16 % at the other corners, where the two integrators'
+own loading already differs by about 1 % in the schematics.
+
+Run time of the bank switches
+-----------------------------
+
+The 120 bank switches of the two integrators made the modulator transient 43 % slower at tt: a
+60-cycle cut of the deck took 120.5 s of CPU against 84.4 s before the banks, with the same 7,490
+timepoints and 28,600 iterations. With the switches replaced by resistors in a copy it took 89.4 s,
+so the cost is the switches' own model evaluations, not a change of step. Three 2600-cycle
+transients run beside other jobs on a loaded machine passed the bench's 60-minute limit.
+
+In the clean-clone CI run of commit 3c06935 the whole-modulator transient took more than 3,700 s
+of CPU a corner, against about 1,700 s before the banks, and each test-mode transient two to four
+times its old time, so the run needs about 46,000 s of CPU against 15,700 s (261 minutes) before.
+That is far over the 80 minutes of CPU that the trim was allowed to add, and on eight cores the
+run takes about 100 minutes or more. The trimmed conversion was taken out of CI into ``make
+trimmed``, the test-mode transients of a corner run at once, and signoff runs one and a half jobs
+a core so that the long transients start together (in that run the ff modulator transients waited
+52 minutes for a core); the time limit of the long benches is 115 minutes. In that run the modulator transients at tt,
+ss_cold and ss_hot, and the two trimmed conversions of ``make trimmed`` beside it, reached the
+100-minute limit with more than 3,700 s of CPU each, so no whole-modulator figure of this design
+exists yet. Open: the banks'
+simulation cost itself, which a CI machine of two cores cannot carry within its two hours.
+
+ngspice's progress under signoff
+--------------------------------
+
+The main job was to print the transient's progress from the reference values that ngspice prints
+while a transient runs (one about every quarter second of CPU when run alone). Under signoff it
+prints none, because signoff's spiceinit sets norefvalue, and ``unset norefvalue`` in the deck's
+control block did not bring them back in a trial. The runner's reader of those values was taken
+out again, and ``make modulator`` still shows no progress while its transient runs. Open: a
+progress figure that does not rest on the reference values, without changing the transient's
+time steps.
+
+Muted inputs before the trimmed conversion
+------------------------------------------
+
+A sine source holds VO + VA·sin(phase) until its delay, so the I path's cosine (phase 90°) held
+the input 0.25 V off the common mode until the tone started, which is not a muted input. In the
+trimmed conversion both paths start at phase 0 from the common mode, and the Q path a quarter
+period after the I path, which gives the same complex tone.
+
+CI time before the trim
+-----------------------
+
+The clean-clone CI run of commit d62ee42, before the trim, took 38.0 minutes of wall time on eight
+cores and 261 minutes of CPU. Each run of the modulator bench took 26.3 to 30.4 minutes on a core
+of its own, the test-mode bench 7.1 to 8.7 minutes at tt and the fast corners and 25.5 to 25.8
+minutes at the slow corners (four transients), and the rest under 5 minutes a run. signoff
+started the five test-mode runs and three modulator runs first, so the ff modulator runs started
+7 minutes in and ended the run. Earlier clean-clone runs of the same modulator took 37.3 to 50.4
+minutes, so the machine's own speed moves the total by several minutes. In a 450-cycle cut of the
+modulator deck run alone on one thread, the extracted netlist took 229 s against 254 s for the
+schematic.
