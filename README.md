@@ -171,13 +171,14 @@ The block is 366.6 × 686.5 µm (0.252 mm²). The picture is drawn by `layout/pl
 
 The trim banks' 120 switches made every transient much costlier. In the clean-clone CI run of
 commit 3c06935 (`signoff run -j 8`, the test-mode transients of a corner two at a time, with the
-two conversions of `make trimmed` running beside it) the test-mode bench took the following minutes
-of wall time a corner (its run folder):
+two conversions of `make trimmed` running beside it) the benches took the following minutes of wall time a corner
+(their run folders); ss_cold's test mode came within a minute of the bench's 100-minute limit:
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| test_mode | 57.0 | over 71 | 93.1 | 53.5 | 52.8 |
-| quantizer | 3.4 | 4.4 | 3.5 | | |
+| test_mode | 57.0 | 99.0 | 93.1 | 53.5 | 52.8 |
+| quantizer | 3.4 | 4.4 | 3.5 | 3.2 | 3.2 |
+| resonance | 0.7 | | | | |
 | model | 0.6 | 2.4 | 0.6 | 0.8 | 0.5 |
 | logic_flow | 11.4 (two threads) | | | | |
 | model_mismatch | 9.0 in all, 30 samples | | | | |
