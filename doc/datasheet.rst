@@ -252,9 +252,6 @@ of the CI run of commit 3c06935 (integrator1 extracted) are below.
    :header-rows: 1
    :widths: 12 16 24 24 14
 
-The trim run (its first count is the -6 mV run's count above) left these codes, with both
-integrators' AC resonance at the code:
-
    * - Corner
      - Resonance (kHz)
      - Counts
@@ -285,6 +282,9 @@ integrators' AC resonance at the code:
      - 212, 212
      - 122.642
      - 0.07
+
+The trim run (its first count is the -6 mV run's count above) left these codes, with both
+integrators' AC resonance at the code:
 
 .. list-table::
    :header-rows: 1
