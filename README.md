@@ -137,8 +137,8 @@ was written.
 ota_loops opens the amplifier's loops in a hand copy of the first integrator's schematic network,
 because the extracted block has no point where they can be opened; this is listed in
 `signoff/pending`, and so is the trimmed conversion, which runs outside CI. trim_tracking is judged
-at tt, where C1 is sized against the extraction, and printed at the other corners, where the two
-integrators' own loading already differs by about 1 %.
+at tt, where C1 is sized against the extraction; at the other corners, where the two integrators'
+own loading already differs by about 1 %, `signoff sim` of the resonance bench gave 0.84 to 1.16 %.
 
 The test mode runs with ±6 mV of input offset at every corner, and at ss_cold and ss_hot also with
 ±20 mV of comparator offset against it. The run with -6 mV runs the trim sequence, and its first
