@@ -373,8 +373,10 @@ moves the RC product by about 2 % for 40 K, so the receiver should trim again af
 of temperature. The untrimmed loop still converts across the whole range.
 
 The drawn first integrator is sized so that its extraction resonates with the second integrator at
-every code. At tt the extracted integrator1 and the schematic integrator2 resonated within 0.15 %
-of each other at codes 0 to 31 (resonance bench, run by hand on this layout).
+every code. At tt the extracted integrator1 and the schematic integrator2 resonated within 0.13 %
+of each other at codes 0, 12 and 31 (resonance bench, CI 3c06935), and within 0.84 to 1.16 % at
+the other corners (``signoff sim`` of the same bench), where the two schematics' own loading
+already differs by about 1 %.
 
 Performance
 -----------
