@@ -60,7 +60,8 @@ coefficients at the nominal delay of 0.513 Ts and scales them for the integrator
 
 The first integrator's impedance is set by its thermal noise, about -82.3 dBFS in band from its
 resistors (loop script), and the second integrator's by the first amplifier's load: R2, R_C2 and
-R_S1 are high enough that the first amplifier's loaded gain keeps at least 57 dB at every corner.
+R_S1 are high enough that the first amplifier's loaded gain keeps at least 56.9 dB at every corner
+(integrator1_dc_gain, 56.4 dB before the trim).
 
 ## RC trim
 
@@ -87,9 +88,10 @@ every other block from its transistor schematic with estimated junction and wire
 rows come from the loop model with each corner's block parameters, which the model bench fits to
 simulations of those same netlists. Untrimmed rows are at the power-up code 12. The figures are
 from `signoff run` in the clean-clone CI run of commit 3c06935 on 2026-12-21 (`.ci/run` with an
-empty HOME), whose cells, layout and configurations are those of this commit; its benches differ
-only in a progress reader of the runner, since taken out, and the logic bench's exit checks, since
-gathered into one task. In that run the model bench stopped at four corners on its own check that
+empty HOME), whose cells and layout are those of this commit. Since then the benches have lost a
+progress reader of the runner, the logic bench's exit checks have been gathered into one task, and
+the scheduling has changed (one and a half signoff jobs a core, every test-mode transient of a
+corner at once, a 115-minute limit for the long benches). In that run the model bench stopped at four corners on its own check that
 the two paths' noise agree, which the drawn bank switches broke above 1 MHz, outside the band where
 the noise is fitted; the check now covers the fit band, and the model rows at those corners come
 from `signoff sim` on commit cd68f34. The rows of the trimmed conversion come from `make trimmed`
