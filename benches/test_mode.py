@@ -54,6 +54,8 @@ INPUT_DEVICE = "xinp.msky130_fd_pr__nfet_01v8_lvt"
 TRAN_BODY = """
 .include "{root}/cells/modulator.spice"
 .option klu
+* bypass as in the modulator deck (design notes, run time of the bank switches)
+.option bypass=1
 {logic}
 .param ts={{1/13e6}}
 vsupply supply 0 {{vdd}}

@@ -621,6 +621,32 @@ ss_cold and ss_hot, and the two trimmed conversions of ``make trimmed`` beside i
 exists yet. Open: the banks'
 simulation cost itself, which a CI machine of two cores cannot carry within its two hours.
 
+Device bypass in the long transients
+------------------------------------
+
+Cause: with the banks, every long transient cost more than CI could carry (see above). The cuts
+below were run at tt on one thread with signoff's spiceinit, each deck 200 cycles long, outside
+signoff, four to six runs at once on the eight cores (so each figure moves by about 10 % from run to
+run). Before the banks the modulator deck took 402 s of CPU; with them 549 s, and 459 s in a
+repeat; with the 120 switches replaced by resistors 468 s, and by ideal shorts and opens 469 s.
+Every variant took the same 25,000 timepoints and 96,000 iterations, and 85 % of the time went
+into the devices' evaluation. Raising the iteration limit of a time point (itl4 = 40) changed
+neither count, so the 4,600 rejected time points are the step control's, not failed Newton solves.
+Without signoff's spiceinit, ngspice runs its devices on two OpenMP threads, which spin while they
+wait; the figures here are all on one thread.
+
+Fix: the modulator and test-mode decks set ``.option bypass=1``. A device whose terminal voltages
+and current moved by less than the Newton tolerances since its last evaluation keeps that
+evaluation, so the trim logic, the bias and the quiet parts of each amplifier and of the logic are
+not evaluated again between clock edges. The same cut took 351 s with bypass (204 s before the
+banks), with the same timepoints and iterations. The test-mode transient at +6 mV at tt took 675 s
+against 998 s, with the same count (258) and the same outputs. In the modulator deck the operating
+point with bypass needed ngspice's true gmin stepping and left both quantizers' latches in the
+other state, so the bit streams differ from the first cycle on: two starts of the same loop, as
+the model's 16 starting states are, and the rows judge the record's statistics. The conducting
+bank switches carry each unit's current, so they are evaluated at every iteration and still cost
+15 % of the transient (296 to 305 s with resistors or shorts in their place).
+
 ngspice's progress under signoff
 --------------------------------
 
