@@ -109,7 +109,16 @@ def tone_figures(record, tone_hz, fs=FS, band=BAND):
     )
 
 
-FIT_ROUNDS = 6
+FIT_ROUNDS = 100
+FIT_TOLERANCE = 1e-4
+# the Hann window spreads a bin's power over it and its two neighbours in the ratio 1 : 4 : 1
+HANN_LEAKAGE = np.array([1.0, 4.0, 1.0]) / 6.0
+
+
+def _leaked(law):
+    """The periodogram's mean for a noise density that follows law bin by bin (circular)."""
+    padded = np.concatenate([law[-1:], law, law[:1]])
+    return np.convolve(padded, HANN_LEAKAGE, mode="valid")
 
 
 def shaped_noise_estimate(record, tone_hz, zeros_hz, fs=FS, band=BAND, span_hz=1e6):
@@ -118,10 +127,13 @@ def shaped_noise_estimate(record, tone_hz, zeros_hz, fs=FS, band=BAND, span_hz=1
     zeros_hz holds the two NTF zeros, or one frequency for a double zero. Within span_hz of their
     mean (tone bins and their mirror left out) the bins are fitted by
     P(f) = A |2 sin(pi (f - f1) / fs) 2 sin(pi (f - f2) / fs)|**2 + F, and the fitted law is
-    summed over the band. Each bin of a periodogram scatters in proportion to its own mean, so the
-    fit is weighted by the inverse of the law from the previous round. Unweighted, the large bins
-    far from the zeros set the floor and its scatter swamps the band. The floor F keeps excess
-    in-band noise (folded or thermal) in the figure, which the shaped law alone would miss.
+    summed over the band. The law is compared with the bins as the Hann window leaks it into its
+    neighbours, so that a bin at a zero keeps the power that leaks in. Each bin of a periodogram
+    scatters in proportion to its own mean, so the fit is weighted by the inverse of that mean from
+    the previous round, with A and F both held non-negative, until the two stop moving; a fit that
+    does not settle within FIT_ROUNDS raises. Unweighted, the large bins far from the zeros set the
+    floor and its scatter swamps the band. The floor F keeps excess in-band noise (folded or
+    thermal) in the figure, which the shaped law alone would miss.
     Returns (signal over fitted noise in dB, A, F).
     """
     zeros = np.atleast_1d(np.asarray(zeros_hz, float))
@@ -137,22 +149,48 @@ def shaped_noise_estimate(record, tone_hz, zeros_hz, fs=FS, band=BAND, span_hz=1
     shape = np.ones_like(spec.freqs)
     for zero in zeros:
         shape *= np.abs(2 * np.sin(np.pi * (spec.freqs - zero) / fs)) ** 2
-    basis = np.column_stack([shape[near], np.ones(len(near))])
-    weight = np.ones(len(near))
-    slope, floor = 0.0, 0.0
-    for _ in range(FIT_ROUNDS):
-        (slope, floor), *_ = np.linalg.lstsq(basis * weight[:, None], spec.power[near] * weight, rcond=None)
-        slope, floor = max(slope, 0.0), max(floor, 0.0)
-        fitted = slope * shape[near] + floor
-        if not np.all(fitted > 0):
-            raise MeasurementError("the fitted law vanishes near the zeros")
-        weight = 1 / fitted
+    basis = np.column_stack([_leaked(shape)[near], np.ones(len(near))])
+    power = spec.power[near]
     band_bins = _band_bins(spec, band)
-    noise = float(np.sum(slope * shape[band_bins] + floor))
+    in_band = np.array([np.sum(shape[band_bins]), len(band_bins)])
+    weight = np.ones(len(near))
+    mean = None
+    noise = 0.0
+    for _ in range(FIT_ROUNDS):
+        fit = _non_negative_fit(basis * weight[:, None], power * weight)
+        expected = basis @ fit
+        if not np.all(expected > 0):
+            raise MeasurementError("the fitted law vanishes near the zeros")
+        # the next weights from the mean of this round's law and the last weights' law, which stops
+        # the fit from swinging between a law without floor and a floor without law
+        mean = expected if mean is None else 0.5 * (mean + expected)
+        weight = 1 / mean
+        previous, noise = noise, float(in_band @ fit)
+        if abs(noise - previous) <= FIT_TOLERANCE * noise:
+            break
+    else:
+        raise MeasurementError(f"the shaped-noise fit did not settle in {FIT_ROUNDS} rounds")
+    slope, floor = fit
     signal = sum(spec.power[k] for k in _tone_bins(spec, tone_hz))
     if noise <= 0 or signal <= 0:
         raise MeasurementError("the fit gives no noise or the record no signal")
     return 10 * np.log10(signal / noise), slope, floor
+
+
+def _non_negative_fit(matrix, target):
+    """Least squares of target on the columns of matrix with both coefficients at least zero."""
+    fit, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    if np.all(fit >= 0):
+        return fit
+    best, best_residual = np.zeros(2), np.sum(target**2)
+    for column in range(2):
+        values = matrix[:, column]
+        one = np.zeros(2)
+        one[column] = max(values @ target / (values @ values), 0.0)
+        residual = np.sum((matrix @ one - target) ** 2)
+        if residual < best_residual:
+            best, best_residual = one, residual
+    return best
 
 
 @dataclasses.dataclass

@@ -1,8 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from measure.spectrum import FS, MeasurementError, complex_record, level_figures, shaped_noise_estimate, spectrum, tone_figures
 
+CASES = Path(__file__).resolve().parent / "cases"
 N = 2080
 TONE = 150e3
 
@@ -174,3 +177,16 @@ def test_shaped_noise_fit_needs_finite_zeros():
         shaped_noise_estimate(tone(0.5, TONE), TONE, (np.nan, 158e3))
     with pytest.raises(MeasurementError):
         shaped_noise_estimate(tone(0.5, TONE), TONE, (42e3, 100e3, 158e3))
+
+
+def test_shaped_noise_fit_settles_on_a_transistor_record_without_floor():
+    # the ff_hot record of the b57f01e CI run: its noise follows the shaped law with almost no
+    # floor, and the fit that cut the floor and the law in turn ended 4 dB under the record's own
+    # in-band noise (61.72 against an SNDR of 65.78)
+    lines = [line for line in (CASES / "modulator_bits_ff_hot.txt").read_text().splitlines() if not line.startswith("#")]
+    bits_i, bits_q = (np.array([int(c) for c in line]) for line in lines)
+    record = complex_record(bits_i, bits_q)
+    snr = shaped_noise_estimate(record, TONE, (51.8e3, 194.4e3))[0]
+    assert snr == pytest.approx(tone_figures(record, TONE).sndr_db, abs=2.0)
+    # and the same record with the zeros swapped for one double zero far from both still settles
+    assert np.isfinite(shaped_noise_estimate(record, TONE, 100e3)[0])
