@@ -38,9 +38,11 @@ TRIM_STOP_US = 130.0
 # the test's own 8 reset cycles and shorter than any count
 FIRST_COUNT_AFTER_US = 4.0
 TARGET_HZ = 100e3
-# every transient of a corner at once: with the trim banks' switches the slow corners' four runs one
-# after another were the longest chain of CI, past an hour
-PARALLEL_RUNS = 4
+# one transient at a time: the five corners' test modes then run beside the five modulator
+# transients as ten processes on the eight cores, so that every long run keeps most of a core to
+# the end (in the CI run of b57f01e, fourteen test-mode processes at once held the modulator
+# transients to a third of a core each for an hour); design notes, scheduling of CI
+PARALLEL_RUNS = 1
 
 # comparator offset, from the threshold of one input device of each strongarm
 # the input offset moves the centres of y2_i and y2_q the same way (+28 and +30 mV for +6 mV at tt).

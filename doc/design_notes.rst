@@ -647,6 +647,24 @@ the model's 16 starting states are, and the rows judge the record's statistics. 
 bank switches carry each unit's current, so they are evaluated at every iteration and still cost
 15 % of the transient (296 to 305 s with resistors or shorts in their place).
 
+Scheduling of CI
+----------------
+
+Cause: in the clean-clone CI run of commit b57f01e (with bypass) signoff started every bench at
+once (one and a half jobs a core), and the test-mode bench ran all the transients of a corner
+side by side: fourteen test-mode processes and the five modulator transients shared the eight
+cores, so each modulator transient got about 0.4 of a core for the first hour (1,880 s of CPU
+after 61 minutes). The test-mode transients ended between 53 and 63 minutes in, and the modulator
+transients, which need about 4,700 s of CPU each, ran alone on five cores to the end while three
+cores stood idle. A small model of the run (each process's CPU from that run, the cores shared
+equally among the processes that are ready) gives 109 minutes for that schedule, 94 minutes with
+the test-mode transients of a corner one after another, and a bound of 89 minutes for the
+42,600 s of CPU on eight cores.
+
+Fix: the test-mode bench runs its transients one at a time. The five test-mode chains (about 2,100
+to 4,700 s of CPU) and the five modulator transients then start together as ten processes, so
+every long run keeps most of a core from the start.
+
 ngspice's progress under signoff
 --------------------------------
 
