@@ -89,11 +89,7 @@ by2q y2q 0 v=v(xdut.y2_q_p)-v(xdut.y2_q_n)
 .meas tran swing_y2_v param='max(max(y2i_max,-y2i_min),max(y2q_max,-y2q_min))'
 
 .option klu
-* bypass: a device whose terminal voltages and current moved by less than the newton tolerances
-* since its last evaluation keeps that evaluation. the bank switches, the trim and bias devices
-* and most of each amplifier hold still between clock edges, so this takes about a third off the
-* cpu of the transient with the same timepoints (design notes, run time of the bank switches)
-.option bypass=1
+* no device bypass here: it took the transient's sndr 7 to 8 db down (design notes, device bypass)
 
 .control
 run

@@ -56,7 +56,9 @@ INPUT_DEVICE = "xinp.msky130_fd_pr__nfet_01v8_lvt"
 TRAN_BODY = """
 .include "{root}/cells/modulator.spice"
 .option klu
-* bypass as in the modulator deck (design notes, run time of the bank switches)
+* bypass: a device whose terminal voltages and current moved by less than the newton tolerances
+* since its last evaluation keeps that evaluation; a third less cpu, with every count, code and
+* flag the same as without it at all five corners (design notes, device bypass)
 .option bypass=1
 {logic}
 .param ts={{1/13e6}}

@@ -635,17 +635,27 @@ neither count, so the 4,600 rejected time points are the step control's, not fai
 Without signoff's spiceinit, ngspice runs its devices on two OpenMP threads, which spin while they
 wait; the figures here are all on one thread.
 
-Fix: the modulator and test-mode decks set ``.option bypass=1``. A device whose terminal voltages
-and current moved by less than the Newton tolerances since its last evaluation keeps that
-evaluation, so the trim logic, the bias and the quiet parts of each amplifier and of the logic are
-not evaluated again between clock edges. The same cut took 351 s with bypass (204 s before the
-banks), with the same timepoints and iterations. The test-mode transient at +6 mV at tt took 675 s
-against 998 s, with the same count (258) and the same outputs. In the modulator deck the operating
-point with bypass needed ngspice's true gmin stepping and left both quantizers' latches in the
-other state, so the bit streams differ from the first cycle on: two starts of the same loop, as
-the model's 16 starting states are, and the rows judge the record's statistics. The conducting
-bank switches carry each unit's current, so they are evaluated at every iteration and still cost
-15 % of the transient (296 to 305 s with resistors or shorts in their place).
+First fix, and its failure: ``.option bypass=1`` in the modulator and test-mode decks. A device
+whose terminal voltages and current moved by less than the Newton tolerances since its last
+evaluation keeps that evaluation. The 200-cycle cut took 351 s with bypass (204 s before the
+banks), with the same timepoints and iterations, and the test-mode transient at +6 mV at tt 675 s
+against 998 s with the same outputs. In the clean-clone CI run of commit b57f01e, with bypass in
+both decks, every test-mode count, trim code and flag at the five corners came out as in the run of
+3c06935 without it, but the modulator's SNDR fell to 62.4 to 67.5 dB (73.5 dB at tt before the
+banks) and its shaped-noise SNR sat 3.8 to 4.7 dB under the model's at four corners
+(model_agreement failed). To tell the banks from the option, the deck of the design before the
+banks (commit f7d384e) ran at tt with bypass over the full 2600 cycles: 66.6 dB, and 68.0 and
+68.8 dB in the two halves of its record, against 76.3 dB for the same deck without bypass over
+the first half (1040 samples) and 73.5 dB in its CI run. The design with the banks and bypass gave
+68.5 dB over the same half. Bypass therefore adds an in-band floor of about -73 dBFS to the
+modulator transient on its own, with or without the banks. A likely mechanism, not tested here: a
+bypassed device also keeps its charges, so the small currents into the first integrator's virtual
+grounds arrive late and in steps. A count, which the test mode reads from whole crossings of a
+ring, does not see it.
+
+Fix: bypass stays in the test-mode deck only; the modulator deck runs without it (comment in the
+deck). The modulator transient's cost is therefore the banks' full cost, about 2.3 s of CPU a cycle
+on this machine today.
 
 Scheduling of CI
 ----------------
@@ -663,7 +673,10 @@ the test-mode transients of a corner one after another, and a bound of 89 minute
 
 Fix: the test-mode bench runs its transients one at a time. The five test-mode chains (about 2,100
 to 4,700 s of CPU) and the five modulator transients then start together as ten processes, so
-every long run keeps most of a core from the start.
+every long run keeps most of a core from the start. The model above took the modulator
+transients with bypass (4,700 s); without it (device bypass, above) each needs about 6,000 s on
+this machine today, so they alone make the run's longest chain, near 100 minutes, and the whole
+run needs about 50,000 s of CPU: more than this machine's eight cores give within CI's two hours.
 
 ngspice's progress under signoff
 --------------------------------

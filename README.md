@@ -96,7 +96,11 @@ the two paths' noise agree, which the drawn bank switches broke above 1 MHz, out
 the noise is fitted; the check now covers the fit band, and the model rows at those corners come
 from `signoff sim` on commit cd68f34. The rows of the trimmed conversion come from `make trimmed`
 on 3c06935, run beside the CI run. A dash marks a figure that the runs had not produced when this
-was written.
+was written. The later CI run of commit b57f01e gave the same test-mode, model and block figures at
+every corner and finished the five modulator transients, but with ngspice's device bypass in the
+modulator deck, which took their SNDR 7 to 8 dB down (62.4 to 67.5 dB, model_agreement 3.8 to 4.7
+dB at four corners); those figures are the option's, not the design's, and the deck no longer
+uses it (design notes, device bypass).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
@@ -171,31 +175,33 @@ The block is 366.6 × 686.5 µm (0.252 mm²). The picture is drawn by `layout/pl
 
 ## Run time
 
-The trim banks' 120 switches made every transient much costlier. In the clean-clone CI run of
-commit 3c06935 (`signoff run -j 8`, the test-mode transients of a corner two at a time, with the
-two conversions of `make trimmed` running beside it) the benches took the following minutes of wall time a corner
-(their run folders); ss_cold's test mode came within a minute of the bench's 100-minute limit:
+The clean-clone CI run of commit b57f01e (`.ci/run` with an empty HOME, `signoff run -j 12`, the
+test-mode transients of a corner side by side, device bypass in the modulator and test-mode decks)
+took 7,219 s of wall time (120.3 minutes) and 42,866 s of user CPU (714 minutes, against 261
+before the trim) on this machine's eight cores, and ended SIGNOFF FAIL on model_agreement, which
+the bypass caused. Its benches took the following minutes of wall time a corner (their run
+folders):
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| test_mode | 57.0 | 99.0 | 93.1 | 53.5 | 52.8 |
-| quantizer | 3.4 | 4.4 | 3.5 | 3.2 | 3.2 |
-| resonance | 0.7 | | | | |
-| model | 0.6 | 2.4 | 0.6 | 0.8 | 0.5 |
-| logic_flow | 11.4 (two threads) | | | | |
-| model_mismatch | 9.0 in all, 30 samples | | | | |
+| modulator | 106.4 | 113.7 | 108.1 | 106.8 | 102.4 |
+| test_mode | 53 to 63 minutes for every corner, all at once | | | | |
+| quantizer | 8.0 | 9.2 | 4.9 | 4.6 | 3.9 |
+| model | 6.8 | 6.6 | 6.0 | 7.2 | 6.0 |
+| resonance | 0.6 | | | | |
+| logic_flow | 20.0 (two threads) | | | | |
+| model_mismatch | 18.7 in all, 30 samples | | | | |
 
-The whole-modulator transients at tt, ss_cold and ss_hot had used more than 3,700 s of CPU each,
-against about 1,700 s before the banks, when they reached the bench's 100-minute limit and were
-stopped, so the modulator rows have no figure from this design yet; the ff modulator runs had
-started 52 minutes in, once a core was free. The two conversions of `make trimmed` reached the
-same limit. From these runs the whole CI run needs an estimated 46,000 to 50,000 s of CPU (about
-800 minutes, against 261 before the trim). The configuration since runs one and a half signoff
-jobs a core and every test-mode transient of a corner at once, so that the long transients start
-together and share the cores to the end, and the long benches' limit is 115 minutes; that has not
-been timed in a whole run. The figures before the trim, and the history of CI's time, are in the
-design notes. `make check` runs the two
-configurations side by side.
+Each modulator transient needed about 4,700 s of CPU with bypass and shared its core with the
+fourteen test-mode transients for the first hour; ss_cold's ended 1.3 minutes inside the bench's
+115-minute limit. Without bypass, as the deck now runs, each needs about 6,000 s on this machine
+today, so the whole run needs about 50,000 s of CPU, more than eight cores of this machine give
+within CI's two hours; the test mode keeps bypass, which leaves its figures as they were. The modulator deck of the design before the trim (commit f7d384e), run here on the same day
+on one thread beside four other runs, took 1.46 s of CPU a cycle over 600 cycles, where its CI
+runs had taken 26 to 30 minutes a 2600-cycle transient (0.6 to 0.7 s a cycle), so this machine's
+own speed now weighs as much as the banks. The test-mode transients of a corner
+now run one after another (design notes, scheduling of CI); that schedule has not been timed in a
+whole run. `make check` runs the two configurations side by side.
 
 ## Use
 
