@@ -57,8 +57,9 @@ TRAN_BODY = """
 .include "{root}/cells/modulator.spice"
 .option klu
 * bypass: a device whose terminal voltages and current moved by less than the newton tolerances
-* since its last evaluation keeps that evaluation; a third less cpu, with every count, code and
-* flag the same as without it at all five corners (design notes, device bypass)
+* since its last evaluation keeps that evaluation; a third less cpu, with every trim code and flag
+* as without it at all five corners and each count the same or one step of two cycles apart
+* (design notes, device bypass)
 .option bypass=1
 {logic}
 .param ts={{1/13e6}}

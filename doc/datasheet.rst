@@ -393,8 +393,8 @@ marks a figure that no run has given on this design yet: in those runs the whole
 transients, untrimmed and trimmed, reached the bench's 100-minute limit (see the README's run
 time). The CI run of commit b57f01e finished them, but with ngspice's device bypass in the deck,
 which took their SNDR 7 to 8 dB down (design notes, device bypass), so its modulator figures are
-not the design's and are not quoted here; its test-mode, model and block figures equal those of
-3c06935 at every corner. The model's parameters come from simulations of
+not the design's and are not quoted here; its model and block figures and trim codes equal those
+of 3c06935 at every corner, and its test-mode counts are the same or one step of two cycles apart. The model's parameters come from simulations of
 the extracted first integrator and the other blocks' schematics at the same corner. An empty cell
 is a corner at which the row is not judged. The modulator transient is 2600 cycles with a −6 dBFS complex tone at
 150 kHz through 1 kΩ per input, of which the last 2080 samples are taken.

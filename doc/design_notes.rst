@@ -640,10 +640,12 @@ whose terminal voltages and current moved by less than the Newton tolerances sin
 evaluation keeps that evaluation. The 200-cycle cut took 351 s with bypass (204 s before the
 banks), with the same timepoints and iterations, and the test-mode transient at +6 mV at tt 675 s
 against 998 s with the same outputs. In the clean-clone CI run of commit b57f01e, with bypass in
-both decks, every test-mode count, trim code and flag at the five corners came out as in the run of
-3c06935 without it, but the modulator's SNDR fell to 62.4 to 67.5 dB (73.5 dB at tt before the
-banks) and its shaped-noise SNR sat 3.8 to 4.7 dB under the model's at four corners
-(model_agreement failed). To tell the banks from the option, the deck of the design before the
+both decks, every trim code and flag at the five corners came out as in the run of 3c06935
+without it, and each test-mode count the same or one step of two cycles apart (test_mode_if_error
+0.03 to 0.86 % against 0.03 to 0.89 %), but the modulator's SNDR fell to 62.4 to 67.5 dB (73.5 dB at tt before the
+banks) and its shaped-noise SNR sat 3.8 to 5.5 dB under the model's at four corners
+(model_agreement failed; the 5.5 dB at ff_hot partly from a fault of the shaped-noise fit, mended
+since, which read that record 2.7 dB low). To tell the banks from the option, the deck of the design before the
 banks (commit f7d384e) ran at tt with bypass over the full 2600 cycles: 66.6 dB, and 68.0 and
 68.8 dB in the two halves of its record, against 76.3 dB for the same deck without bypass over
 the first half (1040 samples) and 73.5 dB in its CI run. The design with the banks and bypass gave
