@@ -648,11 +648,13 @@ banks) and its shaped-noise SNR sat 3.8 to 5.5 dB under the model's at four corn
 since, which read that record 2.7 dB low). To tell the banks from the option, the deck of the design before the
 banks (commit f7d384e) ran at tt with bypass over the full 2600 cycles: 66.6 dB, and 68.0 and
 68.8 dB in the two halves of its record, against 76.3 dB for the same deck without bypass over
-the first half (1040 samples) and 73.5 dB in its CI run. The design with the banks and bypass gave
-68.5 dB over the same half. Bypass therefore adds an in-band floor of about -73 dBFS to the
-modulator transient on its own, with or without the banks. A likely mechanism, not tested here: a
-bypassed device also keeps its charges, so the small currents into the first integrator's virtual
-grounds arrive late and in steps. A count, which the test mode reads from whole crossings of a
+the first half (1040 samples) and 73.5 dB in its CI run. With the banks, over the same first 1040
+samples at tt: 68.5 dB with bypass, and without it 71.3 dB with the bank switches as ideal shorts
+and opens and 71.7 dB with them as resistors (the model's shaped-noise SNR at tt is 71.6 dB over
+the full record). Bypass therefore adds an in-band floor to the modulator transient on its own:
+about 3 dB of SNDR at tt with the banks and 7 to 8 dB before them. A likely mechanism, not tested
+here: a bypassed device also keeps its charges, so the small currents into the first
+integrator's virtual grounds arrive late and in steps. A count, which the test mode reads from whole crossings of a
 ring, does not see it.
 
 Fix: bypass stays in the test-mode deck only; the modulator deck runs without it (comment in the

@@ -98,7 +98,7 @@ from `signoff sim` on commit cd68f34. The rows of the trimmed conversion come fr
 on 3c06935, run beside the CI run. A dash marks a figure that the runs had not produced when this
 was written. The later CI run of commit b57f01e gave the same model and block figures and trim codes
 at every corner, test-mode counts the same or one step of two cycles apart, and finished the five modulator transients, but with ngspice's device bypass in the
-modulator deck, which took their SNDR 7 to 8 dB down (62.4 to 67.5 dB, model_agreement 3.8 to 5.5
+modulator deck, which took their SNDR about 3 dB down at tt (62.4 to 67.5 dB, model_agreement 3.8 to 5.5
 dB at four corners); those figures are the option's, not the design's, and the deck no longer
 uses it (design notes, device bypass).
 
