@@ -89,7 +89,7 @@ by2q y2q 0 v=v(xdut.y2_q_p)-v(xdut.y2_q_n)
 .meas tran swing_y2_v param='max(max(y2i_max,-y2i_min),max(y2q_max,-y2q_min))'
 
 .option klu
-* no device bypass here: it added an in-band floor that took the sndr about 3 db down at tt, and
+* no device bypass here: it added an in-band floor that took the sndr about 5 db down at tt, and
 * 7 to 8 db in the deck before the banks (design notes, device bypass)
 
 .control

@@ -392,7 +392,7 @@ is the trimmed conversion of ``make trimmed`` on the same commit, which runs out
 marks a figure that no run has given on this design yet: in those runs the whole-modulator
 transients, untrimmed and trimmed, reached the bench's 100-minute limit (see the README's run
 time). The CI run of commit b57f01e finished them, but with ngspice's device bypass in the deck,
-which took their SNDR about 3 dB down at tt (design notes, device bypass), so its modulator figures are
+which took their SNDR about 5 dB down at tt (design notes, device bypass), so its modulator figures are
 not the design's and are not quoted here; its model and block figures and trim codes equal those
 of 3c06935 at every corner, and its test-mode counts are the same or one step of two cycles apart. The model's parameters come from simulations of
 the extracted first integrator and the other blocks' schematics at the same corner. An empty cell

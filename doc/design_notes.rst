@@ -649,17 +649,19 @@ since, which read that record 2.7 dB low). To tell the banks from the option, th
 banks (commit f7d384e) ran at tt with bypass over the full 2600 cycles: 66.6 dB, and 68.0 and
 68.8 dB in the two halves of its record, against 76.3 dB for the same deck without bypass over
 the first half (1040 samples) and 73.5 dB in its CI run. With the banks, over the same first 1040
-samples at tt: 68.5 dB with bypass, and without it 71.3 dB with the bank switches as ideal shorts
-and opens and 71.7 dB with them as resistors (the model's shaped-noise SNR at tt is 71.6 dB over
-the full record). Bypass therefore adds an in-band floor to the modulator transient on its own:
-about 3 dB of SNDR at tt with the banks and 7 to 8 dB before them. A likely mechanism, not tested
+samples at tt: 68.5 dB with bypass (shaped-noise SNR 66.9 dB) and 73.8 dB without it (72.0 dB,
+against the model's 71.6 dB over the full record); with the bank switches as ideal shorts and
+opens, or as resistors, and no bypass, 71.3 and 71.7 dB (71.0 and 70.4 dB). Bypass therefore adds
+an in-band floor to the modulator transient on its own: about 5 dB of SNDR at tt with the banks
+and 7 to 8 dB before them. A likely mechanism, not tested
 here: a bypassed device also keeps its charges, so the small currents into the first
 integrator's virtual grounds arrive late and in steps. A count, which the test mode reads from whole crossings of a
 ring, does not see it.
 
 Fix: bypass stays in the test-mode deck only; the modulator deck runs without it (comment in the
-deck). The modulator transient's cost is therefore the banks' full cost, about 2.3 s of CPU a cycle
-on this machine today.
+deck). The modulator transient's cost is therefore the banks' full cost: the 1560-cycle run at tt
+without bypass took 3,071 s of CPU (1.97 s a cycle, beside four to six other runs), against
+2,310 s with the switches as resistors, so a 2600-cycle transient needs about 5,100 s.
 
 Scheduling of CI
 ----------------
@@ -678,9 +680,10 @@ the test-mode transients of a corner one after another, and a bound of 89 minute
 Fix: the test-mode bench runs its transients one at a time. The five test-mode chains (about 2,100
 to 4,700 s of CPU) and the five modulator transients then start together as ten processes, so
 every long run keeps most of a core from the start. The model above took the modulator
-transients with bypass (4,700 s); without it (device bypass, above) each needs about 6,000 s on
-this machine today, so they alone make the run's longest chain, near 100 minutes, and the whole
-run needs about 50,000 s of CPU: more than this machine's eight cores give within CI's two hours.
+transients with bypass (4,700 s); without it (device bypass, above) each needs about 5,100 s on
+this machine today, and the same model gives 101 minutes with the test-mode transients one after
+another (116 side by side), or 109 minutes if the short benches take twice the 3,600 s of CPU
+assumed for them; not yet timed in a whole run.
 
 ngspice's progress under signoff
 --------------------------------

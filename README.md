@@ -98,7 +98,7 @@ from `signoff sim` on commit cd68f34. The rows of the trimmed conversion come fr
 on 3c06935, run beside the CI run. A dash marks a figure that the runs had not produced when this
 was written. The later CI run of commit b57f01e gave the same model and block figures and trim codes
 at every corner, test-mode counts the same or one step of two cycles apart, and finished the five modulator transients, but with ngspice's device bypass in the
-modulator deck, which took their SNDR about 3 dB down at tt (62.4 to 67.5 dB, model_agreement 3.8 to 5.5
+modulator deck, which took their SNDR about 5 dB down at tt (62.4 to 67.5 dB, model_agreement 3.8 to 5.5
 dB at four corners); those figures are the option's, not the design's, and the deck no longer
 uses it (design notes, device bypass).
 
@@ -194,9 +194,11 @@ folders):
 
 Each modulator transient needed about 4,700 s of CPU with bypass and shared its core with the
 fourteen test-mode transients for the first hour; ss_cold's ended 1.3 minutes inside the bench's
-115-minute limit. Without bypass, as the deck now runs, each needs about 6,000 s on this machine
-today, so the whole run needs about 50,000 s of CPU, more than eight cores of this machine give
-within CI's two hours; the test mode keeps bypass, which left its trim codes and flags as they were and moved a count by
+115-minute limit. Without bypass, as the deck now runs, each needs about 5,100 s on this machine
+today, so the whole run needs about 45,000 to 48,000 s of CPU; with the test-mode transients of a
+corner one after another, the model of the schedule in the design notes gives 101 to 109 minutes
+on eight cores of this machine, under CI's two hours but far over the 45 minutes that the issue
+asks for; the test mode keeps bypass, which left its trim codes and flags as they were and moved a count by
 one step of two cycles at most. The modulator deck of the design before the trim (commit f7d384e), run here on the same day
 on one thread beside four other runs, took 1.46 s of CPU a cycle over 600 cycles, where its CI
 runs had taken 26 to 30 minutes a 2600-cycle transient (0.6 to 0.7 s a cycle), so this machine's
