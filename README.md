@@ -100,7 +100,10 @@ was written. The later CI run of commit b57f01e gave the same model and block fi
 at every corner, test-mode counts the same or one step of two cycles apart, and finished the five modulator transients, but with ngspice's device bypass in the
 modulator deck, which took their SNDR about 5 dB down at tt (62.4 to 67.5 dB, model_agreement 3.8 to 5.5
 dB at four corners); those figures are the option's, not the design's, and the deck no longer
-uses it (design notes, device bypass).
+uses it (design notes, device bypass). Without it, a cut of the deck at tt (1560 cycles, run
+outside signoff with its header) gave 73.8 dB SNDR over its first 1040 samples after settling,
+and a shaped-noise SNR of 72.0 dB against the model's 71.6 dB; that is half the row's record, so
+it stands for no row.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
