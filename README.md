@@ -90,8 +90,9 @@ simulations of those same netlists. Untrimmed rows are at the power-up code 12. 
 from `signoff run` in the clean-clone CI run of commit 3c06935 on 2026-12-21 (`.ci/run` with an
 empty HOME), whose cells and layout are those of this commit. Since then the benches have lost a
 progress reader of the runner, the logic bench's exit checks have been gathered into one task, and
-the scheduling has changed (one and a half signoff jobs a core, every test-mode transient of a
-corner at once, a 115-minute limit for the long benches). In that run the model bench stopped at four corners on its own check that
+the scheduling has changed (one and a half signoff jobs a core, the test-mode transients of a
+corner one after another, a 115-minute limit for the long benches), the test-mode deck runs with
+ngspice's device bypass, and the shaped-noise fit behind model_agreement was mended. In that run the model bench stopped at four corners on its own check that
 the two paths' noise agree, which the drawn bank switches broke above 1 MHz, outside the band where
 the noise is fitted; the check now covers the fit band, and the model rows at those corners come
 from `signoff sim` on commit cd68f34. The rows of the trimmed conversion come from `make trimmed`
