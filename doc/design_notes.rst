@@ -661,7 +661,11 @@ ring, does not see it.
 Fix: bypass stays in the test-mode deck only; the modulator deck runs without it (comment in the
 deck). The modulator transient's cost is therefore the banks' full cost: the 1560-cycle run at tt
 without bypass took 3,071 s of CPU (1.97 s a cycle, beside four to six other runs), against
-2,310 s with the switches as resistors, so a 2600-cycle transient needs about 5,100 s.
+2,310 s with the switches as resistors, so a 2600-cycle transient needs about 5,100 s. The same
+1560-cycle cut without bypass at ss_hot, ff_cold and ff_hot (decks of the b57f01e run with the
+option taken out) gave 62.7, 65.5 and 74.9 dB SNDR over 1040 samples, tone side 48.5, 51.5 and
+47.8 dB, and shaped-noise SNR 65.8, 63.8 and 69.0 dB against the model's 66.4, 64.2 and 67.2 dB
+(0.4 to 1.8 dB apart); the ss_cold cut had not ended when this was written.
 
 Scheduling of CI
 ----------------

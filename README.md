@@ -103,8 +103,10 @@ modulator deck, which took their SNDR about 5 dB down at tt (62.4 to 67.5 dB, mo
 dB at four corners); those figures are the option's, not the design's, and the deck no longer
 uses it (design notes, device bypass). Without it, a cut of the deck at tt (1560 cycles, run
 outside signoff with its header) gave 73.8 dB SNDR over its first 1040 samples after settling,
-and a shaped-noise SNR of 72.0 dB against the model's 71.6 dB; that is half the row's record, so
-it stands for no row.
+and a shaped-noise SNR of 72.0 dB against the model's 71.6 dB; the same cut at ss_hot, ff_cold
+and ff_hot gave 62.7, 65.5 and 74.9 dB SNDR, tone side 48.5, 51.5 and 47.8 dB, and shaped-noise
+SNR 65.8, 63.8 and 69.0 dB against the model's 66.4, 64.2 and 67.2 dB (ss_cold's had not ended).
+That is half the row's record, so these stand for no row.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
