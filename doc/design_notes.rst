@@ -667,6 +667,21 @@ option taken out) gave 62.7, 65.5 and 74.9 dB SNDR over 1040 samples, tone side 
 47.8 dB, and shaped-noise SNR 65.8, 63.8 and 69.0 dB against the model's 66.4, 64.2 and 67.2 dB
 (0.4 to 1.8 dB apart); the ss_cold cut had not ended when this was written.
 
+Shaped-noise fit on a record without floor
+------------------------------------------
+
+Cause: model_agreement compares shaped-noise SNRs from a fit of the second-order law plus a flat
+floor, weighted each round by the last round's law. On the extracted modulator's ff_hot record of
+the b57f01e CI run, whose noise follows the law with almost no floor, the floor fell to zero,
+the weights at the NTF zeros grew without bound, and the fit swung round after round between a
+law without floor and a floor without law; the sixth round stopped on the latter and read the
+record 2.7 dB low (61.72 dB against an SNDR of 65.78 dB).
+
+Fix: the law is compared with the bins as the Hann window leaks it into its neighbours, both
+terms are held non-negative with the other refitted, the weights follow the mean of the rounds'
+laws, and the fit runs until the band noise settles, or raises. That record is a test case in
+tests/cases; the old fit fails its test.
+
 Scheduling of CI
 ----------------
 

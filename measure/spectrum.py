@@ -130,8 +130,8 @@ def shaped_noise_estimate(record, tone_hz, zeros_hz, fs=FS, band=BAND, span_hz=1
     summed over the band. The law is compared with the bins as the Hann window leaks it into its
     neighbours, so that a bin at a zero keeps the power that leaks in. Each bin of a periodogram
     scatters in proportion to its own mean, so the fit is weighted by the inverse of that mean from
-    the previous round, with A and F both held non-negative, until the two stop moving; a fit that
-    does not settle within FIT_ROUNDS raises. Unweighted, the large bins far from the zeros set the
+    the previous round, with A and F both held non-negative, until the band noise stops moving; a fit
+    that does not settle within FIT_ROUNDS raises. Unweighted, the large bins far from the zeros set the
     floor and its scatter swamps the band. The floor F keeps excess in-band noise (folded or
     thermal) in the figure, which the shaped law alone would miss.
     Returns (signal over fitted noise in dB, A, F).

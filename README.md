@@ -101,8 +101,8 @@ was written. The later CI run of commit b57f01e gave the same model and block fi
 at every corner, test-mode counts the same or one step of two cycles apart, and finished the five modulator transients, but with ngspice's device bypass in the
 modulator deck, which took their SNDR about 5 dB down at tt (62.4 to 67.5 dB, model_agreement 3.8 to 5.5
 dB at four corners); those figures are the option's, not the design's, and the deck no longer
-uses it (design notes, device bypass). Without it, a cut of the deck at tt (1560 cycles, run
-outside signoff with its header) gave 73.8 dB SNDR over its first 1040 samples after settling,
+uses it (design notes, device bypass). Without it, a cut of the deck at tt (integrator1
+extracted, other blocks schematic, 1560 cycles, run outside signoff with its header) gave 73.8 dB SNDR over its first 1040 samples after settling,
 and a shaped-noise SNR of 72.0 dB against the model's 71.6 dB; the same cut at ss_hot, ff_cold
 and ff_hot gave 62.7, 65.5 and 74.9 dB SNDR, tone side 48.5, 51.5 and 47.8 dB, and shaped-noise
 SNR 65.8, 63.8 and 69.0 dB against the model's 66.4, 64.2 and 67.2 dB (ss_cold's had not ended).
