@@ -35,11 +35,16 @@ sim: logic layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # main job: the whole modulator at typical, with its output spectrum under build/main. signoff sim
-# exits non-zero when a row of the bench is missed at tt, so its verdict is printed and the
-# spectrum is still drawn; a run that wrote no bit streams fails in the post script.
+# prints the bench's figures only at its end, so a watcher prints the transient's cycle count
+# meanwhile. signoff sim exits non-zero when a row of the bench is missed at tt, so its verdict is
+# printed and the spectrum is still drawn; a run that wrote no bit streams fails in the post script.
+MAIN_RUN := $(MAIN_OUT)/spec/modulator/tt
 modulator: logic layout
+	@rm -f $(MAIN_RUN)/progress.txt; \
+	$(PYTHON) benches/progress.py $(MAIN_RUN) --name "modulator at tt" --parent $$$$ & \
 	signoff sim $(CONFIG) modulator --corner tt --out $(MAIN_OUT) || \
-		echo "signoff sim: some rows of the modulator bench are missed or not measured at tt (above)"
+		echo "signoff sim: some rows of the modulator bench are missed or not measured at tt (above)"; \
+	kill $$! 2>/dev/null; true
 	$(PYTHON) benches/modulator_post.py --folder $(MAIN_OUT)/spec/modulator/tt \
 		--plot $(MAIN_OUT)/modulator_spectrum_tt.png --title "modulator at tt, integrator1 extracted, -6 dBFS at 150 kHz, 2080 samples (make modulator)"
 

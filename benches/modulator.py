@@ -33,20 +33,48 @@ MEASURES = ("power_mw", "swing_y1_v", "swing_y2_v")
 MODEL_RUNS = 16
 MODEL_SEED = 2600
 AMPLITUDE = 0.5
+CYCLES = 2600
+PROGRESS_CYCLES = 130
+PROGRESS_FILE = "progress.txt"
+
+
+def progress_run(cycles=CYCLES, step=PROGRESS_CYCLES):
+    """The control block's run, paused every step cycles to append the cycle count to PROGRESS_FILE.
+
+    Each pause falls on a rising clock edge, where the clock source already holds a breakpoint, and
+    ngspice resumes from the paused state; a pause still moves the next one or two steps.
+    """
+    ts = 1 / FS
+    lines = []
+    for number, cycle in enumerate(range(step, cycles, step)):
+        lines.append(f"stop when time > {cycle * ts!r}")
+        lines.append("run" if number == 0 else "resume")
+        lines.append(f'echo "cycle {cycle} of {cycles}" >> {PROGRESS_FILE}')
+        lines.append("delete all")
+    lines.append("resume")
+    lines.append(f'echo "cycle {cycles} of {cycles}" >> {PROGRESS_FILE}')
+    return lines
 
 
 def transient_body():
     """The deck without its title and end lines, with the top level included from the project."""
     lines = DECK.read_text().splitlines()[1:]
+    if not any(line.startswith(".param") and f"cycles={CYCLES}" in line for line in lines):
+        raise BenchError(f"{DECK} no longer runs {CYCLES} cycles")
     body = []
     for line in lines:
         if line.strip().lower() == ".end":
+            continue
+        if line.strip() == "run":
+            body.extend(progress_run())
             continue
         if line.startswith(".include") and "modulator.spice" in line:
             line = f'.include "{ROOT}/cells/modulator.spice"'
         body.append(line)
     if not any(line.startswith(".include") for line in body):
         raise BenchError(f"{DECK} no longer includes the top level")
+    if "resume" not in body:
+        raise BenchError(f"{DECK} has no run line in its control block")
     return "\n".join(body)
 
 
@@ -64,6 +92,7 @@ def model_estimates(loop, zeros_hz):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    (folder / PROGRESS_FILE).unlink(missing_ok=True)
     try:
         fitted, _, _ = corner_loop(folder, vdd)
         loop_filter.check(fitted)

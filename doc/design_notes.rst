@@ -711,9 +711,17 @@ The main job was to print the transient's progress from the reference values tha
 while a transient runs (one about every quarter second of CPU when run alone). Under signoff it
 prints none, because signoff's spiceinit sets norefvalue, and ``unset norefvalue`` in the deck's
 control block did not bring them back in a trial. The runner's reader of those values was taken
-out again, and ``make modulator`` still shows no progress while its transient runs. Open: a
-progress figure that does not rest on the reference values, without changing the transient's
-time steps.
+out again, and ``make modulator`` still showed no progress while its transient ran. A bench's own
+output does not help either, because ``signoff sim`` prints a command bench's figures only when it
+ends.
+
+Fix: the modulator bench pauses the transient every 130 cycles (``stop when time`` on a rising
+clock edge, then ``resume``) and appends the cycle count to ``progress.txt`` in its run folder, and
+``make modulator`` runs ``benches/progress.py`` beside ``signoff sim`` to print each count with the
+time taken and an estimate of the time left. The clock source already holds a breakpoint at each
+pause, but a resumed transient starts with a fresh step, so a pause can move the next one or two
+steps: a 60-cycle cut at tt with two pauses took 6,160 timepoints against 6,156 without them, and
+its sampled outputs stayed within 0.3 mV of each other.
 
 Muted inputs before the trimmed conversion
 ------------------------------------------

@@ -222,9 +222,9 @@ every bench at every corner and judges the figures against the limits. The last 
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failed item is listed in `signoff/pending`, which is printed after each run.
 
-Main job, the whole modulator at tt with its output spectrum. It prints the bench's figures when
-the transient ends (it shows no progress while it runs) and writes the spectrum to
-`build/main/modulator_spectrum_tt.png`:
+Main job, the whole modulator at tt with its output spectrum. It prints the transient's cycle
+count every 130 cycles with an estimate of the time left, then the bench's figures, and writes the
+spectrum to `build/main/modulator_spectrum_tt.png`:
 
 ```
 python3 -m pip install -r requirements.txt && make modulator
