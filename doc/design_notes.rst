@@ -682,6 +682,26 @@ terms are held non-negative with the other refitted, the weights follow the mean
 laws, and the fit runs until the band noise settles, or raises. That record is a test case in
 tests/cases; the old fit fails its test.
 
+Shaped-noise fit that did not settle
+------------------------------------
+
+Cause: the mended fit above reweighted its least squares by the mean of its rounds' laws and
+stopped when the band noise moved by less than 1e-4 of itself in a round. In the clean-clone CI run
+of commit 579df9a the modulator bench at tt stopped with "the shaped-noise fit did not settle in
+100 rounds", so its figures were missing and the configuration failed. The record at fault was the
+tenth of the 16 model runs at tt: its floor fell by a few per cent a round towards zero while the
+law rose to match, and the fit needed 120 rounds to meet its tolerance. The transistor record at
+tt settled in 19 rounds, and other model runs in 3 to 68.
+
+Fix: the fit is now the maximum likelihood of the bins themselves, each exponential about the
+fitted mean, which is the point that the reweighting was approaching. For each floor fraction the
+scale has a closed form, and the fraction is searched on a grid from zero to one (40 points a
+decade down to 1e-12) and refined twice about the best point, so there are no rounds to run out.
+On 14 of the 16 model records at tt it reads within 0.01 dB of the reweighted fit run to its
+tolerance with no limit on the rounds, and on the other two 0.08 dB higher and 0.13 dB lower, where that
+fit met its tolerance after 15 and 10 rounds while still moving. That record is a test case
+in tests/cases; the reweighted fit fails its test.
+
 Scheduling of CI
 ----------------
 
@@ -743,3 +763,29 @@ started the five test-mode runs and three modulator runs first, so the ff modula
 minutes, so the machine's own speed moves the total by several minutes. In a 450-cycle cut of the
 modulator deck run alone on one thread, the extracted netlist took 229 s against 254 s for the
 schematic.
+
+Modulator transient cost on this machine
+----------------------------------------
+
+Cause: CI with the trim takes about two hours where the run before it took 38 to 42 minutes, and
+the bank switches were taken as the cause (run time of the bank switches, above). Cuts of 130
+cycles at tt, run on one thread with signoff's header and spiceinit on an otherwise idle machine,
+do not bear that out. The deck of this design took 162 s, and the deck of commit f7d384e, before
+the banks, 178 s; run again side by side, 226 s and 140 s. The spread between repeats of one deck
+is as large as the difference between the decks. In the CI era before the trim a 450-cycle cut took
+229 s (0.51 s a cycle), and this machine now takes 1.1 to 1.7 s a cycle for either deck, so most
+of the growth is the machine's own speed. At the other corners, four 130-cycle cuts side by side
+took 220 s (ff_hot) to 256 s (ss_cold).
+
+Trials of the simulator's settings, six 130-cycle cuts at tt side by side against a baseline of
+234 s: reltol 2e-3 took 186 s, a step limit of ts/10 224 s, vntol 1e-5 with abstol 1e-11 222 s,
+trtol 10 238 s (xtrtol acts only where an event-driven instance is present, which the modulator
+deck has not), and Gear's method 333 s. None comes near halving the transient. reltol 2e-3 would
+also loosen every Newton and truncation tolerance at the first integrator's virtual grounds, and
+was not taken.
+
+The 2600-cycle transient therefore needs about 3,300 to 4,500 s of CPU a corner on this machine,
+more than the 45 minutes that CI was to take in all, and five of them with the test-mode chains
+need about 90 to 110 minutes of wall time on eight cores. The record of 2080 samples is set by
+the locked row modulator_sndr_typical and no case that a row judges is dropped, so CI within 45 minutes is out of reach
+on this machine; a CI machine as fast as the one before the trim would take about half.

@@ -109,16 +109,30 @@ def tone_figures(record, tone_hz, fs=FS, band=BAND):
     )
 
 
-FIT_ROUNDS = 100
-FIT_TOLERANCE = 1e-4
 # the Hann window spreads a bin's power over it and its two neighbours in the ratio 1 : 4 : 1
 HANN_LEAKAGE = np.array([1.0, 4.0, 1.0]) / 6.0
+# floor fractions u of the profile search: zero, then 40 a decade from 1e-12 to 1
+FLOOR_GRID = np.concatenate([[0.0], np.logspace(-12, 0, 481)])
+FLOOR_REFINE = 201
 
 
 def _leaked(law):
     """The periodogram's mean for a noise density that follows law bin by bin (circular)."""
     padded = np.concatenate([law[-1:], law, law[:1]])
     return np.convolve(padded, HANN_LEAKAGE, mode="valid")
+
+
+def _profile(fractions, law, power):
+    """-log-likelihood of the bins, less a constant, for each floor fraction u, with the scale at its best.
+
+    The mean of bin k is c g_k with g_k = u + (1 - u) law_k / mean(law). Each bin of a periodogram is
+    exponential about its mean, so -log L = sum(log(c g_k) + P_k / (c g_k)), which is least at
+    c = mean(P_k / g_k), where it is N log c + sum(log g_k) + N.
+    """
+    relative = law / law.mean()
+    shapes = fractions[:, None] + (1 - fractions[:, None]) * relative[None, :]
+    scale = np.mean(power[None, :] / shapes, axis=1)
+    return len(law) * np.log(scale) + np.sum(np.log(shapes), axis=1), scale
 
 
 def shaped_noise_estimate(record, tone_hz, zeros_hz, fs=FS, band=BAND, span_hz=1e6):
@@ -128,12 +142,12 @@ def shaped_noise_estimate(record, tone_hz, zeros_hz, fs=FS, band=BAND, span_hz=1
     mean (tone bins and their mirror left out) the bins are fitted by
     P(f) = A |2 sin(pi (f - f1) / fs) 2 sin(pi (f - f2) / fs)|**2 + F, and the fitted law is
     summed over the band. The law is compared with the bins as the Hann window leaks it into its
-    neighbours, so that a bin at a zero keeps the power that leaks in. Each bin of a periodogram
-    scatters in proportion to its own mean, so the fit is weighted by the inverse of that mean from
-    the previous round, with A and F both held non-negative, until the band noise stops moving; a fit
-    that does not settle within FIT_ROUNDS raises. Unweighted, the large bins far from the zeros set the
-    floor and its scatter swamps the band. The floor F keeps excess in-band noise (folded or
-    thermal) in the figure, which the shaped law alone would miss.
+    neighbours, so that a bin at a zero keeps the power that leaks in. The fit is the maximum
+    likelihood of the bins, each exponential about its mean, with A and F both non-negative: the
+    scale has a closed form for each floor fraction, and the fraction is searched on a grid from
+    zero to one and refined about the best point. Least squares would let the large bins far from
+    the zeros set the floor, and their scatter would swamp the band. The floor F keeps excess
+    in-band noise (folded or thermal) in the figure, which the shaped law alone would miss.
     Returns (signal over fitted noise in dB, A, F).
     """
     zeros = np.atleast_1d(np.asarray(zeros_hz, float))
@@ -149,48 +163,28 @@ def shaped_noise_estimate(record, tone_hz, zeros_hz, fs=FS, band=BAND, span_hz=1
     shape = np.ones_like(spec.freqs)
     for zero in zeros:
         shape *= np.abs(2 * np.sin(np.pi * (spec.freqs - zero) / fs)) ** 2
-    basis = np.column_stack([_leaked(shape)[near], np.ones(len(near))])
+    law = _leaked(shape)[near]
     power = spec.power[near]
+    if not np.all(law > 0) or not np.all(power > 0):
+        raise MeasurementError("the law or the record vanishes near the zeros")
+
+    # coarse grid, then two finer grids between the best point's neighbours
+    fractions = FLOOR_GRID
+    for _ in range(3):
+        cost, scale = _profile(fractions, law, power)
+        best = int(np.argmin(cost))
+        low, high = fractions[max(best - 1, 0)], fractions[min(best + 1, len(fractions) - 1)]
+        fraction, best_scale = fractions[best], scale[best]
+        fractions = np.linspace(low, high, FLOOR_REFINE)
+    slope = best_scale * (1 - fraction) / law.mean()
+    floor = best_scale * fraction
+
     band_bins = _band_bins(spec, band)
-    in_band = np.array([np.sum(shape[band_bins]), len(band_bins)])
-    weight = np.ones(len(near))
-    mean = None
-    noise = 0.0
-    for _ in range(FIT_ROUNDS):
-        fit = _non_negative_fit(basis * weight[:, None], power * weight)
-        expected = basis @ fit
-        if not np.all(expected > 0):
-            raise MeasurementError("the fitted law vanishes near the zeros")
-        # the next weights from the mean of this round's law and the last weights' law, which stops
-        # the fit from swinging between a law without floor and a floor without law
-        mean = expected if mean is None else 0.5 * (mean + expected)
-        weight = 1 / mean
-        previous, noise = noise, float(in_band @ fit)
-        if abs(noise - previous) <= FIT_TOLERANCE * noise:
-            break
-    else:
-        raise MeasurementError(f"the shaped-noise fit did not settle in {FIT_ROUNDS} rounds")
-    slope, floor = fit
+    noise = slope * np.sum(shape[band_bins]) + floor * len(band_bins)
     signal = sum(spec.power[k] for k in _tone_bins(spec, tone_hz))
-    if noise <= 0 or signal <= 0:
+    if not np.isfinite(noise) or noise <= 0 or signal <= 0:
         raise MeasurementError("the fit gives no noise or the record no signal")
     return 10 * np.log10(signal / noise), slope, floor
-
-
-def _non_negative_fit(matrix, target):
-    """Least squares of target on the columns of matrix with both coefficients at least zero."""
-    fit, *_ = np.linalg.lstsq(matrix, target, rcond=None)
-    if np.all(fit >= 0):
-        return fit
-    best, best_residual = np.zeros(2), np.sum(target**2)
-    for column in range(2):
-        values = matrix[:, column]
-        one = np.zeros(2)
-        one[column] = max(values @ target / (values @ values), 0.0)
-        residual = np.sum((matrix @ one - target) ** 2)
-        if residual < best_residual:
-            best, best_residual = one, residual
-    return best
 
 
 @dataclasses.dataclass

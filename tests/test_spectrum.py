@@ -190,3 +190,15 @@ def test_shaped_noise_fit_settles_on_a_transistor_record_without_floor():
     assert snr == pytest.approx(tone_figures(record, TONE).sndr_db, abs=2.0)
     # and the same record with the zeros swapped for one double zero far from both still settles
     assert np.isfinite(shaped_noise_estimate(record, TONE, 100e3)[0])
+
+
+def test_shaped_noise_fit_of_a_model_record_whose_floor_drifts_to_zero():
+    # a model record at tt from the CI run of 579df9a, on which the reweighted fit's floor shrank by
+    # a few per cent a round and did not settle in its 100 rounds, so the modulator bench stopped
+    lines = [line for line in (CASES / "model_bits_tt_slow_fit.txt").read_text().splitlines() if not line.startswith("#")]
+    bits_i, bits_q = (np.array([int(c) for c in line]) for line in lines)
+    record = complex_record(bits_i, bits_q)
+    snr, slope, floor = shaped_noise_estimate(record, TONE, (42.377e3, 159.080e3))
+    assert snr == pytest.approx(tone_figures(record, TONE).sndr_db, abs=2.0)
+    assert slope > 0 and floor >= 0
+    assert shaped_noise_estimate(record, TONE, (159.080e3, 42.377e3))[0] == pytest.approx(snr, abs=1e-9)
