@@ -789,3 +789,19 @@ more than the 45 minutes that CI was to take in all, and five of them with the t
 need about 90 to 110 minutes of wall time on eight cores. The record of 2080 samples is set by
 the locked row modulator_sndr_typical and no case that a row judges is dropped, so CI within 45 minutes is out of reach
 on this machine; a CI machine as fast as the one before the trim would take about half.
+
+CI runs with the trim
+---------------------
+
+The clean-clone CI run of commit 3c06935 (``.ci/run`` with an empty HOME) gave the block, test-mode
+and trim figures of this design, and its model bench stopped at four corners on its own check that
+the two paths' noise agree, which the drawn bank switches broke above 1 MHz, outside the band where
+the noise is fitted; the check was narrowed to the fit band and the model rows of those corners
+came from ``signoff sim`` on commit cd68f34. Its modulator transients at tt, ss_cold and ss_hot
+reached the bench's 100-minute limit. The run of commit b57f01e, with device bypass in the
+modulator and test-mode decks, gave the same model and block figures and trim codes, test-mode
+counts the same or one step of two cycles apart, and five modulator transients, whose SNDR the
+bypass had taken down (device bypass, above). The run of commit 579df9a, without bypass in the
+modulator deck, took 6,495 s of wall time and 42,287 s of user CPU and failed only because the
+shaped-noise fit did not settle at tt (above); its other four corners met every modulator row
+(SNDR 61.4 to 72.8 dB, tone side 47.3 to 55.5 dB, model_agreement 0.27 to 0.57 dB).
