@@ -67,7 +67,7 @@ trimmed: logic layout
 
 # each block's shortest bench, the test mode with its trim, and the whole modulator untrimmed and
 # trimmed where the passives cross the transistors, outside CI; CROSSED_FLAGS may hold
-# --bench NAME and --corner NAME to run fewer
+# --bench NAME and --corner NAME to run fewer, and --jobs N to run N benches at once
 crossed: logic layout
 	$(PYTHON) benches/crossed.py $(CROSSED_FLAGS)
 

@@ -24,9 +24,8 @@ CORNERS = [
     {"name": "ss_cold_high_vdd", "process": "ss", "vdd": 1.98, "temp": -40},
 ]
 BLOCK_BENCHES = ["ota_gain", "ota_loops", "quantizer", "bias_startup"]
-# the test-mode bench runs up to four transients of its own, the trim among them, so it runs last,
-# one crossing at a time
-LAST_BENCH = "test_mode"
+# the test-mode bench runs four transients of its own, the trim among them, one after another
+TEST_MODE_BENCH = "test_mode"
 # the whole modulator, untrimmed and trimmed, only where the passives cross the transistors
 MODULATOR_BENCHES = ["modulator", "modulator_trimmed"]
 PASSIVE_CROSSINGS = [corner["name"] for corner in CORNERS if "res" in corner]
@@ -154,11 +153,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bench", action="append", help="this bench only (repeatable)")
     parser.add_argument("--corner", action="append", help="this crossing only (repeatable)")
-    parser.add_argument("--jobs", type=int, default=JOBS, help="block benches run at once")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="benches run at once")
     args = parser.parse_args()
     known = [corner["name"] for corner in CORNERS]
     corners = args.corner or known
-    benches = args.bench or BLOCK_BENCHES + MODULATOR_BENCHES + [LAST_BENCH]
+    benches = args.bench or BLOCK_BENCHES + MODULATOR_BENCHES + [TEST_MODE_BENCH]
     unknown = [name for name in corners if name not in known]
     if unknown:
         parser.error(f"unknown crossing {', '.join(unknown)}; the crossings are {', '.join(known)}")
@@ -168,18 +167,17 @@ def main():
     for corner in corners:
         (ROOT / BUILD / corner).mkdir(parents=True, exist_ok=True)
 
-    # block benches two at a time, then the test mode one crossing at a time
-    pairs = [(bench, corner) for bench in benches if bench != LAST_BENCH for corner in corners
+    # the longest runs first (the whole modulator, then the test mode), so that the block benches fill
+    # the cores beside them; --jobs sets how many run at once
+    order = [bench for bench in MODULATOR_BENCHES + [TEST_MODE_BENCH] if bench in benches]
+    order += [bench for bench in benches if bench not in order]
+    pairs = [(bench, corner) for bench in order for corner in corners
              if bench not in MODULATOR_BENCHES or corner in PASSIVE_CROSSINGS]
     results, judged = {}, {}
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         for pair, (found, said) in zip(pairs, pool.map(lambda pair: simulate(config, *pair, BUILD), pairs)):
             results[pair], judged[pair] = found, said
             print(f"{pair[0]} at {pair[1]}: {len(found)} figures", flush=True)
-    if LAST_BENCH in benches:
-        for corner in corners:
-            results[LAST_BENCH, corner], judged[LAST_BENCH, corner] = simulate(config, LAST_BENCH, corner, BUILD)
-            print(f"{LAST_BENCH} at {corner}: {len(results[LAST_BENCH, corner])} figures", flush=True)
 
     text, misses = table(results, judged, benches, corners, rows())
     (ROOT / BUILD / "table.md").write_text(text)

@@ -24,7 +24,7 @@ sys.path.insert(0, str(ROOT))
 from benches import loop_filter  # noqa: E402
 from benches.model import corner_loop  # noqa: E402
 from benches.modulator_post import RECORD, SETTLE, TONE_HZ, transient_figures  # noqa: E402
-from benches.ngspice import BenchError, ngspice, value  # noqa: E402
+from benches.ngspice import FOREGROUND, BenchError, ngspice, value  # noqa: E402
 from measure.spectrum import MeasurementError, shaped_noise_estimate  # noqa: E402
 from model.ctsd import FS, ntf_zeros, run, tone  # noqa: E402
 
@@ -98,7 +98,7 @@ def main():
         loop_filter.check(fitted)
         zeros_hz = np.sort(np.angle(ntf_zeros(fitted.loop)) / (2 * np.pi) * FS)
 
-        log = ngspice(folder, "modulator", transient_body())
+        log = ngspice(folder, "modulator", transient_body(), nice=FOREGROUND)
         measures = {name: value(log, name) for name in MEASURES}
         record, figures = transient_figures(folder, vdd)
         transistor = shaped_noise_estimate(record, TONE_HZ, zeros_hz)[0]

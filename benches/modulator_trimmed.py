@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 from benches import trim  # noqa: E402
 from benches.modulator import MEASURES, transient_body  # noqa: E402
 from benches.modulator_post import transient_figures  # noqa: E402
-from benches.ngspice import BenchError, ngspice, value  # noqa: E402
+from benches.ngspice import FOREGROUND, BenchError, ngspice, value  # noqa: E402
 from benches.resonance import integrator1_resonance, integrator2_resonance  # noqa: E402
 from benches.test_mode import logic_include, logic_instance  # noqa: E402
 from measure.spectrum import MeasurementError  # noqa: E402
@@ -82,7 +82,7 @@ def main():
         count0, code, last, failed = trim.sequence(lambda code: trim.count_of(integrator1_resonance(folder, vdd, code)))
         resonances = (integrator1_resonance(folder, vdd, code), integrator2_resonance(folder, vdd, code))
         body = trimmed_body(code, logic_include(folder))
-        log = ngspice(folder, "modulator_trimmed", body)
+        log = ngspice(folder, "modulator_trimmed", body, nice=FOREGROUND)
         measures = {name: value(log, name) for name in MEASURES}
         code_levels = [value(log, f"trim{k}_level") > vdd / 2 for k in range(trim.BITS)]
         _, figures = transient_figures(folder, vdd)

@@ -6,19 +6,24 @@ import subprocess
 from pathlib import Path
 
 FS = 13e6
+# CPU priority of a bench's ngspice run, as a nice increment: the whole modulator's transients are
+# the longest runs of a signoff run and set its wall time, so they run at the normal priority and
+# every shorter run yields to them when the cores are oversubscribed
+FOREGROUND = 0
+BACKGROUND = 10
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def ngspice(folder, name, body):
+def ngspice(folder, name, body, nice=BACKGROUND):
     deck = folder / f"{name}.sp"
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     deck.write_text(f"* {name}\n{header}\n{netlist}\n{body}\n.end\n")
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+        done = subprocess.run(["nice", "-n", str(nice), "ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     except OSError as error:
         raise BenchError(f"can't start ngspice for {name}: {error}") from None
     log = done.stdout + done.stderr
