@@ -724,6 +724,23 @@ this machine today, and the same model gives 101 minutes with the test-mode tran
 another (116 side by side), or 109 minutes if the short benches take twice the 3,600 s of CPU
 assumed for them; not yet timed in a whole run.
 
+Priority of the modulator transients
+------------------------------------
+
+Cause: the clean-clone CI run of commit 9b69e65 met every modulator row at tt, ss_hot, ff_cold
+and ff_hot, but its modulator bench at ss_cold reached the bench's 115-minute limit with its
+transient at cycle 2470 of 2600 (its progress file), and the run ended SIGNOFF FAIL on that
+time-out. ``make check`` runs both configurations at once, each with one and a half jobs a core,
+so for most of the first hour the five modulator transients shared the eight cores with the
+test-mode chains, the model and block benches and the first integrator's configuration, and the
+slowest transient, which needs about 4,500 s of CPU alone, did not get a core of its own.
+
+Fix: every bench's ngspice run starts at a nice increment of 10, except the whole modulator's
+transients (untrimmed and trimmed), which run at the normal priority. They are the longest runs
+and set the wall time of a signoff run; the shorter runs fill the cores that they leave and
+yield to them when the cores are oversubscribed. No run or case changes, only the order in which
+the kernel gives them the cores.
+
 ngspice's progress under signoff
 --------------------------------
 
