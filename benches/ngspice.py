@@ -6,9 +6,10 @@ import subprocess
 from pathlib import Path
 
 FS = 13e6
-# CPU priority of a bench's ngspice run, as a nice increment: the whole modulator's transients are
-# the longest runs of a signoff run and set its wall time, so they run at the normal priority and
-# every shorter run yields to them when the cores are oversubscribed
+# CPU priority of a bench's ngspice run, as a nice increment: the whole modulator's transients and
+# the test mode's chains of transients are the longest runs of a signoff run and set its wall time,
+# so they run at the normal priority and every shorter run yields to them when the cores are
+# oversubscribed
 FOREGROUND = 0
 BACKGROUND = 10
 

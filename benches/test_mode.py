@@ -23,7 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import trim  # noqa: E402
-from benches.ngspice import FS, BenchError, ngspice, value  # noqa: E402
+from benches.ngspice import FOREGROUND, FS, BenchError, ngspice, value  # noqa: E402
 from benches.resonance import integrator1_resonance, integrator2_resonance  # noqa: E402
 from measure.edges import read_wrdata  # noqa: E402
 from measure.spectrum import MeasurementError  # noqa: E402
@@ -232,7 +232,7 @@ def estimate(folder, offset, comparator_offset, trimmed, logic):
     body = TRAN_BODY.format(root=ROOT, logic=logic, half=offset / 2, minus_half=-offset / 2,
                             instance=logic_instance(trim_en="vdd" if trimmed else "0"),
                             measures=level_measures(vdd, comparator_offset, trim_file))
-    log = ngspice(folder, f"test_mode_{tag}", body)
+    log = ngspice(folder, f"test_mode_{tag}", body, nice=FOREGROUND)
     comparator_offset_check(log, comparator_offset)
     count, negative, done, timeout = decode(log, vdd)
     if not trimmed:

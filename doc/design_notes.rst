@@ -736,10 +736,13 @@ test-mode chains, the model and block benches and the first integrator's configu
 slowest transient, which needs about 4,500 s of CPU alone, did not get a core of its own.
 
 Fix: every bench's ngspice run starts at a nice increment of 10, except the whole modulator's
-transients (untrimmed and trimmed), which run at the normal priority. They are the longest runs
-and set the wall time of a signoff run; the shorter runs fill the cores that they leave and
-yield to them when the cores are oversubscribed. No run or case changes, only the order in which
-the kernel gives them the cores.
+transients (untrimmed and trimmed) and the test mode's transients, which run at the normal
+priority. The slow corners' test-mode chains need about as much CPU as a modulator transient
+(about 4,700 s), so both set the wall time of a signoff run; the shorter runs fill the cores
+that they leave and yield to them when the cores are oversubscribed. No run or case changes,
+only the order in which the kernel gives them the cores. The limit of the long benches, which
+only stops a run that hangs (each transient is bounded by its cycles), went from 115 to 160
+minutes, above the roughly 121 minutes that the ss_cold transient would have needed in that run.
 
 ngspice's progress under signoff
 --------------------------------
