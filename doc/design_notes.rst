@@ -825,3 +825,23 @@ bypass had taken down (device bypass, above). The run of commit 579df9a, without
 modulator deck, took 6,495 s of wall time and 42,287 s of user CPU and failed only because the
 shaped-noise fit did not settle at tt (above); its other four corners met every modulator row
 (SNDR 61.4 to 72.8 dB, tone side 47.3 to 55.5 dB, model_agreement 0.27 to 0.57 dB).
+
+Crossed corners with the trim
+-----------------------------
+
+``make crossed --jobs 8`` on commit d44ed8b ran each block's short bench at the four crossings
+(schematic blocks, the first integrator extracted). Every block row was met at all four: the
+amplifier's DC gain 58.18 to 58.49 dB and unity-gain frequency 71.1 (ff, 1.98 V, -40 °C, res and
+cap high) to 122.7 MHz (ss, 1.62 V, 125 °C, res and cap low), phase margins 81.0 to 83.9°
+(differential) and 99.8 to 101.3° (common mode), loop delay 0.505 to 0.509 Ts with no DAC edge in
+the held phase and every decision right, and the bias started within 0.054 µs. The bias current
+follows the reference resistor, 14.9 µA with res high to 29.7 µA with res low, and the unity-gain
+frequency follows it.
+
+The long runs of that command did not end. The whole modulator, untrimmed and trimmed, needed 2.6
+s of CPU a cycle at ss with res and cap low and 3.5 s at ff with res and cap high, each on a core
+of its own, so every 2600-cycle transient would have passed the 115-minute limit that the benches
+had then; they were stopped at cycles 910 and 520 of 2600. The test mode with its trim at the four
+crossings, whose transients ran then at the lower priority beside six modulator transients, was
+stopped with them after 31 minutes. Neither gave a figure. ``make trimmed`` beside them, at ss_hot
+and ff_cold, needed 2.7 to 2.9 s of CPU a cycle and was stopped at cycle 780 for the same reason.
