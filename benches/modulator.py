@@ -56,17 +56,22 @@ def progress_run(cycles=CYCLES, step=PROGRESS_CYCLES):
     return lines
 
 
-def transient_body():
-    """The deck without its title and end lines, with the top level included from the project."""
+def transient_body(control=()):
+    """The deck without its title and end lines, with the top level included from the project, and
+    the control lines given run after the whole transient, beside the deck's own measures."""
     lines = DECK.read_text().splitlines()[1:]
     if not any(line.startswith(".param") and f"cycles={CYCLES}" in line for line in lines):
         raise BenchError(f"{DECK} no longer runs {CYCLES} cycles")
+    # ngspice evaluates .meas lines when a run first pauses, on the cycles simulated until then
+    if any(line.lower().startswith(".meas") for line in lines):
+        raise BenchError(f"{DECK} has a .meas line, which the progress run's first pause would evaluate")
     body = []
     for line in lines:
         if line.strip().lower() == ".end":
             continue
         if line.strip() == "run":
             body.extend(progress_run())
+            body.extend(control)
             continue
         if line.startswith(".include") and "modulator.spice" in line:
             line = f'.include "{ROOT}/cells/modulator.spice"'
@@ -76,6 +81,16 @@ def transient_body():
     if "resume" not in body:
         raise BenchError(f"{DECK} has no run line in its control block")
     return "\n".join(body)
+
+
+def measured(log):
+    """The deck's power and swings, each of which must be positive: a measure over an empty window
+    reads zero."""
+    measures = {name: value(log, name) for name in MEASURES}
+    empty = [name for name, figure in measures.items() if not figure > 0]
+    if empty:
+        raise BenchError(f"no positive value of {', '.join(empty)} in the log")
+    return measures
 
 
 def model_estimates(loop, zeros_hz):
@@ -99,7 +114,7 @@ def main():
         zeros_hz = np.sort(np.angle(ntf_zeros(fitted.loop)) / (2 * np.pi) * FS)
 
         log = ngspice(folder, "modulator", transient_body(), nice=FOREGROUND)
-        measures = {name: value(log, name) for name in MEASURES}
+        measures = measured(log)
         record, figures = transient_figures(folder, vdd)
         transistor = shaped_noise_estimate(record, TONE_HZ, zeros_hz)[0]
         model = model_estimates(fitted.loop, zeros_hz)

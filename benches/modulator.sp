@@ -73,20 +73,11 @@ by2q y2q 0 v=v(xdut.y2_q_p)-v(xdut.y2_q_n)
 * with the clock still low (trapezoidal and gear alike), and the dac switched half a period early.
 .tran {ts} {cycles*ts+ts/4} 0 {ts/20}
 
-.meas tran supply_avg avg i(vsupply) from={520*ts} to={cycles*ts}
-.meas tran refp_avg avg i(vrefp_source) from={520*ts} to={cycles*ts}
-.meas tran refn_avg avg i(vrefn_source) from={520*ts} to={cycles*ts}
-.meas tran y1i_max max v(y1i) from={520*ts} to={cycles*ts}
-.meas tran y1i_min min v(y1i) from={520*ts} to={cycles*ts}
-.meas tran y1q_max max v(y1q) from={520*ts} to={cycles*ts}
-.meas tran y1q_min min v(y1q) from={520*ts} to={cycles*ts}
-.meas tran y2i_max max v(y2i) from={520*ts} to={cycles*ts}
-.meas tran y2i_min min v(y2i) from={520*ts} to={cycles*ts}
-.meas tran y2q_max max v(y2q) from={520*ts} to={cycles*ts}
-.meas tran y2q_min min v(y2q) from={520*ts} to={cycles*ts}
-.meas tran power_mw param='-1000*(supply_avg*vdd+refp_avg*(vdd/2+0.5)+refn_avg*(vdd/2-0.5))'
-.meas tran swing_y1_v param='max(max(y1i_max,-y1i_min),max(y1q_max,-y1q_min))'
-.meas tran swing_y2_v param='max(max(y2i_max,-y2i_min),max(y2q_max,-y2q_min))'
+* the record's window for the measures in the control block, which run on the whole transient: a
+* .meas line would be evaluated at the first pause of the bench's progress run, on its first cycles
+.csparam vdd_value={vdd}
+.csparam record_from={520*ts}
+.csparam record_to={cycles*ts}
 
 .option klu
 * no device bypass here: it added an in-band floor that took the sndr about 5 db down at tt, and
@@ -94,6 +85,28 @@ by2q y2q 0 v=v(xdut.y2_q_p)-v(xdut.y2_q_n)
 
 .control
 run
+meas tran supply_avg avg i(vsupply) from=$&record_from to=$&record_to
+meas tran refp_avg avg i(vrefp_source) from=$&record_from to=$&record_to
+meas tran refn_avg avg i(vrefn_source) from=$&record_from to=$&record_to
+meas tran y1i_max max v(y1i) from=$&record_from to=$&record_to
+meas tran y1i_min min v(y1i) from=$&record_from to=$&record_to
+meas tran y1q_max max v(y1q) from=$&record_from to=$&record_to
+meas tran y1q_min min v(y1q) from=$&record_from to=$&record_to
+meas tran y2i_max max v(y2i) from=$&record_from to=$&record_to
+meas tran y2i_min min v(y2i) from=$&record_from to=$&record_to
+meas tran y2q_max max v(y2q) from=$&record_from to=$&record_to
+meas tran y2q_min min v(y2q) from=$&record_from to=$&record_to
+let power_mw = -1000*(supply_avg*vdd_value+refp_avg*(vdd_value/2+0.5)+refn_avg*(vdd_value/2-0.5))
+* peak swing of each path, max(max, -min), as (max - min + |max + min|)/2, then the larger path
+let swing_y1_i = (y1i_max-y1i_min+abs(y1i_max+y1i_min))/2
+let swing_y1_q = (y1q_max-y1q_min+abs(y1q_max+y1q_min))/2
+let swing_y1_v = (swing_y1_i+swing_y1_q+abs(swing_y1_i-swing_y1_q))/2
+let swing_y2_i = (y2i_max-y2i_min+abs(y2i_max+y2i_min))/2
+let swing_y2_q = (y2q_max-y2q_min+abs(y2q_max+y2q_min))/2
+let swing_y2_v = (swing_y2_i+swing_y2_q+abs(swing_y2_i-swing_y2_q))/2
+print power_mw
+print swing_y1_v
+print swing_y2_v
 wrdata edges.txt v(clk_in) v(xdut.d_i) v(xdut.d_i_b) v(xdut.d_q) v(xdut.d_q_b)
 linearize v(dout_i) v(dout_q)
 wrdata bits.txt v(dout_i) v(dout_q)

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import trim  # noqa: E402
-from benches.modulator import MEASURES, transient_body  # noqa: E402
+from benches.modulator import measured, transient_body  # noqa: E402
 from benches.modulator_post import transient_figures  # noqa: E402
 from benches.ngspice import FOREGROUND, BenchError, ngspice, value  # noqa: E402
 from benches.resonance import integrator1_resonance, integrator2_resonance  # noqa: E402
@@ -40,7 +40,7 @@ vload load_source 0 pwl(0 0 {load_start}u 0 {load_rise}u {{vdd}} {load_end}u {{v
 rload load_source trim_load 1k
 {code_sources}
 {instance}
-{code_measures}
+.save {code_nodes}
 """
 
 TONE = {
@@ -54,7 +54,9 @@ TONE = {
 def trimmed_body(code, logic):
     """The modulator deck with the logic in place of its driven levels, loading code, and the tone
     held back until the code is in force."""
-    body = transient_body()
+    # the code in force at the end, measured after the whole transient
+    code_measures = [f"meas tran trim{k}_level find v(trim{k}) at=$&record_to" for k in range(trim.BITS)]
+    body = transient_body(code_measures)
     start, end = body.find("* test logic in normal mode"), body.find("xdut ")
     if start < 0 or end < start:
         raise BenchError("the modulator deck no longer has its block of logic levels before xdut")
@@ -66,7 +68,7 @@ def trimmed_body(code, logic):
     block = LOGIC.format(logic=logic, code_sources=code_sources, **times,
                          instance=logic_instance(trim_en="trim_en", trim_load="trim_load",
                                                  trim_in=[f"trim_in{k}" for k in range(trim.BITS)]),
-                         code_measures="\n".join(f".meas tran trim{k}_level find v(trim{k}) at={{cycles*ts}}" for k in range(trim.BITS)))
+                         code_nodes=" ".join(f"v(trim{k})" for k in range(trim.BITS)))
     body = body[:start] + block + "\n" + body[end:]
     for old, new in TONE.items():
         if old not in body:
@@ -83,7 +85,7 @@ def main():
         resonances = (integrator1_resonance(folder, vdd, code), integrator2_resonance(folder, vdd, code))
         body = trimmed_body(code, logic_include(folder))
         log = ngspice(folder, "modulator_trimmed", body, nice=FOREGROUND)
-        measures = {name: value(log, name) for name in MEASURES}
+        measures = measured(log)
         code_levels = [value(log, f"trim{k}_level") > vdd / 2 for k in range(trim.BITS)]
         _, figures = transient_figures(folder, vdd)
     except (BenchError, MeasurementError) as error:
