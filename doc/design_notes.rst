@@ -763,6 +763,22 @@ pause, but a resumed transient starts with a fresh step, so a pause can move the
 steps: a 60-cycle cut at tt with two pauses took 6,160 timepoints against 6,156 without them, and
 its sampled outputs stayed within 0.3 mV of each other.
 
+Measures at the first pause
+---------------------------
+
+Cause: with the progress run (above), the clean-clone CI run of commit b36cdf7 printed 0 mW for
+power and 0 V for both integrators' swings at every corner, and signoff passed those rows. ngspice
+evaluates a deck's .meas lines when a run first stops, so at the first pause, after 130 cycles,
+each measure ran over the window from cycle 520 to cycle 2600 of a transient that had reached
+cycle 130, and an average or extreme over no points reads zero. The trimmed conversion's .meas of
+the code in force, at the last cycle, fails outright there. The spectrum, DAC-edge and agreement
+figures of that run come from files written after the whole transient and stand.
+
+Fix: the deck measures in its control block after the run (``meas`` over the record's window,
+given by ``.csparam``, and ``let`` for power and the peak swings), which the bench's progress run
+places after its last resume, as it places the trimmed bench's code measures. The bench stops on a
+.meas line in the deck and on a power or swing that is not positive, and both have tests.
+
 Muted inputs before the trimmed conversion
 ------------------------------------------
 
@@ -825,6 +841,18 @@ bypass had taken down (device bypass, above). The run of commit 579df9a, without
 modulator deck, took 6,495 s of wall time and 42,287 s of user CPU and failed only because the
 shaped-noise fit did not settle at tt (above); its other four corners met every modulator row
 (SNDR 61.4 to 72.8 dB, tone side 47.3 to 55.5 dB, model_agreement 0.27 to 0.57 dB).
+The run of commit 9b69e65 met every modulator row at four corners and reached the 115-minute
+limit at ss_cold (priority of the modulator transients, above). The run of commit b36cdf7 took
+7,806 s of wall time and 49,099 s of user CPU, with ``make trimmed`` beside it from its 35th
+minute, and ended SIGNOFF PASS on both configurations (spec 33 of 33, faults 3 of 3, integrator1
+5 of 5), but its power and swing rows read 0 (measures at the first pause, above). Its modulator
+SNDR was 70.40 dB at tt and 63.97 to 69.70 dB elsewhere, and 65.80 dB at ss_cold, where the run
+of 579df9a, before the progress pauses, gave 72.82 dB; its model_agreement at ss_cold was 0.06 dB,
+so the shaped noise matches the model in both and the 7 dB lie in the spurs of that record. A
+pause moves one or two steps (ngspice's progress under signoff, above), so the two records are of
+different trajectories; how widely the SNDR of one 2080-sample record spreads between
+trajectories at ss_cold has not been measured. Its test-mode counts at ss_cold (312, 314, 314,
+312) gave 0.40 % where 3c06935's gave 0.89 %, one step of two cycles in one run.
 
 Crossed corners with the trim
 -----------------------------

@@ -87,26 +87,15 @@ The first integrator is simulated from the extracted netlist of its layout (capa
 every other block from its transistor schematic with estimated junction and wire loads. The model
 rows come from the loop model with each corner's block parameters, which the model bench fits to
 simulations of those same netlists. Untrimmed rows are at the power-up code 12. The figures are
-from `signoff run` in the clean-clone CI run of commit 3c06935 on 2026-12-21 (`.ci/run` with an
-empty HOME), whose cells and layout are those of this commit. Since then the benches have lost a
-progress reader of the runner, the logic bench's exit checks have been gathered into one task, and
-the scheduling has changed (one and a half signoff jobs a core, the test-mode transients of a
-corner one after another, a 115-minute limit for the long benches), the test-mode deck runs with
-ngspice's device bypass, and the shaped-noise fit behind model_agreement was mended. In that run the model bench stopped at four corners on its own check that
-the two paths' noise agree, which the drawn bank switches broke above 1 MHz, outside the band where
-the noise is fitted; the check now covers the fit band, and the model rows at those corners come
-from `signoff sim` on commit cd68f34. The rows of the trimmed conversion come from `make trimmed`
-on 3c06935, run beside the CI run. A dash marks a figure that the runs had not produced when this
-was written. The later CI run of commit b57f01e gave the same model and block figures and trim codes
-at every corner, test-mode counts the same or one step of two cycles apart, and finished the five modulator transients, but with ngspice's device bypass in the
-modulator deck, which took their SNDR about 5 dB down at tt (62.4 to 67.5 dB, model_agreement 3.8 to 5.5
-dB at four corners); those figures are the option's, not the design's, and the deck no longer
-uses it (design notes, device bypass). Without it, a cut of the deck at tt (integrator1
-extracted, other blocks schematic, 1560 cycles, run outside signoff with its header) gave 73.8 dB SNDR over its first 1040 samples after settling,
-and a shaped-noise SNR of 72.0 dB against the model's 71.6 dB; the same cut at ss_hot, ff_cold
-and ff_hot gave 62.7, 65.5 and 74.9 dB SNDR, tone side 48.5, 51.5 and 47.8 dB, and shaped-noise
-SNR 65.8, 63.8 and 69.0 dB against the model's 66.4, 64.2 and 67.2 dB (ss_cold's had not ended).
-That is half the row's record, so these stand for no row.
+from `signoff run` in the clean-clone CI run of commit b36cdf7 on 2026-12-22 (`.ci/run` with an
+empty HOME), which ended SIGNOFF PASS on both configurations, except power and the two swings:
+that run's deck evaluated them at the transient's first pause and read 0 (design notes, measures
+at the first pause), so they come from `signoff sim` of the mended modulator bench on commit
+f6772af. The trimmed conversion's figures come from `make trimmed` on b36cdf7, outside CI, whose
+bench failed on the same fault in its code measure after the whole transient; they are
+`benches/modulator_post.py` over that run's bit streams, not signoff's verdict. The design notes
+keep the earlier runs and what each gave (CI runs with the trim). A dash marks a figure that those
+runs had not given when this was written.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
@@ -120,26 +109,26 @@ That is half the row's record, so these stand for no row.
 | excess_loop_delay_early | ≥ 0.50 Ts | 0.506 | 0.510 | 0.508 | 0.505 | 0.504 | quantizer |
 | quantizer_hold | 0 edges | 0 | 0 | 0 | 0 | 0 | quantizer |
 | quantizer_decisions | all right | yes | yes | yes | yes | yes | quantizer |
-| test_mode_if_error | ≤ 4 % | 0.03 | 0.89 | 0.39 | 0.86 | 0.07 | test_mode |
+| test_mode_if_error | ≤ 4 % | 0.03 | 0.40 | 0.39 | 0.86 | 0.07 | test_mode |
 | test_mode_sign | 0 wrong | 0 | 0 | 0 | 0 | 0 | test_mode |
-| modulator_sndr_typical | ≥ 60 dB | – |  |  |  |  | modulator |
-| modulator_stable | ≥ 50 dB | – | – | – | – | – | modulator |
-| modulator_tone_side | ≥ 40 dB | – | – | – | – | – | modulator |
-| dac_edge_spread | ≤ 10 ps | – | – | – | – | – | modulator |
-| swing_first_integrator | ≤ 0.7 V | – | – | – | – | – | modulator |
-| swing_second_integrator | ≤ 0.8 V | – | – | – | – | – | modulator |
-| power | ≤ 6.5 mW | – |  |  |  |  | modulator |
-| model_agreement | ≤ 3 dB | – | – | – | – | – | modulator (model against extracted) |
-| sndr_peak | ≥ 64 dB | 73.94 | 71.57 | 69.52 | 64.89 | 70.35 | model (CI at ss_cold, signoff sim on cd68f34 elsewhere) |
-| dynamic_range (stretch) | ≥ 72 dB | 75.83 | 75.43 | 76.07 | 73.99 | 74.34 | model (CI at ss_cold, signoff sim on cd68f34 elsewhere) |
+| modulator_sndr_typical | ≥ 60 dB | 70.40 |  |  |  |  | modulator |
+| modulator_stable | ≥ 50 dB | 70.40 | 65.80 | 63.97 | 64.52 | 69.70 | modulator |
+| modulator_tone_side | ≥ 40 dB | 51.39 | 55.13 | 49.69 | 49.91 | 47.25 | modulator |
+| dac_edge_spread | ≤ 10 ps | 1.12 | 1.05 | 1.10 | 1.51 | 0.61 | modulator |
+| swing_first_integrator | ≤ 0.7 V | – | – | – | – | – | modulator (signoff sim on f6772af) |
+| swing_second_integrator | ≤ 0.8 V | – | – | – | – | – | modulator (signoff sim on f6772af) |
+| power | ≤ 6.5 mW | – |  |  |  |  | modulator (signoff sim on f6772af) |
+| model_agreement | ≤ 3 dB | 0.78 | 0.06 | 0.58 | 0.39 | 0.58 | modulator (model against extracted) |
+| sndr_peak | ≥ 64 dB | 73.94 | 71.57 | 69.52 | 64.89 | 70.35 | model |
+| dynamic_range (stretch) | ≥ 72 dB | 75.83 | 75.43 | 76.07 | 73.99 | 74.34 | model |
 | trim_resonance_first | ≤ 3 % | 0.81 | 0.71 | 0.46 | 0.42 | 0.35 | test_mode (trim run) |
 | trim_resonance_second | ≤ 3 % | 0.75 | 0.48 | 0.13 | 1.59 | 1.28 | test_mode (trim run) |
 | trim_no_fail | 0 | 0 | 0 | 0 | 0 | 0 | test_mode (trim run) |
 | trim_tracking | ≤ 1 % (tt) | 0.13 | – | – | – | – | resonance |
-| sndr_peak_trimmed | ≥ 70 dB | 73.94 | 74.00 | 73.38 | 73.28 | 73.30 | model at the trimmed code (CI at ss_cold, signoff sim on cd68f34 elsewhere) |
-| trimmed dynamic range (printed) |  | 75.83 | 77.92 | 77.02 | 74.61 | 73.13 | model at the trimmed code (CI at ss_cold, signoff sim on cd68f34 elsewhere) |
-| modulator_trimmed_sndr | ≥ 70 dB |  |  | – | – |  | modulator_trimmed (make trimmed, outside CI) |
-| modulator_trimmed_tone_side | ≥ 40 dB |  |  | – | – |  | modulator_trimmed (make trimmed, outside CI) |
+| sndr_peak_trimmed | ≥ 70 dB | 73.94 | 74.00 | 73.38 | 73.28 | 73.30 | model at the trimmed code |
+| trimmed dynamic range (printed) |  | 75.83 | 77.92 | 77.02 | 74.61 | 73.13 | model at the trimmed code |
+| modulator_trimmed_sndr | ≥ 70 dB |  |  | 71.92 | **68.38 (misses)** |  | modulator_trimmed (make trimmed, outside CI; modulator_post over its bit streams) |
+| modulator_trimmed_tone_side | ≥ 40 dB |  |  | 54.57 | 49.15 |  | modulator_trimmed (make trimmed, outside CI; modulator_post over its bit streams) |
 | image_rejection | ≥ 40 dB | 50.0 (worst of 30 mismatch samples, 68.2 best) | | | | | model_mismatch (model with the extracted integrator's I/Q errors) |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 (18889 checks) | | | | | logic_bench (Icarus) |
 | flow_setup_slow, flow_hold_slow | ≥ 0 ns | 31.93, 0.348 | | | | | logic_flow (OpenROAD) |
@@ -181,36 +170,29 @@ The block is 366.6 × 686.5 µm (0.252 mm²). The picture is drawn by `layout/pl
 
 ## Run time
 
-The clean-clone CI run of commit b57f01e (`.ci/run` with an empty HOME, `signoff run -j 12`, the
-test-mode transients of a corner side by side, device bypass in the modulator and test-mode decks)
-took 7,219 s of wall time (120.3 minutes) and 42,866 s of user CPU (714 minutes, against 261
-before the trim) on this machine's eight cores, and ended SIGNOFF FAIL on model_agreement, which
-the bypass caused. Its benches took the following minutes of wall time a corner (their run
-folders):
+The clean-clone CI run of commit b36cdf7 (`.ci/run` with an empty HOME, both configurations at
+once, each `signoff run -j 12`) took 7,806 s of wall time (130 minutes) and 49,099 s of user CPU
+(818 minutes, against 261 minutes before the trim) on this machine's eight cores. From its 35th
+minute `make trimmed` ran its two transients beside it, so each process had a smaller share of
+the cores for the first hour. Its benches took these minutes of wall time a corner (first to last
+file of each run folder):
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| modulator | 106.4 | 113.7 | 108.1 | 106.8 | 102.4 |
-| test_mode | 53 to 63 minutes for every corner, all at once | | | | |
-| quantizer | 8.0 | 9.2 | 4.9 | 4.6 | 3.9 |
-| model | 6.8 | 6.6 | 6.0 | 7.2 | 6.0 |
-| resonance | 0.6 | | | | |
-| logic_flow | 20.0 (two threads) | | | | |
-| model_mismatch | 18.7 in all, 30 samples | | | | |
+| modulator | 118.2 | 125.1 | 118.4 | 116.6 | 112.9 |
+| test_mode | 56.3 | 110.8 | 108.7 | 51.7 | 50.6 |
+| model | 10.2 | 9.2 | 9.8 | 13.1 | 11.2 |
+| quantizer | 5.0 | 6.3 | 5.0 | 4.4 | 4.0 |
+| resonance | 4.4 | | | | |
+| logic_flow | 12.3 (two threads) | | | | |
+| model_mismatch | 27.5 in all, 30 samples | | | | |
 
-Each modulator transient needed about 4,700 s of CPU with bypass and shared its core with the
-fourteen test-mode transients for the first hour; ss_cold's ended 1.3 minutes inside the bench's
-115-minute limit. Without bypass, as the deck now runs, each needs about 5,100 s on this machine
-today, so the whole run needs about 45,000 to 48,000 s of CPU; with the test-mode transients of a
-corner one after another, the model of the schedule in the design notes gives 101 to 109 minutes
-on eight cores of this machine, under CI's two hours but far over the 45 minutes that the issue
-asks for; the test mode keeps bypass, which left its trim codes and flags as they were and moved a count by
-one step of two cycles at most. The modulator deck of the design before the trim (commit f7d384e), run here on the same day
-on one thread beside four other runs, took 1.46 s of CPU a cycle over 600 cycles, where its CI
-runs had taken 26 to 30 minutes a 2600-cycle transient (0.6 to 0.7 s a cycle), so this machine's
-own speed now weighs as much as the banks. The test-mode transients of a corner
-now run one after another (design notes, scheduling of CI); that schedule has not been timed in a
-whole run. `make check` runs the two configurations side by side.
+Every other bench took under a minute a corner, and the faults check 258 s. The whole modulator's
+2600-cycle transient needs 2 to 3 s of CPU a cycle on this machine, so it alone takes longer than
+the 45 minutes that CI was to take; the design notes give the measurements (modulator transient
+cost on this machine) and the scheduling (priority of the modulator transients). The trim's runs
+added far more than the 80 minutes of CPU that they were allowed. `make check` runs the two
+configurations side by side.
 
 ## Use
 
