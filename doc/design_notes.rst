@@ -857,7 +857,7 @@ trajectories at ss_cold has not been measured. Its test-mode counts at ss_cold (
 Crossed corners with the trim
 -----------------------------
 
-``make crossed --jobs 8`` on commit d44ed8b ran each block's short bench at the four crossings
+``make crossed`` with ``--jobs 8`` on commit d44ed8b ran each block's short bench at the four crossings
 (schematic blocks, the first integrator extracted). Every block row was met at all four: the
 amplifier's DC gain 58.18 to 58.49 dB and unity-gain frequency 71.1 (ff, 1.98 V, -40 °C, res and
 cap high) to 122.7 MHz (ss, 1.62 V, 125 °C, res and cap low), phase margins 81.0 to 83.9°
@@ -873,3 +873,15 @@ had then; they were stopped at cycles 910 and 520 of 2600. The test mode with it
 crossings, whose transients ran then at the lower priority beside six modulator transients, was
 stopped with them after 31 minutes. Neither gave a figure. ``make trimmed`` beside them, at ss_hot
 and ff_cold, needed 2.7 to 2.9 s of CPU a cycle and was stopped at cycle 780 for the same reason.
+
+Trimmed conversion at ff_cold under its row
+-------------------------------------------
+
+``make trimmed`` on commit b36cdf7 ran both trimmed transients to their end, and its bench then
+failed on the code measure that ngspice had evaluated at the first pause (measures at the first
+pause, above). ``benches/modulator_post.py`` over the bit streams of those runs gave 71.92 dB SNDR
+and 54.57 dB tone side at ss_hot (code 1) and 68.38 dB SNDR and 49.15 dB tone side at ff_cold
+(code 27), where the row asks for 70 dB; untrimmed, the CI run gave 63.97 and 64.52 dB there. The
+model's trimmed peak at ff_cold is 73.28 dB, and its SNDR at this tone and level over this record
+has not been computed, so the cause of the 1.6 dB is not known yet; the row stays in
+signoff/pending as the first recorded attempt, and the mended bench has not been run again.
