@@ -881,7 +881,14 @@ Trimmed conversion at ff_cold under its row
 failed on the code measure that ngspice had evaluated at the first pause (measures at the first
 pause, above). ``benches/modulator_post.py`` over the bit streams of those runs gave 71.92 dB SNDR
 and 54.57 dB tone side at ss_hot (code 1) and 68.38 dB SNDR and 49.15 dB tone side at ff_cold
-(code 27), where the row asks for 70 dB; untrimmed, the CI run gave 63.97 and 64.52 dB there. The
-model's trimmed peak at ff_cold is 73.28 dB, and its SNDR at this tone and level over this record
-has not been computed, so the cause of the 1.6 dB is not known yet; the row stays in
+(code 27), where the row asks for 70 dB; untrimmed, the CI run gave 63.97 and 64.52 dB there.
+
+Cause: the loop itself. The model bench of the CI run of b36cdf7 gives, at each corner's block
+parameters at the trimmed code and this tone at -6 dBFS, 68.8 dB at ff_cold, 69.2 to 69.6 dB at
+ff_hot and 70.0 dB at ss_hot (its SNDR-against-level curves, two seeds, thermal noise included);
+the trimmed peak of 73.28 dB at ff_cold lies at -2 dBFS, and between -11 and -6 dBFS the curve sits
+at 67 to 69 dB. The transistor figures lie within 0.4 dB (ff_cold) and 1.9 dB (ss_hot) of those.
+No fix yet: the row at -6 dBFS asks more of this second-order loop at the fast corners than the
+model gives, and meeting it would take a change of the loop's coefficients or of the trim's
+reach (Cd on the bank, say), checked first by ``make loop`` and the model bench. The row stays in
 signoff/pending as the first recorded attempt, and the mended bench has not been run again.
