@@ -557,25 +557,25 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - CI b36cdf7
    * - swing_first_integrator (V)
      - ≤ 0.7
+     - 0.370
      - –
-     - –
-     - –
-     - –
-     - –
+     - 0.248
+     - 0.640
+     - 0.529
      - extracted
      - signoff sim on f6772af
    * - swing_second_integrator (V)
      - ≤ 0.8
+     - 0.392
      - –
-     - –
-     - –
-     - –
-     - –
+     - 0.317
+     - 0.653
+     - 0.563
      - extracted
      - signoff sim on f6772af
    * - power (mW)
      - ≤ 6.5
-     - –
+     - 3.61
      - 
      - 
      - 
