@@ -558,7 +558,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
    * - swing_first_integrator (V)
      - ≤ 0.7
      - 0.370
-     - –
+     - 0.278
      - 0.248
      - 0.640
      - 0.529
@@ -567,7 +567,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
    * - swing_second_integrator (V)
      - ≤ 0.8
      - 0.392
-     - –
+     - 0.323
      - 0.317
      - 0.653
      - 0.563

@@ -115,8 +115,8 @@ runs had not given when this was written.
 | modulator_stable | ≥ 50 dB | 70.40 | 65.80 | 63.97 | 64.52 | 69.70 | modulator |
 | modulator_tone_side | ≥ 40 dB | 51.39 | 55.13 | 49.69 | 49.91 | 47.25 | modulator |
 | dac_edge_spread | ≤ 10 ps | 1.12 | 1.05 | 1.10 | 1.51 | 0.61 | modulator |
-| swing_first_integrator | ≤ 0.7 V | 0.370 | – | 0.248 | 0.640 | 0.529 | modulator (signoff sim on f6772af) |
-| swing_second_integrator | ≤ 0.8 V | 0.392 | – | 0.317 | 0.653 | 0.563 | modulator (signoff sim on f6772af) |
+| swing_first_integrator | ≤ 0.7 V | 0.370 | 0.278 | 0.248 | 0.640 | 0.529 | modulator (signoff sim on f6772af) |
+| swing_second_integrator | ≤ 0.8 V | 0.392 | 0.323 | 0.317 | 0.653 | 0.563 | modulator (signoff sim on f6772af) |
 | power | ≤ 6.5 mW | 3.61 |  |  |  |  | modulator (signoff sim on f6772af) |
 | model_agreement | ≤ 3 dB | 0.78 | 0.06 | 0.58 | 0.39 | 0.58 | modulator (model against extracted) |
 | sndr_peak | ≥ 64 dB | 73.94 | 71.57 | 69.52 | 64.89 | 70.35 | model |
