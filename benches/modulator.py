@@ -1,4 +1,4 @@
-"""Whole transistor modulator over 2600 cycles, and the loop model over the same record.
+"""Whole transistor modulator over 2340 cycles, and the loop model over the same record.
 
 The transient is the deck benches/modulator.sp. Its figures are those of the bit streams and the
 DAC drive edges (benches/modulator_post.py) and the deck's own measures of power and swing. The
@@ -12,6 +12,7 @@ $SIGNOFF_NETLIST and works in $SIGNOFF_DIR.
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
@@ -33,7 +34,7 @@ MEASURES = ("power_mw", "swing_y1_v", "swing_y2_v")
 MODEL_RUNS = 16
 MODEL_SEED = 2600
 AMPLITUDE = 0.5
-CYCLES = 2600
+CYCLES = 2340
 PROGRESS_CYCLES = 130
 PROGRESS_FILE = "progress.txt"
 
@@ -109,11 +110,14 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     (folder / PROGRESS_FILE).unlink(missing_ok=True)
     try:
-        fitted, _, _ = corner_loop(folder, vdd)
+        # the transient starts first, since it sets the bench's run time, and the loop is fitted beside it
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            transient = pool.submit(ngspice, folder, "modulator", transient_body(), nice=FOREGROUND)
+            fitted, _, _ = corner_loop(folder, vdd)
+            log = transient.result()
         loop_filter.check(fitted)
         zeros_hz = np.sort(np.angle(ntf_zeros(fitted.loop)) / (2 * np.pi) * FS)
 
-        log = ngspice(folder, "modulator", transient_body(), nice=FOREGROUND)
         measures = measured(log)
         record, figures = transient_figures(folder, vdd)
         transistor = shaped_noise_estimate(record, TONE_HZ, zeros_hz)[0]

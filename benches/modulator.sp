@@ -1,7 +1,7 @@
 modulator transient, -6 dBFS complex tone at 150 kHz
 .include ../cells/modulator.spice
 
-.param fclk=13e6 ts={1/fclk} ftone=150e3 amplitude=0.25 cycles=2600
+.param fclk=13e6 ts={1/fclk} ftone=150e3 amplitude=0.25 cycles=2340
 .param rsource=1k
 
 * supply and references through the receiver's source impedances
@@ -76,7 +76,7 @@ by2q y2q 0 v=v(xdut.y2_q_p)-v(xdut.y2_q_n)
 * the record's window for the measures in the control block, which run on the whole transient: a
 * .meas line would be evaluated at the first pause of the bench's progress run, on its first cycles
 .csparam vdd_value={vdd}
-.csparam record_from={520*ts}
+.csparam record_from={260*ts}
 .csparam record_to={cycles*ts}
 
 .option klu

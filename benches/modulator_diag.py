@@ -20,9 +20,9 @@ sys.path.insert(0, str(ROOT))
 
 from measure.decisions import check_decisions  # noqa: E402
 from measure.edges import read_wrdata  # noqa: E402
+from benches.modulator_post import SETTLE  # noqa: E402
 from measure.spectrum import FS, MeasurementError  # noqa: E402
 
-SETTLE = 520
 FOLDER = ROOT / "build" / "diag"
 VECTORS = "v(clk_in) v(y2i) v(y2q) v(xdut.xquant_i.latch_q) v(xdut.xquant_q.latch_q) v(dout_i) v(dout_q)"
 

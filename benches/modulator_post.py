@@ -14,7 +14,7 @@ from measure.edges import dac_edge_spread, read_edges, read_wrdata  # noqa: E402
 from measure.spectrum import FS, MeasurementError, complex_record, spectrum, tone_figures  # noqa: E402
 
 TONE_HZ = 150e3
-SETTLE = 520
+SETTLE = 260
 RECORD = 2080
 
 

@@ -38,11 +38,12 @@ TRIM_STOP_US = 130.0
 # the test's own 8 reset cycles and shorter than any count
 FIRST_COUNT_AFTER_US = 4.0
 TARGET_HZ = 100e3
-# one transient at a time: the five corners' test modes then run beside the five modulator
-# transients as ten processes on the eight cores, so that every long run keeps most of a core to
-# the end (in the CI run of b57f01e, fourteen test-mode processes at once held the modulator
-# transients to a third of a core each for an hour); design notes, scheduling of CI
+# one transient at a time, so that the test modes and the modulator transients keep most of a core
+# each (in the CI run of b57f01e, fourteen test-mode processes at once held the modulator
+# transients to a third of a core each for an hour), except at the slow corners, whose four
+# transients one after another outlasted the modulator's (design notes, scheduling of CI)
 PARALLEL_RUNS = 1
+SLOW_CORNER_PARALLEL_RUNS = 2
 
 # comparator offset, from the threshold of one input device of each strongarm
 # the input offset moves the centres of y2_i and y2_q the same way (+28 and +30 mV for +6 mV at tt).
@@ -278,7 +279,8 @@ def main():
         # each run is an ngspice process of one thread, and stops at done or at the logic's timeout
         logic = logic_include(folder)
         settings = offset_runs(os.environ.get("SIGNOFF_CORNER", ""))
-        with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        parallel = SLOW_CORNER_PARALLEL_RUNS if len(settings) > 2 else PARALLEL_RUNS
+        with ThreadPoolExecutor(max_workers=parallel) as pool:
             results = list(pool.map(lambda setting: estimate(folder, *setting, logic), settings))
         runs = [run for run, _ in results]
         for setting, (count, negative, done, timeout) in zip(settings, runs):
