@@ -854,6 +854,35 @@ different trajectories; how widely the SNDR of one 2080-sample record spreads be
 trajectories at ss_cold has not been measured. Its test-mode counts at ss_cold (312, 314, 314,
 312) gave 0.40 % where 3c06935's gave 0.89 %, one step of two cycles in one run.
 
+Cost of the banks, measured alone
+---------------------------------
+
+The cuts of 130 cycles above were run beside one another, and their spread hid the banks' own
+cost. On commit 66d689d, with nothing else running, a 60-cycle cut of the tt modulator deck on one
+thread with signoff's header and spiceinit took 76 s, and the same cut of the deck of commit
+f7d384e, before the banks, 51 s. Both took 7,570 timepoints (7,579 before) and 28,866 Newton
+iterations (28,988), and the device evaluation ("load time") took 53.5 s against 34.8 s. The
+flattened modulator now holds 554 transistors against 394 (the 120 bank switches and the
+buffers of the five trim bits), so the banks add about half to the cost of every time point.
+The time points crowd into the first fortieth of a clock period after each clock edge (38 and
+40 points a cycle there, in steps of about 20 ps through the comparators' regeneration and the
+DAC edges), and the ts/20 step limit sets the 20 or so in between.
+
+The machine gives much less than eight cores' worth to such runs. Eight copies of the 60-cycle
+cut at once took 134 s each and four copies 106 s, against 76 s for one, so eight runs side by
+side do the work of about 4.5 runs alone. At the rate of that cut a 2600-cycle transient alone
+needs about 54 minutes, and beside the rest of CI it took 110 to 125 minutes.
+
+Fix, in part: the transient is 2340 cycles long, with the 2080-sample record after 260 cycles in
+place of 520. Over the bit streams of the CI run of b36cdf7, the record that starts at cycle 260
+reads 0.01 to 1.11 dB more SNDR than the one that starts at 520 (70.77 against 70.40 dB at tt,
+70.81 against 69.70 dB at ff_hot) and a tone side 1.9 dB lower to 2.3 dB higher, and the one that
+starts at 130 reads 0.3 to 0.8 dB more again, so no start-up transient shows in a record that
+starts at 260. The model's records in the modulator bench start at the same cycle. The modulator bench also starts its
+transient before its loop fit instead of after it, and the test-mode bench runs the four
+transients of a slow corner two at a time, since one after another they took as long as a
+modulator transient. None of this brings CI near 45 minutes, which one transient alone exceeds.
+
 Crossed corners with the trim
 -----------------------------
 
