@@ -204,7 +204,7 @@ Normal operation
 While rst_n is low both integrators are held in reset (C1 shorted, C2 in its resistive reset) and
 test_sel is low. The bias reference starts within 10 µs of VDD reaching 90 %. After rst_n is
 released the logic releases both integrators at the next rising edge of clk and the loop runs.
-The testbenches discard the first 520 cycles (40 µs) before they take a spectrum.
+The testbenches discard the first 260 cycles (20 µs) before they take a spectrum.
 
 The comparators decide on the rising edge of clk, and the decision is retimed on the falling
 edge, which switches the NRZ DACs. The excess loop delay is therefore half a clock period plus
@@ -246,7 +246,7 @@ if_negative must be low. dout_i and dout_q carry no conversion while test_en is 
 The test-mode bench compares the estimate with the resonance of integrator1 from an AC analysis of
 the same circuit. Each corner is run with ±6 mV of input offset, and the slow corners also with
 ±20 mV of comparator offset against it. The run with -6 mV alone runs the trim sequence. The counts
-of the CI run of commit b36cdf7 (integrator1 extracted) are below, in the order +6 mV, -6 mV, and
+of the CI run of commit de5e8a1 (integrator1 extracted) are below, in the order +6 mV, -6 mV, and
 at the slow corners (+6, -20) mV and (-6, +20) mV of input and comparator offset.
 
 .. list-table::
@@ -375,7 +375,7 @@ of temperature. The untrimmed loop still converts across the whole range.
 
 The drawn first integrator is sized so that its extraction resonates with the second integrator at
 every code. At tt the extracted integrator1 and the schematic integrator2 resonated within 0.13 %
-of each other at codes 0, 12 and 31 (resonance bench, CI b36cdf7), and within 0.84 to 1.16 % at
+of each other at codes 0, 12 and 31 (resonance bench, CI de5e8a1), and within 0.84 to 1.16 % at
 the other corners (``signoff sim`` of the same bench), where the two schematics' own loading
 already differs by about 1 %.
 
@@ -386,16 +386,16 @@ Each figure names its source. "Extracted" means the first integrator simulated f
 layout (capacitance only) with every other block from its transistor schematic. "Schematic" means
 every block from its schematic, with junction areas and estimated wire loads. "Model" means the
 Python loop model with parameters from block simulations at the same corner. Devices are silent
-in a transient, so every noise figure is an estimate from .noise. "CI b36cdf7" is
-``signoff run`` in the clean-clone CI run of commit b36cdf7 (``.ci/run`` with an empty HOME),
+in a transient, so every noise figure is an estimate from .noise. "CI de5e8a1" is
+``signoff run`` in the clean-clone CI run of commit de5e8a1 (``.ci/run`` with an empty HOME),
 whose cells, layout and configurations are those of this release. Untrimmed rows are at the
 power-up code 12. "make trimmed on b36cdf7" is the trimmed conversion of ``make trimmed``,
-which runs outside CI; its bench failed after the whole transient on its code measure (design
-notes, measures at the first pause), and its figures are ``benches/modulator_post.py`` over that
-run's bit streams. Power and the two swings of the CI run read 0 for the same fault; theirs come
-from ``signoff sim`` of the mended bench on commit f6772af. The model's parameters come from simulations of the extracted first
-integrator and the other blocks' schematics at the same corner. An empty cell
-is a corner at which the row is not judged. The modulator transient is 2600 cycles with a −6 dBFS complex tone at
+which runs outside CI, over 2600 cycles with the record after 520; its bench failed after the
+whole transient on its code measure (design notes, measures at the first pause), and its figures
+are ``benches/modulator_post.py`` over that run's bit streams. The model's parameters come from
+simulations of the extracted first integrator and the other blocks' schematics at the same
+corner. An empty cell is a corner at which the row is not judged. The modulator transient is 2340
+cycles with a −6 dBFS complex tone at
 150 kHz through 1 kΩ per input, of which the last 2080 samples are taken.
 
 .. list-table::
@@ -419,7 +419,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 58.71
      - 56.98
      - extracted
-     - CI b36cdf7
+     - CI de5e8a1
    * - ota_ugf (MHz)
      - ≥ 20
      - 94.3
@@ -428,7 +428,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 120.8
      - 126.7
      - extracted
-     - CI b36cdf7
+     - CI de5e8a1
    * - ota_dc_gain (dB)
      - ≥ 55
      - 58.60
@@ -437,7 +437,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 58.71
      - 59.28
      - extracted
-     - CI b36cdf7
+     - CI de5e8a1
    * - ota_pm_differential (°)
      - ≥ 50
      - 82.8
@@ -446,7 +446,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 81.2
      - 83.2
      - schematic (copy of integrator1's network)
-     - CI b36cdf7
+     - CI de5e8a1
    * - ota_pm_common_mode (°)
      - ≥ 50
      - 100.6
@@ -455,7 +455,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 98.1
      - 99.4
      - schematic (copy of integrator1's network)
-     - CI b36cdf7
+     - CI de5e8a1
    * - bias_startup (µs)
      - ≤ 10
      - 0.00
@@ -464,7 +464,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 0.00
      - 0.00
      - schematic
-     - CI b36cdf7
+     - CI de5e8a1
    * - excess_loop_delay_late (Ts)
      - ≤ 0.52
      - 0.507
@@ -473,7 +473,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 0.505
      - 0.504
      - schematic
-     - CI b36cdf7
+     - CI de5e8a1
    * - excess_loop_delay_early (Ts)
      - ≥ 0.50
      - 0.506
@@ -482,7 +482,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 0.505
      - 0.504
      - schematic
-     - CI b36cdf7
+     - CI de5e8a1
    * - quantizer_hold (edges)
      - 0
      - 0
@@ -491,7 +491,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 0
      - 0
      - schematic
-     - CI b36cdf7
+     - CI de5e8a1
    * - quantizer_decisions
      - all right
      - yes
@@ -500,7 +500,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - yes
      - yes
      - schematic
-     - CI b36cdf7
+     - CI de5e8a1
    * - test_mode_if_error (%)
      - ≤ 4
      - 0.03
@@ -509,7 +509,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 0.86
      - 0.07
      - extracted
-     - CI b36cdf7
+     - CI de5e8a1
    * - test_mode_sign (wrong runs)
      - 0
      - 0
@@ -518,52 +518,52 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 0
      - 0
      - extracted
-     - CI b36cdf7
+     - CI de5e8a1
    * - modulator_sndr_typical (dB)
      - ≥ 60
-     - 70.40
+     - 70.77
      - 
      - 
      - 
      - 
      - extracted
-     - CI b36cdf7
+     - CI de5e8a1
    * - modulator_stable (dB)
      - ≥ 50
-     - 70.40
-     - 65.80
-     - 63.97
-     - 64.52
-     - 69.70
+     - 70.77
+     - 65.81
+     - 64.55
+     - 64.64
+     - 70.81
      - extracted
-     - CI b36cdf7
+     - CI de5e8a1
    * - modulator_tone_side (dB)
      - ≥ 40
-     - 51.39
-     - 55.13
-     - 49.69
-     - 49.91
-     - 47.25
+     - 50.32
+     - 53.24
+     - 49.59
+     - 52.21
+     - 48.48
      - extracted
-     - CI b36cdf7
+     - CI de5e8a1
    * - dac_edge_spread (ps)
      - ≤ 10
-     - 1.12
-     - 1.05
+     - 1.13
+     - 1.07
      - 1.10
-     - 1.51
-     - 0.61
+     - 1.47
+     - 0.58
      - extracted
-     - CI b36cdf7
+     - CI de5e8a1
    * - swing_first_integrator (V)
      - ≤ 0.7
      - 0.370
      - 0.278
-     - 0.248
+     - 0.245
      - 0.640
      - 0.529
      - extracted
-     - signoff sim on f6772af
+     - CI de5e8a1
    * - swing_second_integrator (V)
      - ≤ 0.8
      - 0.392
@@ -572,7 +572,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 0.653
      - 0.563
      - extracted
-     - signoff sim on f6772af
+     - CI de5e8a1
    * - power (mW)
      - ≤ 6.5
      - 3.61
@@ -581,16 +581,16 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 
      - 
      - extracted
-     - signoff sim on f6772af
+     - CI de5e8a1
    * - model_agreement (dB)
      - ≤ 3
-     - 0.78
-     - 0.06
-     - 0.58
-     - 0.39
-     - 0.58
+     - 0.56
+     - 0.05
+     - 0.43
+     - 0.23
+     - 1.15
      - model against extracted
-     - CI b36cdf7
+     - CI de5e8a1
    * - sndr_peak (dB)
      - ≥ 64
      - 73.94
@@ -599,7 +599,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 64.89
      - 70.35
      - model
-     - CI b36cdf7
+     - CI de5e8a1
    * - dynamic_range (dB), stretch
      - ≥ 72
      - 75.83
@@ -608,7 +608,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 73.99
      - 74.34
      - model
-     - CI b36cdf7
+     - CI de5e8a1
    * - trim_resonance_first (%)
      - ≤ 3
      - 0.81
@@ -617,7 +617,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 0.42
      - 0.35
      - extracted
-     - CI b36cdf7
+     - CI de5e8a1
    * - trim_resonance_second (%)
      - ≤ 3
      - 0.75
@@ -626,7 +626,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 1.59
      - 1.28
      - extracted
-     - CI b36cdf7
+     - CI de5e8a1
    * - trim_no_fail
      - 0
      - 0
@@ -635,7 +635,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 0
      - 0
      - extracted
-     - CI b36cdf7
+     - CI de5e8a1
    * - trim_tracking (%)
      - ≤ 1 at tt
      - 0.13
@@ -644,7 +644,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - –
      - –
      - extracted
-     - CI b36cdf7
+     - CI de5e8a1
    * - sndr_peak_trimmed (dB)
      - ≥ 70
      - 73.94
@@ -653,7 +653,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 73.28
      - 73.30
      - model
-     - CI b36cdf7
+     - CI de5e8a1
    * - dynamic range at the trimmed code (dB)
      - 
      - 75.83
@@ -662,7 +662,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      - 74.61
      - 73.13
      - model
-     - CI b36cdf7
+     - CI de5e8a1
    * - modulator_trimmed_sndr (dB)
      - ≥ 70
      - 
@@ -689,7 +689,7 @@ is a corner at which the row is not judged. The modulator transient is 2600 cycl
      -
      -
      - model with the I/Q errors of extracted integrator1
-     - CI b36cdf7
+     - CI de5e8a1
 
 The stretch row dynamic_range gates nothing. Power is drawn from vdd, vrefp and vrefn together.
 
@@ -717,7 +717,7 @@ against the allocations of the noise budget.
      - −83.95
      - −81.27
      - extracted, .noise
-     - CI b36cdf7
+     - CI de5e8a1
    * - flicker noise in band (dBFS)
      - ≤ −78
      - −95.46
@@ -726,7 +726,7 @@ against the allocations of the noise budget.
      - −96.07
      - −94.67
      - extracted, .noise
-     - CI b36cdf7
+     - CI de5e8a1
    * - white input noise (nV/√Hz)
      -
      - 173.7
@@ -735,11 +735,11 @@ against the allocations of the noise budget.
      - 141.9
      - 193.2
      - extracted, .noise
-     - CI b36cdf7
+     - CI de5e8a1
 
 The model bench fits the loop model to AC sweeps of both integrators in place, and takes the
 excess loop delay from a transient of the clock, a quantizer and its DAC. Its parameters at each
-corner (model bench, CI b36cdf7) are below. The nominal loop has a1·Ts = 0.235, a2·Ts = 0.228,
+corner (model bench, CI de5e8a1) are below. The nominal loop has a1·Ts = 0.235, a2·Ts = 0.228,
 k1 = 0.752, kd = 0.086, g·Ts = 0.00345 and c = 1 at a 100 kHz resonance.
 
 .. list-table::
@@ -906,39 +906,39 @@ The test logic is judged once, with the flow's own slow and fast corners and a 5
      - 0
      - 0
      - Icarus
-     - CI b36cdf7
+     - CI de5e8a1
    * - logic_reset (unknown outputs)
      - 0
      - 0
      - Icarus
-     - CI b36cdf7
+     - CI de5e8a1
    * - flow_setup_slow (ns)
      - ≥ 0
      - 31.931
      - OpenROAD flow
-     - CI b36cdf7
+     - CI de5e8a1
    * - flow_hold_slow (ns)
      - ≥ 0
      - 0.348
      - OpenROAD flow
-     - CI b36cdf7
+     - CI de5e8a1
    * - flow_setup_fast (ns)
      - ≥ 0
      - 34.272
      - OpenROAD flow
-     - CI b36cdf7
+     - CI de5e8a1
    * - flow_hold_fast (ns)
      - ≥ 0
      - 0.148
      - OpenROAD flow
-     - CI b36cdf7
+     - CI de5e8a1
    * - flow_routed (violations)
      - 0
      - 0
      - OpenROAD flow
-     - CI b36cdf7
+     - CI de5e8a1
 
-The drawn first integrator is 309.9 × 623.2 µm and passes DRC and LVS (CI b36cdf7).
+The drawn first integrator is 309.9 × 623.2 µm and passes DRC and LVS (CI de5e8a1).
 
 Curves
 ------
@@ -951,18 +951,16 @@ Curves
 .. figure:: sndr_vs_level.png
 
    In-band SNDR against input level on the model at ff_cold, the corner with the lowest peak, at
-   two seeds with the peak of each marked (model, CI b36cdf7, before the trim banks and the new
-   impedances; not redrawn since).
+   two seeds with the peak of each marked, untrimmed (model, CI de5e8a1).
 
 .. figure:: test_mode_count.png
 
    Test-mode count against the RC product of each corner, with the ideal 2·fs/f_res and the
-   error of each estimate (extracted, CI b36cdf7, before the trim banks; not redrawn since).
+   error of each estimate (extracted, CI de5e8a1).
 
 .. figure:: modulator_spectrum_tt.png
 
-   Output spectrum at tt with a −6 dBFS tone at 150 kHz, 2080 samples (extracted, CI b36cdf7, before
-   the trim banks; not redrawn since).
+   Output spectrum at tt with a −6 dBFS tone at 150 kHz, 2080 samples (extracted, CI de5e8a1).
 
 .. figure:: integrator1_layout.png
 

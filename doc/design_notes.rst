@@ -854,6 +854,16 @@ different trajectories; how widely the SNDR of one 2080-sample record spreads be
 trajectories at ss_cold has not been measured. Its test-mode counts at ss_cold (312, 314, 314,
 312) gave 0.40 % where 3c06935's gave 0.89 %, one step of two cycles in one run.
 
+The run of commit de5e8a1, with the 2340-cycle transient and the slow corners' test-mode
+transients two at a time (cost of the banks measured alone, below), took 7,098 s of wall time and
+45,963 s of user CPU with nothing else running, and ended SIGNOFF PASS on both configurations
+(spec 33 of 33, faults 3 of 3, integrator1 5 of 5). Its modulator SNDR, 70.77 dB at tt and 64.55
+to 70.81 dB elsewhere, is that of b36cdf7's bit streams from cycle 260, since the first 2340
+cycles of the two transients are the same, and every block, test-mode, trim and model figure
+equals that run's. The test-mode chains ended 62 to 77 minutes in. Until then each modulator
+transient took about 3.5 s of wall time a cycle at about two thirds of a core, and after them about
+1.9 s a cycle, with three cores idle for the last 40 minutes.
+
 Cost of the banks, measured alone
 ---------------------------------
 

@@ -52,8 +52,8 @@ of this project that covers it.
      - A 150 kHz tone in 2048 samples falls on bin 23.63, and Hann leakage capped the measured
        SNDR at 35 to 43 dB whatever the circuit did.
      - high
-     - A record of 2080 samples (24 tone cycles) after 520 settling cycles, Hann window, ±2 bins
-       around the tone.
+     - A record of 2080 samples (24 tone cycles) after 260 settling cycles (520 before the trim
+       made the transient dearer), Hann window, ±2 bins around the tone.
      - ``tests/test_spectrum.py`` (coherent and non-coherent tones of known SNR); modulator bench
    * - 6
      - Two runs of a 1-bit loop diverge within a few cycles, so the in-band SNR of one record
@@ -75,8 +75,8 @@ of this project that covers it.
      - The 2600-cycle transient costs about 25 minutes a corner, so a planted fault that reruns it
        at five corners would break the CI time limit.
      - medium
-     - The record stays at 2600 cycles, its CPU time is recorded, and faults aim at block benches
-       and the model.
+     - The record stays at 2080 samples (in a transient of 2340 cycles since the trim), its CPU
+       time is recorded, and faults aim at block benches and the model.
      - the bias fault aims at bias_startup; CI wall time and transient CPU time in the README
    * - 9
      - The power line added up to 4.3 mW, not the 4.9 mW written.

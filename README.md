@@ -87,15 +87,12 @@ The first integrator is simulated from the extracted netlist of its layout (capa
 every other block from its transistor schematic with estimated junction and wire loads. The model
 rows come from the loop model with each corner's block parameters, which the model bench fits to
 simulations of those same netlists. Untrimmed rows are at the power-up code 12. The figures are
-from `signoff run` in the clean-clone CI run of commit b36cdf7 on 2026-12-22 (`.ci/run` with an
-empty HOME), which ended SIGNOFF PASS on both configurations, except power and the two swings:
-that run's deck evaluated them at the transient's first pause and read 0 (design notes, measures
-at the first pause), so they come from `signoff sim` of the mended modulator bench on commit
-f6772af. The trimmed conversion's figures come from `make trimmed` on b36cdf7, outside CI, whose
-bench failed on the same fault in its code measure after the whole transient; they are
-`benches/modulator_post.py` over that run's bit streams, not signoff's verdict. The design notes
-keep the earlier runs and what each gave (CI runs with the trim). A dash marks a figure that those
-runs had not given when this was written.
+from `signoff run` in the clean-clone CI run of commit de5e8a1 on 2026-12-22 (`.ci/run` with an
+empty HOME), which ended SIGNOFF PASS on both configurations. The trimmed conversion's figures
+come from `make trimmed` on b36cdf7, outside CI, whose bench failed on a fault in its code measure
+after the whole 2600-cycle transient; they are `benches/modulator_post.py` over that run's bit
+streams, not signoff's verdict. The design notes keep the earlier runs and what each gave (CI runs
+with the trim). A dash marks a figure that those runs had not given when this was written.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
@@ -111,14 +108,14 @@ runs had not given when this was written.
 | quantizer_decisions | all right | yes | yes | yes | yes | yes | quantizer |
 | test_mode_if_error | ≤ 4 % | 0.03 | 0.40 | 0.39 | 0.86 | 0.07 | test_mode |
 | test_mode_sign | 0 wrong | 0 | 0 | 0 | 0 | 0 | test_mode |
-| modulator_sndr_typical | ≥ 60 dB | 70.40 |  |  |  |  | modulator |
-| modulator_stable | ≥ 50 dB | 70.40 | 65.80 | 63.97 | 64.52 | 69.70 | modulator |
-| modulator_tone_side | ≥ 40 dB | 51.39 | 55.13 | 49.69 | 49.91 | 47.25 | modulator |
-| dac_edge_spread | ≤ 10 ps | 1.12 | 1.05 | 1.10 | 1.51 | 0.61 | modulator |
-| swing_first_integrator | ≤ 0.7 V | 0.370 | 0.278 | 0.248 | 0.640 | 0.529 | modulator (signoff sim on f6772af) |
-| swing_second_integrator | ≤ 0.8 V | 0.392 | 0.323 | 0.317 | 0.653 | 0.563 | modulator (signoff sim on f6772af) |
-| power | ≤ 6.5 mW | 3.61 |  |  |  |  | modulator (signoff sim on f6772af) |
-| model_agreement | ≤ 3 dB | 0.78 | 0.06 | 0.58 | 0.39 | 0.58 | modulator (model against extracted) |
+| modulator_sndr_typical | ≥ 60 dB | 70.77 |  |  |  |  | modulator |
+| modulator_stable | ≥ 50 dB | 70.77 | 65.81 | 64.55 | 64.64 | 70.81 | modulator |
+| modulator_tone_side | ≥ 40 dB | 50.32 | 53.24 | 49.59 | 52.21 | 48.48 | modulator |
+| dac_edge_spread | ≤ 10 ps | 1.13 | 1.07 | 1.10 | 1.47 | 0.58 | modulator |
+| swing_first_integrator | ≤ 0.7 V | 0.370 | 0.278 | 0.245 | 0.640 | 0.529 | modulator |
+| swing_second_integrator | ≤ 0.8 V | 0.392 | 0.323 | 0.317 | 0.653 | 0.563 | modulator |
+| power | ≤ 6.5 mW | 3.61 |  |  |  |  | modulator |
+| model_agreement | ≤ 3 dB | 0.56 | 0.05 | 0.43 | 0.23 | 1.15 | modulator (model against extracted) |
 | sndr_peak | ≥ 64 dB | 73.94 | 71.57 | 69.52 | 64.89 | 70.35 | model |
 | dynamic_range (stretch) | ≥ 72 dB | 75.83 | 75.43 | 76.07 | 73.99 | 74.34 | model |
 | trim_resonance_first | ≤ 3 % | 0.81 | 0.71 | 0.46 | 0.42 | 0.35 | test_mode (trim run) |
@@ -143,8 +140,8 @@ own loading already differs by about 1 %, `signoff sim` of the resonance bench g
 
 The test mode runs with ±6 mV of input offset at every corner, and at ss_cold and ss_hot also with
 ±20 mV of comparator offset against it. The run with -6 mV runs the trim sequence, and its first
-count is judged with the others. The modulator transient is 2600 cycles with a -6 dBFS complex tone
-at 150 kHz. The model's noise is an estimate from .noise. The datasheet, `doc/datasheet.rst`, gives
+count is judged with the others. The modulator transient is 2340 cycles with a -6 dBFS complex tone
+at 150 kHz, of which the last 2080 samples are taken. The model's noise is an estimate from .noise. The datasheet, `doc/datasheet.rst`, gives
 every row at every corner with its source and run, the pins, the test mode and the trim, the model's
 block parameters at each corner and the main curves.
 
@@ -170,29 +167,30 @@ The block is 366.6 × 686.5 µm (0.252 mm²). The picture is drawn by `layout/pl
 
 ## Run time
 
-The clean-clone CI run of commit b36cdf7 (`.ci/run` with an empty HOME, both configurations at
-once, each `signoff run -j 12`) took 7,806 s of wall time (130 minutes) and 49,099 s of user CPU
-(818 minutes, against 261 minutes before the trim) on this machine's eight cores. From its 35th
-minute `make trimmed` ran its two transients beside it, so each process had a smaller share of
-the cores for the first hour. Its benches took these minutes of wall time a corner (first to last
+The clean-clone CI run of commit de5e8a1 (`.ci/run` with an empty HOME, both configurations at
+once, each `signoff run -j 12`, nothing else running) took 7,098 s of wall time (118 minutes) and
+45,963 s of user CPU (766 minutes, against 261 minutes before the trim) on this machine's eight
+cores. CI within 45 minutes, and within 80 minutes of CPU more than before the trim, is not met,
+and `signoff/pending` lists it. Its benches took these minutes of wall time a corner (first to last
 file of each run folder):
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| modulator | 118.2 | 125.1 | 118.4 | 116.6 | 112.9 |
-| test_mode | 56.3 | 110.8 | 108.7 | 51.7 | 50.6 |
-| model | 10.2 | 9.2 | 9.8 | 13.1 | 11.2 |
-| quantizer | 5.0 | 6.3 | 5.0 | 4.4 | 4.0 |
-| resonance | 4.4 | | | | |
-| logic_flow | 12.3 (two threads) | | | | |
-| model_mismatch | 27.5 in all, 30 samples | | | | |
+| modulator | 107.2 | 114.3 | 108.9 | 106.9 | 102.4 |
+| test_mode | 67.3 | 76.9 | 75.6 | 63.0 | 61.9 |
+| model | 15.6 | 13.9 | 9.8 | 13.2 | 12.6 |
+| quantizer | 4.5 | 6.0 | 4.9 | 3.9 | 3.5 |
+| resonance | 3.9 | | | | |
+| logic_flow | 11.1 (two threads) | | | | |
+| model_mismatch | 32.8 in all, 30 samples | | | | |
 
-Every other bench took under a minute a corner, and the faults check 258 s. The whole modulator's
-2600-cycle transient needs 2 to 3 s of CPU a cycle on this machine, so it alone takes longer than
-the 45 minutes that CI was to take; the design notes give the measurements (modulator transient
-cost on this machine) and the scheduling (priority of the modulator transients). The trim's runs
-added far more than the 80 minutes of CPU that they were allowed. `make check` runs the two
-configurations side by side.
+Every other bench took under a minute a corner, and the faults check 188 s after the benches. The
+whole modulator's 2340-cycle transient sets the run time. With the trim banks every time point
+evaluates 554 transistors where it evaluated 394, which costs about half again as much, and eight
+runs side by side on this machine do the work of about 4.5 runs alone, so each transient needs
+about 3.5 s of wall time a cycle while the test-mode transients run beside it and about 1.9 s after they
+end (design notes, cost of the banks measured alone). `make check` runs the two configurations
+side by side.
 
 ## Use
 
