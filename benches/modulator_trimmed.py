@@ -77,6 +77,13 @@ def trimmed_body(code, logic):
     return body.replace(".param rsource=1k", f".param rsource=1k tone_start={TONE_START_US}u", 1)
 
 
+def code_of(levels):
+    """The code whose bits, least significant first, are the levels given as high (True) or low."""
+    if len(levels) != trim.BITS:
+        raise BenchError(f"{len(levels)} trim levels where the code has {trim.BITS} bits")
+    return sum(1 << k for k, high in enumerate(levels) if high)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
@@ -86,12 +93,11 @@ def main():
         body = trimmed_body(code, logic_include(folder))
         log = ngspice(folder, "modulator_trimmed", body, nice=FOREGROUND)
         measures = measured(log)
-        code_levels = [value(log, f"trim{k}_level") > vdd / 2 for k in range(trim.BITS)]
+        in_force = code_of([value(log, f"trim{k}_level") > vdd / 2 for k in range(trim.BITS)])
         _, figures = transient_figures(folder, vdd)
     except (BenchError, MeasurementError) as error:
         print(f"error: {error}")
         return 1
-    in_force = sum(1 << k for k, high in enumerate(code_levels))
     print(f"trim_count0 = {count0}")
     print(f"trim_code = {code}")
     print(f"trim_last_count = {last}")
