@@ -389,10 +389,10 @@ Python loop model with parameters from block simulations at the same corner. Dev
 in a transient, so every noise figure is an estimate from .noise. "CI de5e8a1" is
 ``signoff run`` in the clean-clone CI run of commit de5e8a1 (``.ci/run`` with an empty HOME),
 whose cells, layout and configurations are those of this release. Untrimmed rows are at the
-power-up code 12. "make trimmed on b36cdf7" is the trimmed conversion of ``make trimmed``,
-which runs outside CI, over 2600 cycles with the record after 520; its bench failed after the
-whole transient on its code measure (design notes, measures at the first pause), and its figures
-are ``benches/modulator_post.py`` over that run's bit streams. The model's parameters come from
+power-up code 12. "make trimmed on cc3fc90" is the trimmed conversion of ``make trimmed`` on
+that commit, whose benches are those of de5e8a1, which runs outside CI; its bench read the code
+in force as 31 at both corners through a fault in its decoding, while its logged levels give the
+codes 1 and 27 that were loaded (design notes). The model's parameters come from
 simulations of the extracted first integrator and the other blocks' schematics at the same
 corner. An empty cell is a corner at which the row is not judged. The modulator transient is 2340
 cycles with a −6 dBFS complex tone at
@@ -667,20 +667,20 @@ cycles with a −6 dBFS complex tone at
      - ≥ 70
      - 
      - 
-     - 71.92
-     - 68.38 (misses)
+     - 70.87
+     - 67.31 (misses)
      - 
      - extracted
-     - make trimmed on b36cdf7
+     - make trimmed on cc3fc90
    * - modulator_trimmed_tone_side (dB)
      - ≥ 40
      - 
      - 
-     - 54.57
-     - 49.15
+     - 52.05
+     - 47.95
      - 
      - extracted
-     - make trimmed on b36cdf7
+     - make trimmed on cc3fc90
    * - image_rejection (dB)
      - ≥ 40
      - 50.0 (worst of 30 mismatch samples, 68.2 best)

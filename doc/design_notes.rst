@@ -913,6 +913,18 @@ crossings, whose transients ran then at the lower priority beside six modulator 
 stopped with them after 31 minutes. Neither gave a figure. ``make trimmed`` beside them, at ss_hot
 and ff_cold, needed 2.7 to 2.9 s of CPU a cycle and was stopped at cycle 780 for the same reason.
 
+``make crossed`` with ``--bench modulator --bench modulator_trimmed --jobs 4`` on commit cc3fc90 (the
+benches of de5e8a1, 2340 cycles) ran the whole modulator to its end at the two crossings of the
+passives against the transistors, beside ``make trimmed``. Untrimmed at code 12, ss at 1.62 V and
+125 °C with res and cap low read 69.80 dB SNDR and 47.04 dB tone side, and ff at 1.98 V and -40 °C
+with res and cap high 69.52 dB and 52.93 dB, with model_agreement 0.34 and 0.41 dB, DAC-edge spread
+0.97 and 1.71 ps, swings up to 0.644 V (first integrator, ss) and power 4.83 and 2.93 mW, so every
+row of the modulator bench was met at both. Trimmed, the logic's law gave codes 26 and 2
+(resonances 99.9 and 100.9 kHz, 99.7 and 99.4 kHz), and the conversion read 71.99 dB and 72.55 dB
+SNDR and 53.98 and 51.14 dB tone side. Both code rows failed through the bench's decoding fault
+(trimmed conversion at ff_cold, below), while the logged levels give 26 and 2. The test mode at
+the four crossings was not run this time.
+
 Trimmed conversion at ff_cold under its row
 -------------------------------------------
 
@@ -930,4 +942,16 @@ at 67 to 69 dB. The transistor figures lie within 0.4 dB (ff_cold) and 1.9 dB (s
 No fix yet: the row at -6 dBFS asks more of this second-order loop at the fast corners than the
 model gives, and meeting it would take a change of the loop's coefficients or of the trim's
 reach (Cd on the bank, say), checked first by ``make loop`` and the model bench. The row stays in
-signoff/pending as the first recorded attempt, and the mended bench has not been run again.
+signoff/pending as the first recorded attempt.
+
+``make trimmed`` on commit cc3fc90 (the benches of de5e8a1, 2340 cycles with the record after 260)
+ran the mended bench to its end at both corners, beside ``make crossed``. SNDR was 70.87 dB and
+tone side 52.05 dB at ss_hot (code 1), and 67.31 dB and 47.95 dB at ff_cold (code 27), power 3.37
+and 4.12 mW and swings 0.34 to 0.43 V. The ff_cold figure sits 1.5 dB under the model's 68.8 dB at
+that code and level, within the 1 to 3 dB by which one 2080-sample record of a 1-bit loop
+scatters (design review, finding 6). It is the same design as the
+first attempt, so it is a second measurement of that attempt and not a new one. Its code row then
+read 31 at both corners: the bench added every bit's weight whether the bit was high or low, while
+the logged levels give 00001 and 11011, the codes 1 and 27 that the logic had loaded. The decoding
+is fixed and has tests; the bench has not been run again since.
+

@@ -89,10 +89,11 @@ rows come from the loop model with each corner's block parameters, which the mod
 simulations of those same netlists. Untrimmed rows are at the power-up code 12. The figures are
 from `signoff run` in the clean-clone CI run of commit de5e8a1 on 2026-12-22 (`.ci/run` with an
 empty HOME), which ended SIGNOFF PASS on both configurations. The trimmed conversion's figures
-come from `make trimmed` on b36cdf7, outside CI, whose bench failed on a fault in its code measure
-after the whole 2600-cycle transient; they are `benches/modulator_post.py` over that run's bit
-streams, not signoff's verdict. The design notes keep the earlier runs and what each gave (CI runs
-with the trim). A dash marks a figure that those runs had not given when this was written.
+come from `make trimmed` on cc3fc90 (the benches of de5e8a1), outside CI; its code row read 31 at
+both corners because the bench counted every bit as high, while the logged levels give the codes
+1 and 27 that were loaded (fixed since, not run again). The design notes keep the earlier runs and
+what each gave (CI runs with the trim). A dash marks a figure that those runs had not given when
+this was written.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
@@ -124,8 +125,8 @@ with the trim). A dash marks a figure that those runs had not given when this wa
 | trim_tracking | ≤ 1 % (tt) | 0.13 | – | – | – | – | resonance |
 | sndr_peak_trimmed | ≥ 70 dB | 73.94 | 74.00 | 73.38 | 73.28 | 73.30 | model at the trimmed code |
 | trimmed dynamic range (printed) |  | 75.83 | 77.92 | 77.02 | 74.61 | 73.13 | model at the trimmed code |
-| modulator_trimmed_sndr | ≥ 70 dB |  |  | 71.92 | **68.38 (misses)** |  | modulator_trimmed (make trimmed, outside CI; modulator_post over its bit streams) |
-| modulator_trimmed_tone_side | ≥ 40 dB |  |  | 54.57 | 49.15 |  | modulator_trimmed (make trimmed, outside CI; modulator_post over its bit streams) |
+| modulator_trimmed_sndr | ≥ 70 dB |  |  | 70.87 | **67.31 (misses)** |  | modulator_trimmed (make trimmed, outside CI) |
+| modulator_trimmed_tone_side | ≥ 40 dB |  |  | 52.05 | 47.95 |  | modulator_trimmed (make trimmed, outside CI) |
 | image_rejection | ≥ 40 dB | 50.0 (worst of 30 mismatch samples, 68.2 best) | | | | | model_mismatch (model with the extracted integrator's I/Q errors) |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 (18889 checks) | | | | | logic_bench (Icarus) |
 | flow_setup_slow, flow_hold_slow | ≥ 0 ns | 31.93, 0.348 | | | | | logic_flow (OpenROAD) |
