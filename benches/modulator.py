@@ -63,6 +63,8 @@ def transient_body(control=()):
     lines = DECK.read_text().splitlines()[1:]
     if not any(line.startswith(".param") and f"cycles={CYCLES}" in line for line in lines):
         raise BenchError(f"{DECK} no longer runs {CYCLES} cycles")
+    if f".csparam record_from={{{SETTLE}*ts}}" not in lines:
+        raise BenchError(f"{DECK} no longer measures from cycle {SETTLE}, where the record starts")
     # ngspice evaluates .meas lines when a run first pauses, on the cycles simulated until then
     if any(line.lower().startswith(".meas") for line in lines):
         raise BenchError(f"{DECK} has a .meas line, which the progress run's first pause would evaluate")

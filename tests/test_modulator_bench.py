@@ -41,3 +41,12 @@ def test_meas_line_in_the_deck_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(modulator, "DECK", deck)
     with pytest.raises(BenchError):
         transient_body()
+
+
+def test_measure_window_away_from_the_record_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "modulator.sp"
+    text = modulator.DECK.read_text().replace(f"record_from={{{modulator.SETTLE}*ts}}", "record_from={520*ts}")
+    deck.write_text(text)
+    monkeypatch.setattr(modulator, "DECK", deck)
+    with pytest.raises(BenchError):
+        modulator.transient_body()
