@@ -61,7 +61,7 @@ coefficients at the nominal delay of 0.513 Ts and scales them for the integrator
 The first integrator's impedance is set by its thermal noise, about -82.3 dBFS in band from its
 resistors (loop script), and the second integrator's by the first amplifier's load: R2, R_C2 and
 R_S1 are high enough that the first amplifier's loaded gain keeps at least 56.9 dB at every corner
-(integrator1_dc_gain, 56.4 dB before the trim).
+(integrator1_dc_gain on the extracted block, CI de5e8a1; 56.4 dB before the trim).
 
 ## RC trim
 
