@@ -35,7 +35,9 @@ The analog top level is the subcircuit ``modulator``.
        the testbenches). Their difference sets full scale.
    * - clk_in
      - input
-     - 13 MHz clock, duty cycle 45 to 55 %, jitter at most 20 ps rms.
+     - 13 MHz clock, duty cycle 45 to 55 %, jitter at most 20 ps rms. The testbenches drive
+       clk_in with 0.2 ns edges through 50 Ω. A slower clock edge needs trtol = 1 in ngspice,
+       because its default tolerance mistimes the DAC edges.
    * - clk
      - output
      - Buffered clock for the test logic.
@@ -938,7 +940,7 @@ The test logic is judged once, with the flow's own slow and fast corners and a 5
      - OpenROAD flow
      - CI de5e8a1
 
-The drawn first integrator is 309.9 × 623.2 µm and passes DRC and LVS (CI de5e8a1).
+The drawn first integrator is 366.6 × 686.5 µm (0.252 mm²) and passes DRC and LVS (CI de5e8a1).
 
 Curves
 ------
