@@ -8,7 +8,7 @@ OTA input pair
 --------------
 
 A pfet or pfet_lvt input pair was tried first for its lower flicker noise. At ss, 1.62 V and
--40 °C its |Vgs| of 0.7 to 1.2 V puts the common source above 1.5 V with the inputs at 0.81 V,
+-40 °C its \|Vgs\| of 0.7 to 1.2 V puts the common source above 1.5 V with the inputs at 0.81 V,
 which leaves the tail no headroom. The pair is nfet_01v8_lvt (W 168 µm, L 1 µm), which leaves the
 tail about 0.19 V.
 

@@ -170,9 +170,12 @@ The block is 366.6 × 686.5 µm (0.252 mm²). The picture is drawn by `layout/pl
 
 The clean-clone CI run of commit de5e8a1 (`.ci/run` with an empty HOME, both configurations at
 once, each `signoff run -j 12`, nothing else running) took 7,098 s of wall time (118 minutes) and
-45,963 s of user CPU (766 minutes, against 261 minutes before the trim) on this machine's eight
-cores. CI within 45 minutes, and within 80 minutes of CPU more than before the trim, is not met,
-and `signoff/pending` lists it. Its benches took these minutes of wall time a corner (first to last
+45,963 s of user CPU (766 minutes, against 261 minutes before the trim) on the eight cores of
+that run's machine. The project's CI took 6,908 s on commit ea90457, with the same benches. The
+clean-clone run of commit 3da1f72, the same benches on a later session's machine, took 2,004 s;
+its CPU was not measured. CI within 45 minutes, and within 80 minutes of CPU more than before the
+trim, is not met by the project's CI, and `signoff/pending` lists it. The benches of the de5e8a1
+run took these minutes of wall time a corner (first to last
 file of each run folder):
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
@@ -188,7 +191,7 @@ file of each run folder):
 Every other bench took under a minute a corner, and the faults check 188 s after the benches. The
 whole modulator's 2340-cycle transient sets the run time. With the trim banks every time point
 evaluates 554 transistors where it evaluated 394, which costs about half again as much, and eight
-runs side by side on this machine do the work of about 4.5 runs alone, so each transient needs
+runs side by side on that machine do the work of about 4.5 runs alone, so each transient needs
 about 3.5 s of wall time a cycle while the test-mode transients run beside it and about 1.9 s after they
 end (design notes, cost of the banks measured alone). `make check` runs the two configurations
 side by side.
